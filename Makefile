@@ -32,7 +32,7 @@ build/rtl/tune_ctrl.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 tune: all
-	signoff sim signoff/puktune.toml tune --corner tt
+	signoff sim signoff/puktune.toml tune --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -44,7 +44,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: all test signoff pending
+# Run each part and print its time
+check: all
+	@for part in test signoff pending; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$part || exit 1; \
+		echo "== make $$part took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

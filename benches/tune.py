@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Whole-circuit tuning bench"""
+
+import pathlib
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from puktune import measure, rawfile  # noqa: E402
+from puktune.simulate import Environment, SimulationError, run  # noqa: E402
+
+VCM = 0.35
+CLOCK_PERIOD = 62.5e-9
+RESET_RELEASE = 20e-9
+AFTER_LOCK = 0.5e-6
+STOP_TIME = 5e-6
+MAX_STEP = 5e-9
+NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
+NOISE_STOP = 2.2e6
+MODE_NAMES = {0: "2m1", 1: "760k"}
+# VREF is trimmed from 200 mV to 190.5 mV per side, because the series resistance of the
+# banks lowers the filter's cutoff by 4.7% against the replica's RC (measured at tt)
+REFERENCES = {"VREF": 0.1905, "REFL": 0.1169, "REFH": 0.1319, "REFM": 0.12485}
+LOGIC_OUTPUTS = ("code4", "code3", "code2", "code1", "code0", "phr", "phi", "strb", "rboff")
+SUPPLY_NAME = "vdd_supply"
+
+
+def sources(mode):
+    """Supplies, references and pin loads, each through a source impedance."""
+    lines = [
+        f"V{SUPPLY_NAME} vdd_src 0 {{vdd}}",
+        "RVDD vdd_src VDD 0.1",
+        "CVDD VDD 0 1n",
+        "VVSS VSS 0 0",
+        f"VVCM vcm_src 0 {VCM}",
+        "RVCM vcm_src VCM 20",
+        "VBENCH vdd_bench 0 {vdd}",
+    ]
+    for name, half in REFERENCES.items():
+        impedance = 10 if name == "VREF" else 100
+        lines += [
+            f"V{name}P {name.lower()}p_src 0 {VCM + half}",
+            f"R{name}P {name.lower()}p_src {name}P {impedance}",
+            f"V{name}N {name.lower()}n_src 0 {VCM - half}",
+            f"R{name}N {name.lower()}n_src {name}N {impedance}",
+        ]
+    lines += [
+        f"VMODE mode_src 0 {{{mode}*vdd}}",
+        "RMODE mode_src MODE 100",
+        "COUTP OUTP 0 2p",
+        "COUTN OUTN 0 2p",
+        "ROUT OUTP OUTN 50k",
+    ]
+    return "\n".join(lines)
+
+
+def core_instance():
+    return ("XCORE VDD VSS INP INN OUTP OUTN VCM VREFP VREFN REFLP REFLN REFHP REFHN REFMP REFMN MODE "
+            "code4 code3 code2 code1 code0 phr phi strb rboff decl dech decm puktune_core")
+
+
+def includes(environment):
+    return "\n".join([
+        f".include {environment.header}",
+        f".include {environment.netlist}",
+        ".include spice/puktune_core.spice",
+    ])
+
+
+def tuning_deck(environment, mode):
+    """Reset, tune and lock in one transient, then stop 0.5 us after LOCK."""
+    vdd = environment.vdd
+    half = CLOCK_PERIOD / 2
+    saved = " ".join(f"v({name})" for name in ("clk", "rst_n", "lock") + LOGIC_OUTPUTS)
+    return f"""* puktune tuning in mode {mode}
+{includes(environment)}
+.include benches/tune_ctrl.spice
+* XSPICE lowers trtol to 1 by default, which tripled the run time for no change in VCOMP
+.option method=gear xtrtol=7
+
+{sources(mode)}
+VINP inp_src 0 {VCM}
+RINP inp_src INP 50
+VINN inn_src 0 {VCM}
+RINN inn_src INN 50
+
+* Clock and reset through 50 Ohm into kit input buffers
+VCLK clk_src 0 PULSE(0 {vdd} {half} 0.3n 0.3n {half - 0.3e-9} {CLOCK_PERIOD})
+RCLK clk_src clk_pin 50
+XCLKBUF clk clk_pin vdd_bench VSS sg13g2_buf_2
+VRST rst_src 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.3e-9} {vdd})
+RRST rst_src rst_pin 50
+XRSTBUF rst_n rst_pin vdd_bench VSS sg13g2_buf_2
+
+{core_instance()}
+XLOGIC vdd_bench VSS clk rst_n decl dech decm code4 code3 code2 code1 code0 phr phi strb rboff lock_int tune_ctrl_cosim
+XLOCKBUF lock lock_int vdd_bench VSS sg13g2_buf_2
+CLOCK lock 0 50f
+
+.control
+set filetype=ascii
+save {saved} i(V{SUPPLY_NAME})
+stop when v(lock) > {vdd / 2}
+tran 0.1n {STOP_TIME} 0 {MAX_STEP}
+let finish = time[length(time) - 1] + {AFTER_LOCK}
+delete all
+stop when time > $&finish
+resume
+write tune_{mode}.raw {saved} i(V{SUPPLY_NAME})
+.endc
+.end
+"""
+
+
+def static_logic(levels, vdd):
+    """Hold the logic outputs at their locked levels."""
+    return "\n".join(f"V{name.upper()} {name} 0 {levels[name] * vdd}" for name in LOGIC_OUTPUTS)
+
+
+def small_signal_deck(environment, mode, levels, noise):
+    """Frequency response and input noise with the locked code held on the core."""
+    noise_lines = ""
+    if noise:
+        noise_lines = f"""noise v(OUTP,OUTN) VIN dec 40 10k {NOISE_STOP}
+setplot noise1
+write noise_{mode}.raw inoise_spectrum
+"""
+    return f"""* puktune response in mode {mode}
+{includes(environment)}
+
+{sources(mode)}
+* Differential input, source resistors kept out of the noise figure
+VCMIN inn_src 0 {VCM}
+VIN inp_src inn_src DC 0 AC 1
+RINP inp_src INP 50 noisy=0
+RINN inn_src INN 50 noisy=0
+
+{static_logic(levels, environment.vdd)}
+{core_instance()}
+
+.control
+set filetype=ascii
+ac dec 200 1k 20Meg
+write ac_{mode}.raw v(OUTP) v(OUTN)
+{noise_lines}.endc
+.end
+"""
+
+
+def final_levels(plot, vdd):
+    return {name: measure.logic_level(rawfile.vector(plot, f"v({name})")[-1], vdd) for name in LOGIC_OUTPUTS}
+
+
+def tune(environment, mode):
+    """Run the tuning transient and return the locked logic levels and its figures."""
+    name = f"tune_{mode}"
+    run(environment.folder, name, tuning_deck(environment, mode), [f"{name}.raw"])
+    plot = rawfile.read_plot(environment.folder / f"{name}.raw")
+    time_axis = rawfile.vector(plot, "time")
+    vdd = environment.vdd
+    cycles = measure.lock_cycles(time_axis, rawfile.vector(plot, "v(clk)"), rawfile.vector(plot, "v(rst_n)"),
+                                 rawfile.vector(plot, "v(lock)"), vdd / 2)
+    levels = final_levels(plot, vdd)
+    code = sum(levels[f"code{bit}"] << bit for bit in range(5))
+    stop = time_axis[-1]
+    current = -rawfile.vector(plot, f"i(v{SUPPLY_NAME})")
+    idd = measure.mean_current(time_axis, current, stop - AFTER_LOCK, stop)
+    return levels, {"lock_cycles": cycles, "code": code, "idd": idd}
+
+
+def respond(environment, mode, levels):
+    """Run .ac (and .noise in the 2.1 MHz mode) and return the filter figures."""
+    name = f"response_{mode}"
+    outputs = [f"ac_{mode}.raw"] + ([f"noise_{mode}.raw"] if mode == 0 else [])
+    run(environment.folder, name, small_signal_deck(environment, mode, levels, mode == 0), outputs)
+    plot = rawfile.read_plot(environment.folder / f"ac_{mode}.raw")
+    frequency = rawfile.vector(plot, "frequency").real
+    gain = measure.gain_db(rawfile.vector(plot, "v(outp)") - rawfile.vector(plot, "v(outn)"))
+    cutoff = measure.cutoff_hz(frequency, gain)
+    figures = {
+        "fc_hz": cutoff,
+        "ripple_db": measure.ripple_db(frequency, gain, cutoff),
+        "atten_db": measure.attenuation_db(frequency, gain, NOMINAL_CUTOFF[mode]),
+        "gain_db": measure.gain_at(frequency, gain, measure.REFERENCE_HZ),
+    }
+    if mode == 0:
+        noise = rawfile.read_plot(environment.folder / f"noise_{mode}.raw")
+        figures["noise_nv"] = 1e9 * measure.noise_average(noise["frequency"], rawfile.vector(noise, "inoise_spectrum"),
+                                                         measure.REFERENCE_HZ, NOMINAL_CUTOFF[0])
+    return figures
+
+
+def main():
+    started = time.time()
+    environment = Environment()
+    environment.write_spiceinit()
+    environment.link("build/rtl/tune_ctrl.vvp", "tune_ctrl.vvp")
+    print(f"tune bench at {environment.corner}, seed '{environment.seed}'", flush=True)
+
+    # Tune and measure each mode
+    for mode in (0, 1):
+        suffix = MODE_NAMES[mode]
+        levels, tuned = tune(environment, mode)
+        print(f"code_{suffix} = {tuned['code']}")
+        print(f"lock_cycles = {tuned['lock_cycles']}")
+        if mode == 0:
+            print(f"idd_2m1_ma = {1e3 * tuned['idd']:.4f}")
+        figures = respond(environment, mode, levels)
+        print(f"passband_gain_{suffix}_db = {figures['gain_db']:.3f}")
+        print(f"fc_{suffix}_hz = {figures['fc_hz']:.6g}")
+        print(f"ripple_{suffix}_db = {figures['ripple_db']:.4f}")
+        print(f"atten_{suffix}_db = {figures['atten_db']:.3f}")
+        # The noise row is judged on the extracted op-amp, so the schematic figure is printed apart
+        if mode == 0:
+            print(f"noise_2m1_schematic_nv = {figures['noise_nv']:.3f}")
+        sys.stdout.flush()
+    print(f"tune_seconds = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, rawfile.RawFileError) as error:
+        print(f"tune bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""puktune scripts: measurements on ngspice results and the tuning bench."""

@@ -1,0 +1,143 @@
+"""Filter and tuning measurements"""
+
+import numpy as np
+
+# Passband edge of the 0.5 dB design as a share of its -3 dB frequency
+RIPPLE_EDGE_RATIO = 1.059
+REFERENCE_HZ = 10e3
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made from the data given."""
+
+
+def _frequency_axis(frequency, values):
+    frequency = np.real(np.asarray(frequency)).astype(float)
+    values = np.asarray(values)
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.size != values.size:
+        raise MeasureError("frequency and values must be equal 1-D arrays of two points or more")
+    if not np.all(np.diff(frequency) > 0):
+        raise MeasureError("frequency must rise strictly")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(values)):
+        raise MeasureError("data holds values that are not finite")
+    return frequency, values
+
+
+def gain_db(response):
+    """Gain in dB of a complex response."""
+    magnitude = np.abs(np.asarray(response))
+    if np.any(magnitude <= 0):
+        raise MeasureError("response has a zero magnitude")
+    return 20 * np.log10(magnitude)
+
+
+def gain_at(frequency, gain, at_hz):
+    """Gain in dB at one frequency, interpolated on a log frequency axis."""
+    frequency, gain = _frequency_axis(frequency, gain)
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise MeasureError(f"{at_hz:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(at_hz), np.log10(frequency), gain))
+
+
+def cutoff_hz(frequency, gain, reference_hz=REFERENCE_HZ, drop_db=3.0):
+    """First frequency above the reference where the gain falls drop_db below it."""
+    frequency, gain = _frequency_axis(frequency, gain)
+    level = gain_at(frequency, gain, reference_hz) - drop_db
+
+    # Find the first crossing above the reference
+    above = frequency >= reference_hz
+    indices = np.nonzero(above)[0]
+    for index in indices[:-1]:
+        if gain[index] >= level > gain[index + 1]:
+            share = (gain[index] - level) / (gain[index] - gain[index + 1])
+            low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
+            return float(10 ** (low + share * (high - low)))
+    raise MeasureError(f"gain never falls {drop_db:g} dB below its value at {reference_hz:g} Hz")
+
+
+def ripple_db(frequency, gain, cutoff, start_hz=REFERENCE_HZ, edge_ratio=RIPPLE_EDGE_RATIO):
+    """Peak-to-peak gain from start_hz to the ripple-band edge cutoff/edge_ratio."""
+    frequency, gain = _frequency_axis(frequency, gain)
+    edge = cutoff / edge_ratio
+    if not start_hz < edge <= frequency[-1]:
+        raise MeasureError(f"ripple band {start_hz:g} to {edge:g} Hz is empty or outside the sweep")
+
+    # Take the points inside the band and both band ends
+    inside = (frequency > start_hz) & (frequency < edge)
+    band = np.concatenate(([gain_at(frequency, gain, start_hz)], gain[inside],
+                           [gain_at(frequency, gain, edge)]))
+    return float(band.max() - band.min())
+
+
+def attenuation_db(frequency, gain, nominal_cutoff_hz, reference_hz=REFERENCE_HZ, multiple=3.0):
+    """Gain at the reference less the gain at a multiple of the nominal cutoff."""
+    return gain_at(frequency, gain, reference_hz) - gain_at(frequency, gain, multiple * nominal_cutoff_hz)
+
+
+def noise_average(frequency, density, low_hz, high_hz):
+    """Density averaged in power between two frequencies, in the unit of the density."""
+    frequency, density = _frequency_axis(frequency, density)
+    density = np.real(density).astype(float)
+    if np.any(density < 0):
+        raise MeasureError("noise density is negative")
+    if not (frequency[0] <= low_hz < high_hz <= frequency[-1] * (1 + 1e-9)):
+        raise MeasureError(f"band {low_hz:g} to {high_hz:g} Hz lies outside the sweep")
+
+    # Integrate the power on the band's own grid
+    grid = np.unique(np.concatenate(([low_hz, min(high_hz, frequency[-1])],
+                                     frequency[(frequency > low_hz) & (frequency < high_hz)])))
+    power = np.interp(grid, frequency, density ** 2)
+    total = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
+    return float(np.sqrt(total / (grid[-1] - grid[0])))
+
+
+def _rising_edges(time, signal, threshold):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.size != signal.size:
+        raise MeasureError("time and signal must be equal 1-D arrays of two points or more")
+    if not np.all(np.diff(time) >= 0):
+        raise MeasureError("time must not fall")
+    high = signal > threshold
+    edges = []
+    for index in np.nonzero(~high[:-1] & high[1:])[0]:
+        share = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+        edges.append(time[index] + share * (time[index + 1] - time[index]))
+    return np.array(edges)
+
+
+def lock_cycles(time, clock, reset_n, lock, threshold):
+    """Rising clock edges from the release of reset up to the rise of LOCK."""
+    reset_edges = _rising_edges(time, reset_n, threshold)
+    lock_edges = _rising_edges(time, lock, threshold)
+    if reset_edges.size == 0:
+        raise MeasureError("reset is never released")
+    released = reset_edges[0]
+    lock_edges = lock_edges[lock_edges > released]
+    if lock_edges.size == 0:
+        raise MeasureError("LOCK never rises after reset")
+    clock_edges = _rising_edges(time, clock, threshold)
+    counted = (clock_edges > released) & (clock_edges <= lock_edges[0])
+    return int(np.count_nonzero(counted))
+
+
+def mean_current(time, current, start, stop):
+    """Mean of a current over a window, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size != current.size or time.size < 2:
+        raise MeasureError("time and current must be equal arrays of two points or more")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.unique(np.concatenate(([start, stop], time[(time > start) & (time < stop)])))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def logic_level(value, supply):
+    """Read a settled node as 0 or 1, failing where it sits between the rails."""
+    if value > 0.8 * supply:
+        return 1
+    if value < 0.2 * supply:
+        return 0
+    raise MeasureError(f"level {value:.3f} V is neither low nor high for a {supply:g} V supply")
