@@ -1,9 +1,7 @@
 Op-amp loop stability in the filter and the replica
 .include spice/puktune_core.spice
 
-* Pins of the core at code 0
-* The supply is ideal, because a series resistance there makes Newton need
-* hundreds of iterations for the operating point.
+* Core at code 0
 v0dd d0 0 {vdd}
 v0cm s0cm 0 0.35
 r0cm s0cm m0 20
@@ -31,9 +29,7 @@ r0o o0p o0n 50k
 xc0 d0 0 i0p i0n o0p o0n m0 x0rp x0rn x0lp x0ln x0hp x0hn x0mp x0mn lo
 + lo lo lo lo lo hi lo lo lo q0l q0h q0m puktune_core
 
-* Pins of the core at code 31
-* The supply is ideal, because a series resistance there makes Newton need
-* hundreds of iterations for the operating point.
+* Core at code 31
 v31dd d31 0 {vdd}
 v31cm s31cm 0 0.35
 r31cm s31cm m31 20
@@ -61,7 +57,9 @@ r31o o31p o31n 50k
 xc31 d31 0 i31p i31n o31p o31n m31 x31rp x31rn x31lp x31ln x31hp x31hn x31mp x31mn lo
 + hi hi hi hi hi hi lo lo lo q31l q31h q31m puktune_core
 
-* Static logic: 2.1 MHz mode, replica in reset with its bias on
+* Static logic, for the 2.1 MHz mode and the replica in reset with its bias on
+* The supplies and logic levels are ideal, because a series resistance in the
+* supply makes Newton need hundreds of iterations for the operating point.
 vlo lo 0 0
 vhi hi 0 {vdd}
 
@@ -121,29 +119,49 @@ ip31_6 0 xc31.xrep.xa.qp dc 0 ac 0
 in31_6 0 xc31.xrep.xa.qn dc 0 ac 0
 
 * Operating point guesses
-* Without them Newton fails, and gmin stepping leaves the decision latches
-* metastable, which then costs source stepping in every analysis.
-.nodeset v(xc0.xfilt.xa1.tail)={vdd-0.43} v(xc0.xfilt.xa1.xp)=0.42 v(xc0.xfilt.xa1.xn)=0.42 v(xc0.xfilt.xa1.vcmc)=0.43 v(xc0.xfilt.xa1.cmt)={vdd-0.35}
-.nodeset v(xc0.xfilt.xa2.tail)={vdd-0.43} v(xc0.xfilt.xa2.xp)=0.42 v(xc0.xfilt.xa2.xn)=0.42 v(xc0.xfilt.xa2.vcmc)=0.43 v(xc0.xfilt.xa2.cmt)={vdd-0.35}
-.nodeset v(xc0.xfilt.xa3.tail)={vdd-0.43} v(xc0.xfilt.xa3.xp)=0.42 v(xc0.xfilt.xa3.xn)=0.42 v(xc0.xfilt.xa3.vcmc)=0.43 v(xc0.xfilt.xa3.cmt)={vdd-0.35}
-.nodeset v(xc0.xfilt.xa4.tail)={vdd-0.43} v(xc0.xfilt.xa4.xp)=0.42 v(xc0.xfilt.xa4.xn)=0.42 v(xc0.xfilt.xa4.vcmc)=0.43 v(xc0.xfilt.xa4.cmt)={vdd-0.35}
-.nodeset v(xc0.xfilt.xa5.tail)={vdd-0.43} v(xc0.xfilt.xa5.xp)=0.42 v(xc0.xfilt.xa5.xn)=0.42 v(xc0.xfilt.xa5.vcmc)=0.43 v(xc0.xfilt.xa5.cmt)={vdd-0.35}
-.nodeset v(xc0.xrep.xa.tail)={vdd-0.43} v(xc0.xrep.xa.xp)=0.42 v(xc0.xrep.xa.xn)=0.42 v(xc0.xrep.xa.vcmc)=0.43 v(xc0.xrep.xa.cmt)={vdd-0.35}
-.nodeset v(xc0.xbias.vn)=0.35 v(xc0.xbias.vp)={vdd-0.41}
-+ v(xc0.ib1)={vdd-0.47} v(xc0.ib2)={vdd-0.47} v(xc0.ib3)={vdd-0.47} v(xc0.ib4)={vdd-0.47} v(xc0.ib5)={vdd-0.47} v(xc0.ibr)={vdd-0.47}
+* Newton from zero fails at most corners, and gmin stepping leaves the
+* decision latches metastable, which then costs source stepping in every
+* analysis. Every node of the signal path is set to VCM, and the logic to its
+* static level.
+.nodeset v(xc0.xfilt.xa1.dp)=0.35 v(xc0.xfilt.xa1.dn)=0.35 v(xc0.xfilt.xa1.qp)=0.35 v(xc0.xfilt.xa1.qn)=0.35 v(xc0.xfilt.xa1.vcms)=0.35
++ v(xc0.xfilt.xa1.tail)=0.8 v(xc0.xfilt.xa1.xp)=0.45 v(xc0.xfilt.xa1.xn)=0.45 v(xc0.xfilt.xa1.vcmc)=0.44 v(xc0.xfilt.xa1.cmt)=0.87
+.nodeset v(xc0.xfilt.xa2.dp)=0.35 v(xc0.xfilt.xa2.dn)=0.35 v(xc0.xfilt.xa2.qp)=0.35 v(xc0.xfilt.xa2.qn)=0.35 v(xc0.xfilt.xa2.vcms)=0.35
++ v(xc0.xfilt.xa2.tail)=0.8 v(xc0.xfilt.xa2.xp)=0.45 v(xc0.xfilt.xa2.xn)=0.45 v(xc0.xfilt.xa2.vcmc)=0.44 v(xc0.xfilt.xa2.cmt)=0.87
+.nodeset v(xc0.xfilt.xa3.dp)=0.35 v(xc0.xfilt.xa3.dn)=0.35 v(xc0.xfilt.xa3.qp)=0.35 v(xc0.xfilt.xa3.qn)=0.35 v(xc0.xfilt.xa3.vcms)=0.35
++ v(xc0.xfilt.xa3.tail)=0.8 v(xc0.xfilt.xa3.xp)=0.45 v(xc0.xfilt.xa3.xn)=0.45 v(xc0.xfilt.xa3.vcmc)=0.44 v(xc0.xfilt.xa3.cmt)=0.87
+.nodeset v(xc0.xfilt.xa4.dp)=0.35 v(xc0.xfilt.xa4.dn)=0.35 v(xc0.xfilt.xa4.qp)=0.35 v(xc0.xfilt.xa4.qn)=0.35 v(xc0.xfilt.xa4.vcms)=0.35
++ v(xc0.xfilt.xa4.tail)=0.8 v(xc0.xfilt.xa4.xp)=0.45 v(xc0.xfilt.xa4.xn)=0.45 v(xc0.xfilt.xa4.vcmc)=0.44 v(xc0.xfilt.xa4.cmt)=0.87
+.nodeset v(xc0.xfilt.xa5.dp)=0.35 v(xc0.xfilt.xa5.dn)=0.35 v(xc0.xfilt.xa5.qp)=0.35 v(xc0.xfilt.xa5.qn)=0.35 v(xc0.xfilt.xa5.vcms)=0.35
++ v(xc0.xfilt.xa5.tail)=0.8 v(xc0.xfilt.xa5.xp)=0.45 v(xc0.xfilt.xa5.xn)=0.45 v(xc0.xfilt.xa5.vcmc)=0.44 v(xc0.xfilt.xa5.cmt)=0.87
+.nodeset v(xc0.xrep.xa.dp)=0.35 v(xc0.xrep.xa.dn)=0.35 v(xc0.xrep.xa.qp)=0.35 v(xc0.xrep.xa.qn)=0.35 v(xc0.xrep.xa.vcms)=0.35
++ v(xc0.xrep.xa.tail)=0.8 v(xc0.xrep.xa.xp)=0.45 v(xc0.xrep.xa.xn)=0.45 v(xc0.xrep.xa.vcmc)=0.44 v(xc0.xrep.xa.cmt)=0.87
+.nodeset v(xc0.xfilt.op1)=0.35 v(xc0.xfilt.on1)=0.35 v(xc0.xfilt.op2)=0.35 v(xc0.xfilt.on2)=0.35 v(xc0.xfilt.op3)=0.35 v(xc0.xfilt.on3)=0.35 v(xc0.xfilt.op4)=0.35 v(xc0.xfilt.on4)=0.35
++ v(o0p)=0.35 v(o0n)=0.35
+.nodeset v(xc0.xfilt.vp1)=0.35 v(xc0.xfilt.vn1)=0.35 v(xc0.xfilt.vp2)=0.35 v(xc0.xfilt.vn2)=0.35 v(xc0.xfilt.vp3)=0.35 v(xc0.xfilt.vn3)=0.35 v(xc0.xfilt.vp4)=0.35 v(xc0.xfilt.vn4)=0.35 v(xc0.xfilt.vp5)=0.35 v(xc0.xfilt.vn5)=0.35
+.nodeset v(xc0.voutp)=0.35 v(xc0.voutn)=0.35 v(xc0.xrep.vgp)=0.35 v(xc0.xrep.vgn)=0.35
++ v(xc0.xrep.cpp)=0.35 v(xc0.xrep.cpn)=0.35 v(xc0.xrep.gsp)=0.35 v(xc0.xrep.gsn)=0.35
 .nodeset v(xc0.b0)=0 v(xc0.b1)=0 v(xc0.b2)=0 v(xc0.b3)=0 v(xc0.b4)=0
 + v(xc0.b0n)={vdd} v(xc0.b1n)={vdd} v(xc0.b2n)={vdd} v(xc0.b3n)={vdd} v(xc0.b4n)={vdd}
 .nodeset v(xc0.en)={vdd} v(xc0.eng)=0 v(xc0.phrb)={vdd} v(xc0.phrn)=0 v(xc0.phib)=0
 + v(xc0.strbb)=0 v(xc0.rboffb)=0 v(xc0.xrep.enr)={vdd}
 .nodeset v(q0l)=0 v(q0h)=0 v(q0m)=0 v(xc0.lqn)={vdd} v(xc0.hqn)={vdd} v(xc0.mqn)={vdd}
-.nodeset v(xc31.xfilt.xa1.tail)={vdd-0.43} v(xc31.xfilt.xa1.xp)=0.42 v(xc31.xfilt.xa1.xn)=0.42 v(xc31.xfilt.xa1.vcmc)=0.43 v(xc31.xfilt.xa1.cmt)={vdd-0.35}
-.nodeset v(xc31.xfilt.xa2.tail)={vdd-0.43} v(xc31.xfilt.xa2.xp)=0.42 v(xc31.xfilt.xa2.xn)=0.42 v(xc31.xfilt.xa2.vcmc)=0.43 v(xc31.xfilt.xa2.cmt)={vdd-0.35}
-.nodeset v(xc31.xfilt.xa3.tail)={vdd-0.43} v(xc31.xfilt.xa3.xp)=0.42 v(xc31.xfilt.xa3.xn)=0.42 v(xc31.xfilt.xa3.vcmc)=0.43 v(xc31.xfilt.xa3.cmt)={vdd-0.35}
-.nodeset v(xc31.xfilt.xa4.tail)={vdd-0.43} v(xc31.xfilt.xa4.xp)=0.42 v(xc31.xfilt.xa4.xn)=0.42 v(xc31.xfilt.xa4.vcmc)=0.43 v(xc31.xfilt.xa4.cmt)={vdd-0.35}
-.nodeset v(xc31.xfilt.xa5.tail)={vdd-0.43} v(xc31.xfilt.xa5.xp)=0.42 v(xc31.xfilt.xa5.xn)=0.42 v(xc31.xfilt.xa5.vcmc)=0.43 v(xc31.xfilt.xa5.cmt)={vdd-0.35}
-.nodeset v(xc31.xrep.xa.tail)={vdd-0.43} v(xc31.xrep.xa.xp)=0.42 v(xc31.xrep.xa.xn)=0.42 v(xc31.xrep.xa.vcmc)=0.43 v(xc31.xrep.xa.cmt)={vdd-0.35}
-.nodeset v(xc31.xbias.vn)=0.35 v(xc31.xbias.vp)={vdd-0.41}
-+ v(xc31.ib1)={vdd-0.47} v(xc31.ib2)={vdd-0.47} v(xc31.ib3)={vdd-0.47} v(xc31.ib4)={vdd-0.47} v(xc31.ib5)={vdd-0.47} v(xc31.ibr)={vdd-0.47}
+.nodeset v(xc31.xfilt.xa1.dp)=0.35 v(xc31.xfilt.xa1.dn)=0.35 v(xc31.xfilt.xa1.qp)=0.35 v(xc31.xfilt.xa1.qn)=0.35 v(xc31.xfilt.xa1.vcms)=0.35
++ v(xc31.xfilt.xa1.tail)=0.8 v(xc31.xfilt.xa1.xp)=0.45 v(xc31.xfilt.xa1.xn)=0.45 v(xc31.xfilt.xa1.vcmc)=0.44 v(xc31.xfilt.xa1.cmt)=0.87
+.nodeset v(xc31.xfilt.xa2.dp)=0.35 v(xc31.xfilt.xa2.dn)=0.35 v(xc31.xfilt.xa2.qp)=0.35 v(xc31.xfilt.xa2.qn)=0.35 v(xc31.xfilt.xa2.vcms)=0.35
++ v(xc31.xfilt.xa2.tail)=0.8 v(xc31.xfilt.xa2.xp)=0.45 v(xc31.xfilt.xa2.xn)=0.45 v(xc31.xfilt.xa2.vcmc)=0.44 v(xc31.xfilt.xa2.cmt)=0.87
+.nodeset v(xc31.xfilt.xa3.dp)=0.35 v(xc31.xfilt.xa3.dn)=0.35 v(xc31.xfilt.xa3.qp)=0.35 v(xc31.xfilt.xa3.qn)=0.35 v(xc31.xfilt.xa3.vcms)=0.35
++ v(xc31.xfilt.xa3.tail)=0.8 v(xc31.xfilt.xa3.xp)=0.45 v(xc31.xfilt.xa3.xn)=0.45 v(xc31.xfilt.xa3.vcmc)=0.44 v(xc31.xfilt.xa3.cmt)=0.87
+.nodeset v(xc31.xfilt.xa4.dp)=0.35 v(xc31.xfilt.xa4.dn)=0.35 v(xc31.xfilt.xa4.qp)=0.35 v(xc31.xfilt.xa4.qn)=0.35 v(xc31.xfilt.xa4.vcms)=0.35
++ v(xc31.xfilt.xa4.tail)=0.8 v(xc31.xfilt.xa4.xp)=0.45 v(xc31.xfilt.xa4.xn)=0.45 v(xc31.xfilt.xa4.vcmc)=0.44 v(xc31.xfilt.xa4.cmt)=0.87
+.nodeset v(xc31.xfilt.xa5.dp)=0.35 v(xc31.xfilt.xa5.dn)=0.35 v(xc31.xfilt.xa5.qp)=0.35 v(xc31.xfilt.xa5.qn)=0.35 v(xc31.xfilt.xa5.vcms)=0.35
++ v(xc31.xfilt.xa5.tail)=0.8 v(xc31.xfilt.xa5.xp)=0.45 v(xc31.xfilt.xa5.xn)=0.45 v(xc31.xfilt.xa5.vcmc)=0.44 v(xc31.xfilt.xa5.cmt)=0.87
+.nodeset v(xc31.xrep.xa.dp)=0.35 v(xc31.xrep.xa.dn)=0.35 v(xc31.xrep.xa.qp)=0.35 v(xc31.xrep.xa.qn)=0.35 v(xc31.xrep.xa.vcms)=0.35
++ v(xc31.xrep.xa.tail)=0.8 v(xc31.xrep.xa.xp)=0.45 v(xc31.xrep.xa.xn)=0.45 v(xc31.xrep.xa.vcmc)=0.44 v(xc31.xrep.xa.cmt)=0.87
+.nodeset v(xc31.xfilt.op1)=0.35 v(xc31.xfilt.on1)=0.35 v(xc31.xfilt.op2)=0.35 v(xc31.xfilt.on2)=0.35 v(xc31.xfilt.op3)=0.35 v(xc31.xfilt.on3)=0.35 v(xc31.xfilt.op4)=0.35 v(xc31.xfilt.on4)=0.35
++ v(o31p)=0.35 v(o31n)=0.35
+.nodeset v(xc31.xfilt.vp1)=0.35 v(xc31.xfilt.vn1)=0.35 v(xc31.xfilt.vp2)=0.35 v(xc31.xfilt.vn2)=0.35 v(xc31.xfilt.vp3)=0.35 v(xc31.xfilt.vn3)=0.35 v(xc31.xfilt.vp4)=0.35 v(xc31.xfilt.vn4)=0.35 v(xc31.xfilt.vp5)=0.35 v(xc31.xfilt.vn5)=0.35
+.nodeset v(xc31.voutp)=0.35 v(xc31.voutn)=0.35 v(xc31.xrep.vgp)=0.35 v(xc31.xrep.vgn)=0.35
++ v(xc31.xrep.cpp)=0.35 v(xc31.xrep.cpn)=0.35 v(xc31.xrep.gsp)=0.35 v(xc31.xrep.gsn)=0.35
 .nodeset v(xc31.b0)={vdd} v(xc31.b1)={vdd} v(xc31.b2)={vdd} v(xc31.b3)={vdd} v(xc31.b4)={vdd}
 + v(xc31.b0n)=0 v(xc31.b1n)=0 v(xc31.b2n)=0 v(xc31.b3n)=0 v(xc31.b4n)=0
 .nodeset v(xc31.en)={vdd} v(xc31.eng)=0 v(xc31.phrb)={vdd} v(xc31.phrn)=0 v(xc31.phib)=0
@@ -168,7 +186,7 @@ set inp31 = ( xc31.xfilt.vp1 xc31.xfilt.vp2 xc31.xfilt.vp3 xc31.xfilt.vp4 xc31.x
 set inn31 = ( xc31.xfilt.vn1 xc31.xfilt.vn2 xc31.xfilt.vn3 xc31.xfilt.vn4 xc31.xfilt.vn5 xc31.xrep.vgn )
 set labels = ( int1 int2 int3 int4 int5 replica )
 
-* Operating point
+* Check the operating point
 op
 let cm0 = v(xc0.xfilt.op3)
 let cm31 = v(xc31.xrep.xa.qp)
@@ -208,10 +226,14 @@ foreach pos 1 2 3 4 5 6
     let igain0 = -ret0/(ret0 + 1 + $sign*$sign)
     let igain31 = -ret31/(ret31 + 1 + $sign*$sign)
 
-    * Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2)
+    * Combine both injections (Middlebrook)
     let loop0 = (ac1.vgain0*igain0 - 1)/(ac1.vgain0 + igain0 + 2)
     let loop31 = (ac1.vgain31*igain31 - 1)/(ac1.vgain31 + igain31 + 2)
     let logf = log10(real(frequency))
+    let kgbw = 0
+    while real(frequency[kgbw]) lt 2e6
+      let kgbw = kgbw + 1
+    end
 
     foreach code 0 31
       let loop = loop$code
@@ -219,7 +241,8 @@ foreach pos 1 2 3 4 5 6
       let phase = 180/pi*cph(loop)
       let npoints = length(mag)
 
-      * Worst margin over every 0 dB crossing; none gives 0 deg
+      * Keep the worst margin over every 0 dB crossing
+      * A loop without a crossing, or below 0 dB from the start, gives 0 deg.
       let margin = 0
       let ugf = 0
       let crossings = 0
@@ -245,12 +268,27 @@ foreach pos 1 2 3 4 5 6
       let low = mag[0]
 
       if $sign lt 0
-        let opgain = db(ac1.amp$code)
-        let dcgain = opgain[0]
         echo "dm_pm_$labels[$pos]_code{$code}_deg = $&margin"
         echo "dm_ugf_$labels[$pos]_code{$code}_mhz = $&ugf"
-        echo "info: $labels[$pos] code $code, loop gain at 10 kHz $&low dB, op-amp gain at 10 kHz $&dcgain dB, $&crossings crossings"
+        echo "info: $labels[$pos] code $code, loop gain at 10 kHz $&low dB, $&crossings crossings"
         echo "dm_pm_deg = $&margin"
+        if $pos lt 6
+          * Report the loaded op-amp gain, input to second-stage drain
+          let opgain = ac1.amp$code
+          let dcgain = db(opgain[0])
+          let gbw = abs(opgain[kgbw])*real(frequency[kgbw])/1e6
+          let opdb = db(opgain)
+          let unity = 0
+          let j = 1
+          while j < npoints
+            if (opdb[j-1] ge 0) and (opdb[j] lt 0) and (unity eq 0)
+              let part = opdb[j-1]/(opdb[j-1] - opdb[j])
+              let unity = 10^(logf[j-1] + part*(logf[j] - logf[j-1]))/1e6
+            end
+            let j = j + 1
+          end
+          echo "info: $labels[$pos] code $code, op-amp gain $&dcgain dB at 10 kHz, gain-bandwidth $&gbw MHz at 2 MHz, unity gain at $&unity MHz"
+        end
       else
         echo "cm_pm_$labels[$pos]_code{$code}_deg = $&margin"
         echo "cm_ugf_$labels[$pos]_code{$code}_mhz = $&ugf"

@@ -26,10 +26,10 @@ C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=VP}
 C {lab_pin.sym} 220 -270 0 0 {name=l7 lab=VN}
 C {lab_pin.sym} 220 -300 0 0 {name=l8 lab=VR}
 T {K = 4} 160 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 -300 0 0 {name=R1 w=1u l=28u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 -300 0 0 {name=R1 w=1u l=27.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -330 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 440 -270 0 0 {name=l10 lab=VR}
-T {sets gm} 400 -255 0 0 0.2 0.2 {}
+T {sets gm, 10 uA at tt} 400 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l11 lab=VP}
 C {lab_pin.sym} 580 -300 0 0 {name=l12 lab=VN}
@@ -89,11 +89,13 @@ C {lab_pin.sym} 820 -130 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 780 -100 0 0 {name=l48 lab=RBOFF}
 C {lab_pin.sym} 820 -70 0 0 {name=l49 lab=RON}
 C {lab_pin.sym} 820 -100 0 0 {name=l50 lab=VDD}
+T {static inverter, minimum} 760 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l51 lab=RON}
 C {lab_pin.sym} 980 -100 0 0 {name=l52 lab=RBOFF}
 C {lab_pin.sym} 1020 -70 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 1020 -100 0 0 {name=l54 lab=VSS}
+T {static inverter, minimum} 960 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M14 l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l56 lab=VSS}
@@ -105,6 +107,7 @@ C {lab_pin.sym} 1420 -130 0 0 {name=l59 lab=SU}
 C {lab_pin.sym} 1380 -100 0 0 {name=l60 lab=VN}
 C {lab_pin.sym} 1420 -70 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1420 -100 0 0 {name=l62 lab=VSS}
+T {run sense, beats M14} 1360 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M16 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l63 lab=VP}
 C {lab_pin.sym} -20 100 0 0 {name=l64 lab=SU}

@@ -84,11 +84,13 @@ C {lab_pin.sym} 620 -130 0 0 {name=l45 lab=CMT}
 C {lab_pin.sym} 580 -100 0 0 {name=l46 lab=VCMS}
 C {lab_pin.sym} 620 -70 0 0 {name=l47 lab=VCMC}
 C {lab_pin.sym} 620 -100 0 0 {name=l48 lab=CMT}
+T {CMFB pair, small input cap} 560 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M11 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l49 lab=CMT}
 C {lab_pin.sym} 780 -100 0 0 {name=l50 lab=VCM}
 C {lab_pin.sym} 820 -70 0 0 {name=l51 lab=CMD}
 C {lab_pin.sym} 820 -100 0 0 {name=l52 lab=CMT}
+T {matches M10} 760 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M12 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l53 lab=VCMC}
 C {lab_pin.sym} 980 -100 0 0 {name=l54 lab=VCMC}
@@ -117,14 +119,14 @@ C {sg13g2_pr/cap_cmim.sym} 440 100 0 0 {name=C2 model=cap_cmim w=11.5u l=11.5u m
 C {lab_pin.sym} 440 70 0 0 {name=l67 lab=QN}
 C {lab_pin.sym} 440 130 0 0 {name=l68 lab=VCMS}
 T {sense zero} 400 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 100 0 0 {name=C3 model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 100 0 0 {name=C3 model=cap_cmim w=46.8u l=46.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 70 0 0 {name=l69 lab=DP}
 C {lab_pin.sym} 640 130 0 0 {name=l70 lab=ZP}
-T {Miller} 600 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 100 0 0 {name=C4 model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
+T {Miller, 125 MHz GBW at tt} 600 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 100 0 0 {name=C4 model=cap_cmim w=46.8u l=46.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 70 0 0 {name=l71 lab=DN}
 C {lab_pin.sym} 840 130 0 0 {name=l72 lab=ZN}
-T {Miller} 800 145 0 0 0.2 0.2 {}
+T {Miller, 125 MHz GBW at tt} 800 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 100 0 0 {name=R3 w=2u l=4.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 70 0 0 {name=l73 lab=ZP}
 C {lab_pin.sym} 1040 130 0 0 {name=l74 lab=XP}
@@ -144,9 +146,11 @@ T {loop probe} 0 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=R7 w=20u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l81 lab=QP}
 C {lab_pin.sym} 240 330 0 0 {name=l82 lab=OUTP}
+T {pin strap, wide for low R} 200 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 300 0 0 {name=R8 w=20u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 270 0 0 {name=l83 lab=QN}
 C {lab_pin.sym} 440 330 0 0 {name=l84 lab=OUTN}
+T {pin strap, wide for low R} 400 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 300 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 640 270 0 0 {name=l85 lab=XP}
 C {lab_pin.sym} 640 330 0 0 {name=l86 lab=VSS}
