@@ -61,7 +61,8 @@ save vdd xc.xfilt.op1 xc.xfilt.on1 xc.xfilt.op2 xc.xfilt.on2 xc.xfilt.op3 xc.xfi
 + @n.xc.xfilt.xa1.xmb.nsg13_lv_pmos[ids] @n.xc.xfilt.xa2.xmb.nsg13_lv_pmos[ids]
 + @n.xc.xfilt.xa3.xmb.nsg13_lv_pmos[ids] @n.xc.xfilt.xa4.xmb.nsg13_lv_pmos[ids]
 + @n.xc.xfilt.xa5.xmb.nsg13_lv_pmos[ids] @n.xc.xrep.xa.xmb.nsg13_lv_pmos[ids]
-tran 5n 40u 0 20n
+* Start with every node at 0 V, as at power-up
+tran 5n 40u 0 20n uic
 
 * Bias current of every op-amp, taken in its input diode
 let bias1 = abs(@n.xc.xfilt.xa1.xmb.nsg13_lv_pmos[ids])

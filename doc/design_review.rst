@@ -77,7 +77,7 @@ Second review
      - serious
      - RST_N must stay low for at least 10 µs after VDD is valid and at every re-tune. The logic holds the replica bias on while RST_N is low.
      - The pin rule in the user guide; ``startup`` for the settling time; a transistor re-tune from LOCK.
-     - RETUNE_STATUS
+     - ``startup`` run at every corner (settle_us at most 0.78 µs); one transistor re-tune at tt, outside CI, with RST_N low for 1 µs from 0.5 µs after LOCK, locked the same code 11 with every VCOMP within 0.05 mV
    * - In the 760 kHz mode the filter's virtual-ground conductance is 2.763 times lower than the replica's, so the finite-bandwidth term that tuning removes is too large and the cutoff lands 1.3 to 2.6% high.
      - serious
      - The replica's second string to VCM is switched off when MODE is 1 (ENG is the inverse of MODE), and each mode is tuned on its own, in ``tune`` as well.
@@ -102,4 +102,4 @@ Second review
      - serious
      - The replica in RESET at codes 0 and 31 is part of ``stability``, for both the differential and the CMFB loop.
      - ``opamp_dm_pm`` and ``opamp_cm_pm`` at every corner.
-     - STAB_STATUS
+     - run, met at every corner (worst CMFB margin 49.6° in the replica at ff_hot)

@@ -25,3 +25,21 @@ The first tuning transient took 115 s for 1.6 µs, which would make one `tune` r
 Cause: ngspice lowers the transient tolerance trtol to 1 whenever XSPICE devices are present, and the 0.5 ns step limit of the plan forced more steps still.
 
 Fix: `.option xtrtol=7` and a 5 ns step limit, since the clock edges set the step anyway. VCOMP at each measurement moved by less than 0.1 mV, and 2.3 µs of tuning took 33 s instead of 38 s with a 2 ns limit. A whole `tune` run (both modes) takes about 1.9 minutes, which is still above the 1.5 minutes that the plan allows.
+
+## Stability bench slow and broken
+
+The first `stability` deck ran 10.6 minutes at tt and then aborted. Vectors of earlier plots were named with a syntax that ngspice does not take, the replica was selected by a numeric compare of a string, and every `ac` fell back to source stepping for its operating point.
+
+Fix: the deck was rewritten around two copies of `puktune_core` (codes 0 and 31) with Middlebrook double injection at each op-amp's probe resistor. Every signal node has a nodeset at VCM, the op-amp internals have corner-neutral nodesets and the decision latches start at their static levels. The operating point now converges directly at every corner, and a corner takes 67 to 87 s.
+
+## Operating point left the decision latches metastable
+
+With the signal nodes starting at 0 V, Newton iteration found no solution at ss_cold, and gmin stepping left the NOR latches of the decisions halfway. The nodesets above cured it. A 0.1 Ω supply resistance in the stability deck also made the operating point take about 500 iterations, so that deck uses a plain supply source.
+
+## First stage under its current budget
+
+The op-amp's first stage drew 149.7 µA per side at tt against the budget of at least 150 µA. The bias resistor was shortened from 28 to 27.6 µm (152 µA per side, 878 µA per op-amp), and the Miller capacitors were enlarged from 46 to 46.8 µm square to take back the rise in unity-gain frequency.
+
+## Unity-gain frequency outside its window (open)
+
+The plan holds every op-amp's unity-gain frequency in its loop to 80 to 160 MHz. INT5, with its 2 pF pin load, reaches unity gain at 67 MHz at ss_cold, and the gain-bandwidth at 2 MHz is 165 to 167 MHz at ff_hot. The corner spread of about 1.9 and the spread between integrators together exceed the window of 2. The ripple rows, which this window protects, are met at every corner (0.55 to 0.62 dB), so the window is kept as an open budget item rather than chased.
