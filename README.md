@@ -15,20 +15,25 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-Every figure below comes from transistor-level schematics (xschem netlists with estimated wire loads), with the tuning logic acting through d_cosim in the same ngspice run. Nothing has been drawn or extracted yet. Each corner was run once with `signoff sim signoff/puktune.toml tune --corner CORNER --samples 0`.
+Every figure below comes from transistor-level schematics (xschem netlists with estimated wire loads), with the tuning logic acting through d_cosim in the same ngspice run. Nothing has been drawn or extracted yet. The figures are those of `signoff run signoff/puktune.toml` (fixed seeds) on the design as committed with this table.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
 | Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.088 MHz | 2.088 MHz | 2.089 MHz | 2.112 MHz |
 | Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 770.4 kHz | 774.2 kHz | 756.2 kHz | 763.0 kHz |
-| Passband ripple, 2.1 MHz mode | at most 1 dB | 0.56 dB | 0.62 dB | 0.61 dB | 0.55 dB |
-| Passband ripple, 760 kHz mode | at most 1 dB | 0.52 dB | 0.57 dB | 0.57 dB | 0.53 dB |
-| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 63.8 dB | 63.9 dB | 63.8 dB | 63.4 dB |
+| Passband ripple, 2.1 MHz mode | at most 1 dB | 0.53 dB | 0.64 dB | 0.60 dB | 0.57 dB |
+| Passband ripple, 760 kHz mode | at most 1 dB | 0.52 dB | 0.58 dB | 0.56 dB | 0.54 dB |
+| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 63.9 dB | 64.0 dB | 63.8 dB | 63.4 dB |
 | Attenuation at 3 fc, 760 kHz mode | at least 50 dB | 63.3 dB | 63.1 dB | 64.0 dB | 63.7 dB |
 | Lock, reference cycles | at most 64 | 28 | 31 | 34 | 28 |
-| Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.38 mA | 2.62 mA | 6.60 mA | 3.96 mA |
+| Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.45 mA | | | |
+| Differential loop phase margin, worst op-amp | at least 60° | 74.8° | 75.9° | 69.9° | 70.8° |
+| CMFB loop phase margin, worst op-amp | at least 45° | 57.1° | 65.1° | 49.6° | 55.1° |
+| Start-up settling after the supply ramp | at most 10 µs | 0.72 µs | 0.78 µs | 0.63 µs | 0.71 µs |
 | Tuned code, 2.1 / 760 kHz mode | | 11 / 11 | 0 / 0 | 28 / 29 | 11 / 12 |
-| Input noise, schematic op-amp | see below | 45.6 nV/√Hz | 42.8 nV/√Hz | 46.4 nV/√Hz | 53.1 nV/√Hz |
+| Input noise, schematic op-amp | see below | 45.5 nV/√Hz | 42.8 nV/√Hz | 46.4 nV/√Hz | 53.0 nV/√Hz |
+
+With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 9 to 14 and the cutoff ranged from 1.959 to 2.179 MHz, so one sample misses the limit. The 760 kHz mode ranged from 722.6 to 786.6 kHz and met it. The spread comes from the comparator's offset, which is about six times its budget, and this row is on the pending list.
 
 The noise limit of 60 nV/√Hz applies to the extracted op-amp, which does not exist yet. The schematic figure is printed as `noise_2m1_schematic_nv` and judges nothing. The supply current is specified at tt only.
 

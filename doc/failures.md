@@ -43,3 +43,11 @@ The op-amp's first stage drew 149.7 µA per side at tt against the budget of at 
 ## Unity-gain frequency outside its window (open)
 
 The plan holds every op-amp's unity-gain frequency in its loop to 80 to 160 MHz. INT5, with its 2 pF pin load, reaches unity gain at 67 MHz at ss_cold, and the gain-bandwidth at 2 MHz is 165 to 167 MHz at ff_hot. The corner spread of about 1.9 and the spread between integrators together exceed the window of 2. The ripple rows, which this window protects, are met at every corner (0.55 to 0.62 dB), so the window is kept as an open budget item rather than chased.
+
+## Tuned cutoff spread by comparator offset (open)
+
+With the kit's mismatch models, 16 samples of `tune` at tt locked codes 9 to 14 in the 2.1 MHz mode, and sample 2 gave 1.959 MHz, outside the limit (run `signoff run`, schematic). The filter's own mismatch moves the cutoff by less than 0.1%, so the spread is in the tuning.
+
+Cause: the comparator's input-referred offset, measured alone at 8 seeds with a slow input ramp, was 6.1, 9.1, -9.5, -6.5, -0.7, 1.3, 3.2 and -1.7 mV (σ about 6 mV) against the budget of 1 mV. The four input devices share one tail, so most of the current is likely carried by the two with the lower gates, and the latch decides after little pre-amplification. Larger input devices (32/4 µm) stopped the cell from deciding at all within the strobe.
+
+Fix: not found yet. This is the first recorded attempt. The comparator needs more gain ahead of the latch, or a front end that holds the inputs during the strobe, with its kick still cancelled.
