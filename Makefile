@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/tune_ctrl.sv rtl/tune_ctrl_cosim.sv
 
-.PHONY: all netlists rtl tune check test signoff pending clean
+.PHONY: all netlists rtl tune check test signoff pending clean swing crossings FORCE
 
 all: netlists rtl
 
@@ -51,6 +51,41 @@ check: all
 		$(MAKE) --no-print-directory $$part || exit 1; \
 		echo "== make $$part took $$(( $$(date +%s) - start )) s"; \
 	done
+
+# Runs outside CI, recorded in doc/crossings.md
+SWING_OUT ?= build/swing
+CROSSINGS_OUT ?= build/crossings
+JOBS ?= 2
+CROSSING_BENCHES := tune stability startup offset
+CROSSINGS := ff_low_supply ss_low_rc ff_high_rc tt_high_r
+CROSSING_ff_low_supply := --corner ff_hot --at vdd=1.08 --at temp=85
+CROSSING_ss_low_rc := --corner ss_cold --at rsh_rppd=221.0 --at cap_carea=1.275e-15
+CROSSING_ff_high_rc := --corner ff_hot --at rsh_rppd=299.0 --at cap_carea=1.725e-15
+# R at +7.5% against the kit's typical 260 ohm/sq, which makes the coarse search reverse
+CROSSING_tt_high_r := --corner tt --at rsh_rppd=279.5
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS_OUT)/$(crossing)/$(bench)))
+
+swing: all
+	signoff sim signoff/puktune.toml swing --corner tt,ss_cold -j $(JOBS) --out $(SWING_OUT); \
+	git describe --always --dirty > $(SWING_OUT)/source.txt || echo unknown > $(SWING_OUT)/source.txt; \
+	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --check swing
+
+# Run every bench at every crossing, then write the document, failures too
+crossings: all
+	@rm -rf $(CROSSINGS_OUT) && mkdir -p $(CROSSINGS_OUT)
+	@git describe --always --dirty > $(CROSSINGS_OUT)/source.txt || echo unknown > $(CROSSINGS_OUT)/source.txt
+	@$(MAKE) --no-print-directory -j $(JOBS) $(CROSSING_RUNS)
+	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --check crossings
+
+# One bench at one crossing, its output kept beside the folder that signoff empties
+# signoff sim exits non-zero on a missed row as well, so the document tells the two apart.
+$(CROSSINGS_OUT)/%: FORCE
+	@echo "crossing $*"
+	@mkdir -p $(dir $@)
+	@signoff sim signoff/puktune.toml $(notdir $*) $(CROSSING_$(patsubst %/,%,$(dir $*))) --samples 0 \
+		--out $@ > $@.log 2>&1; echo "crossing $* finished with exit status $$?"
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -58,19 +58,20 @@ set num_threads=1
 
 save vdd xc.xfilt.op1 xc.xfilt.on1 xc.xfilt.op2 xc.xfilt.on2 xc.xfilt.op3 xc.xfilt.on3
 + xc.xfilt.op4 xc.xfilt.on4 outp outn xc.voutp xc.voutn
-+ @n.xc.xfilt.xa1.xmb.nsg13_lv_pmos[ids] @n.xc.xfilt.xa2.xmb.nsg13_lv_pmos[ids]
-+ @n.xc.xfilt.xa3.xmb.nsg13_lv_pmos[ids] @n.xc.xfilt.xa4.xmb.nsg13_lv_pmos[ids]
-+ @n.xc.xfilt.xa5.xmb.nsg13_lv_pmos[ids] @n.xc.xrep.xa.xmb.nsg13_lv_pmos[ids]
++ @n.xc.xbias.xm5.nsg13_lv_nmos[ids] @n.xc.xbias.xm6.nsg13_lv_nmos[ids]
++ @n.xc.xbias.xm7.nsg13_lv_nmos[ids] @n.xc.xbias.xm8.nsg13_lv_nmos[ids]
++ @n.xc.xbias.xm9.nsg13_lv_nmos[ids] @n.xc.xbias.xm10.nsg13_lv_nmos[ids]
 * Start with every node at 0 V, as at power-up
 tran 5n 40u 0 20n uic
 
-* Bias current of every op-amp, taken in its input diode
-let bias1 = abs(@n.xc.xfilt.xa1.xmb.nsg13_lv_pmos[ids])
-let bias2 = abs(@n.xc.xfilt.xa2.xmb.nsg13_lv_pmos[ids])
-let bias3 = abs(@n.xc.xfilt.xa3.xmb.nsg13_lv_pmos[ids])
-let bias4 = abs(@n.xc.xfilt.xa4.xmb.nsg13_lv_pmos[ids])
-let bias5 = abs(@n.xc.xfilt.xa5.xmb.nsg13_lv_pmos[ids])
-let bias6 = abs(@n.xc.xrep.xa.xmb.nsg13_lv_pmos[ids])
+* Bias current of every op-amp, taken at its mirror device in the bias cell
+* The op-amp's own devices are renumbered once it is extracted, while bias stays a schematic.
+let bias1 = abs(@n.xc.xbias.xm5.nsg13_lv_nmos[ids])
+let bias2 = abs(@n.xc.xbias.xm6.nsg13_lv_nmos[ids])
+let bias3 = abs(@n.xc.xbias.xm7.nsg13_lv_nmos[ids])
+let bias4 = abs(@n.xc.xbias.xm8.nsg13_lv_nmos[ids])
+let bias5 = abs(@n.xc.xbias.xm9.nsg13_lv_nmos[ids])
+let bias6 = abs(@n.xc.xbias.xm10.nsg13_lv_nmos[ids])
 
 * Output common mode of every op-amp
 let common1 = (v(xc.xfilt.op1) + v(xc.xfilt.on1))/2

@@ -141,3 +141,74 @@ def logic_level(value, supply):
     if value < 0.2 * supply:
         return 0
     raise MeasureError(f"level {value:.3f} V is neither low nor high for a {supply:g} V supply")
+
+
+def _window(time, signal, start, stop):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.size != signal.size:
+        raise MeasureError("time and signal must be equal 1-D arrays of two points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
+        raise MeasureError("data holds values that are not finite")
+    if not np.all(np.diff(time) >= 0):
+        raise MeasureError("time must not fall")
+    # Allow the rounding of a window that ends on the run's last point
+    if not (time[0] <= start < stop <= time[-1] + 1e-9 * (stop - start)):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return time, signal
+
+
+def peak(time, signal, start, stop):
+    """Largest magnitude of a signal within a window."""
+    time, signal = _window(time, signal, start, stop)
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(signal[inside])))
+
+
+def harmonics(time, signal, frequency, start, periods, count):
+    """Amplitudes of the fundamental and harmonics 2 to count over whole periods from start."""
+    if frequency <= 0 or periods < 1 or int(periods) != periods or count < 2:
+        raise MeasureError("need a positive frequency, a whole number of periods and at least two harmonics")
+    period = 1 / frequency
+    stop = start + periods * period
+    time, signal = _window(time, signal, start, stop)
+
+    # Refuse a record too coarse for the highest harmonic
+    inside = np.nonzero((time > start) & (time < stop))[0]
+    if inside.size == 0:
+        raise MeasureError("no point of the run lies within the window")
+    edges = np.concatenate(([max(inside[0] - 1, 0)], inside, [min(inside[-1] + 1, time.size - 1)]))
+    if np.max(np.diff(time[edges])) > period / (4 * count):
+        raise MeasureError(f"time steps are too long to resolve harmonic {count} of {frequency:g} Hz")
+
+    # Resample on a uniform grid and take one bin per harmonic
+    periods = int(periods)
+    points = 8 * count
+    grid = start + np.arange(periods * points) * (period / points)
+    samples = np.interp(grid, time, signal)
+    spectrum = np.fft.rfft(samples) / grid.size
+    amplitudes = 2 * np.abs(spectrum[periods * np.arange(1, count + 1)])
+
+    # Fail where the tone is not the main content, as with a wrong frequency
+    if not amplitudes[0] > 0.25 * np.ptp(samples):
+        raise MeasureError(f"the signal holds no dominant tone at {frequency:g} Hz")
+    return amplitudes
+
+
+def thd(time, signal, frequency, start, periods, count=9):
+    """Total harmonic distortion as a ratio, from harmonics 2 to count."""
+    amplitudes = harmonics(time, signal, frequency, start, periods, count)
+    return float(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def peak_frequency(frequency, magnitude):
+    """Frequency of the highest point of a sweep, refined by a parabola through its neighbours."""
+    frequency, magnitude = _frequency_axis(frequency, np.abs(np.asarray(magnitude)))
+    index = int(np.argmax(magnitude))
+    if index == 0 or index == frequency.size - 1:
+        raise MeasureError(f"the highest point lies at the sweep's end ({frequency[index]:g} Hz)")
+    low, middle, high = magnitude[index - 1:index + 2]
+    curvature = low - 2 * middle + high
+    shift = 0.0 if curvature == 0 else 0.5 * (low - high) / curvature
+    step = frequency[index + 1] - frequency[index] if shift > 0 else frequency[index] - frequency[index - 1]
+    return float(frequency[index] + shift * step)

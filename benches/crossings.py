@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Write doc/crossings.md from the swing and crossing runs"""
+
+import argparse
+import csv
+import pathlib
+import re
+import sys
+import tomllib
+
+import swing
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DOCUMENT = ROOT / "doc/crossings.md"
+LIMITS = ROOT / "signoff/puktune.limits.toml"
+CROSSINGS = {
+    "ff_low_supply": "fast devices at low supply",
+    "ss_low_rc": "slow devices with R and C at their low end",
+    "ff_high_rc": "fast devices with R and C at their high end",
+    "tt_high_r": "typical devices with R at +7.5% and C typical, where the coarse search reverses",
+}
+BENCHES = ("tune", "stability", "startup", "offset")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def figures(folder):
+    """Every 'name = number' line that a bench printed, by condition."""
+    found = {}
+    for log in sorted(folder.glob("spec/*/*/*.log")):
+        if log.name not in ("command.log", "run.log"):
+            continue
+        values = found.setdefault(log.parent.name, {})
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                values.setdefault(match.group(1), match.group(2))
+    return found
+
+
+def rows(folder):
+    """The rows of signoff's table: about, limit, worst, unit and status."""
+    table = folder / "spec/table.md"
+    if not table.is_file():
+        return []
+    lines = [line for line in table.read_text().splitlines() if line.startswith("|")][2:]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    return [(about, limit, f"{worst} {unit}".strip(), status) for about, limit, worst, unit, _, _, _, status in cells]
+
+
+def where(folder):
+    """The corner and settings of a run, as signoff names them."""
+    values = folder / "spec/values.csv"
+    if values.is_file():
+        with open(values) as handle:
+            for row in csv.DictReader(handle):
+                return row["where"]
+    return ""
+
+
+def op_amp_view(folders):
+    """Name the op-amp netlist that the runs used."""
+    views = {path.name.split(".")[1] for folder in folders for path in folder.glob("netlists/opamp.*.spice")}
+    if not views:
+        return "an op-amp netlist that the runs did not record"
+    if views == {"schematic"}:
+        return "schematics of every cell, the op-amp included"
+    return "the op-amp's " + " and ".join(sorted(views)) + " netlist, with the other cells as schematics"
+
+
+def source(folder):
+    path = folder / "source.txt"
+    return f"commit {path.read_text().strip()}" if path.is_file() else "an unrecorded commit"
+
+
+def failure(log):
+    """The last lines that signoff printed for a run that failed."""
+    if not log.is_file():
+        return "did not run"
+    lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()]
+    return "failed: " + (lines[-1] if lines else "no output")
+
+
+def swing_section(folder):
+    lines = ["## Peak swing at the largest input", ""]
+    settle_760k = swing.SETTLE_TIME / swing.MODE_SCALE[1]
+    lines.append(
+        f"Each mode is tuned by its own logic run at the corner, as in `tune`, and the locked code is then held while "
+        f"a sine of {swing.INPUT_PEAK} V peak differential at a common mode of 0.35 V drives INP and INN through 50 Ω "
+        f"per side. The first two tones are {swing.LOW_TONES[0] / 2.1e6:g} and {swing.LOW_TONES[1] / 2.1e6:g} of the "
+        f"nominal cutoff, and the third is the frequency at which INT2 peaks in an .ac run of the tuned filter. Each "
+        f"tone settles for {swing.SETTLE_TIME * 1e6:g} µs ({settle_760k * 1e6:.1f} µs in the 760 kHz mode) and is "
+        f"measured over the next {swing.PERIODS} whole periods at {swing.STEPS_PER_PERIOD} steps a period. The swing "
+        f"is the peak differential voltage of each integrator's output, and THD takes harmonics 2 to "
+        f"{swing.HARMONICS} of OUTP - OUTN.")
+    lines.append("")
+    found = figures(folder)
+    if not found:
+        lines += ["`make swing` has not been run, or it printed no figure.", ""]
+        return lines
+    lines.append(f"The figures come from `signoff sim signoff/puktune.toml swing --corner tt,ss_cold` on "
+                 f"{source(folder)}, with {op_amp_view([folder])}. Swings are in mV peak differential.")
+    lines += ["", "| Corner | Mode | Code | Tone (kHz) | INT1 | INT2 | INT3 | INT4 | OUT | THD (dB) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for condition, values in sorted(found.items(), key=lambda item: (item[0] != "tt", item[0])):
+        for suffix, mode in (("2m1", "2.1 MHz"), ("760k", "760 kHz")):
+            for index in (1, 2, 3):
+                tone = values.get(f"tone_{suffix}_{index}_hz")
+                if tone is None:
+                    lines.append(f"| {condition} | {mode} | {values.get(f'code_{suffix}', '')} | not measured |"
+                                 + " |" * 6)
+                    continue
+                swings = [values.get(f"swing_{suffix}_{index}_{node}_mv", "") for node in swing.NODES]
+                lines.append(f"| {condition} | {mode} | {values.get(f'code_{suffix}', '')} | "
+                             f"{float(tone) / 1e3:.1f} | " + " | ".join(swings)
+                             + f" | {values.get(f'thd_{suffix}_{index}_db', '')} |")
+    failed = [log for log in folder.glob("spec/swing/*/command.log") if "swing_seconds" not in log.read_text()]
+    for log in failed:
+        lines += ["", f"The run at {log.parent.name} stopped early: {failure(log)}"]
+    lines.append("")
+    return lines
+
+
+def crossing_section(folder):
+    lines = ["## Crossings", ""]
+    lines.append(
+        "Each block's shortest bench runs once at every crossing below, with `signoff sim --at` on top of a corner "
+        "and no mismatch samples. The crossings lie inside the specification's ranges of supply, temperature and "
+        "R and C spread but outside the four corners of the sign-off.")
+    lines.append("")
+    runs = [folder / name / bench for name in CROSSINGS for bench in BENCHES]
+    if not any(run.with_suffix(".log").is_file() for run in runs):
+        lines += ["`make crossings` has not been run.", ""]
+        return lines
+    typical_only = [row["about"] for row in tomllib.loads(LIMITS.read_text())["spec"]
+                    if "corners" in row and row["figure"].split(".")[0] in BENCHES]
+    lines.append(f"The figures come from `make crossings` on {source(folder)}, with {op_amp_view(runs)}. "
+                 f"At a crossing, signoff judges every row of a bench, so the rows that the specification gives at "
+                 f"one corner only ({'; '.join(typical_only)}) are printed as figures there and bind nothing.")
+    for name, description in CROSSINGS.items():
+        conditions = [where(folder / name / bench) for bench in BENCHES]
+        setting = next((condition for condition in conditions if condition), "")
+        lines += ["", f"### {name}", "", f"{description[0].upper()}{description[1:]} ({setting or 'no run finished'}).", "",
+                  "| Bench | Row | Limit | Value | Status |", "|---|---|---|---|---|"]
+        for bench in BENCHES:
+            run = folder / name / bench
+            table = rows(run)
+            if not table:
+                lines.append(f"| {bench} | | | | {failure(run.with_suffix('.log'))} |")
+            for about, limit, value, status in table:
+                lines.append(f"| {bench} | {about} | {limit} | {value} | {status} |")
+            if bench == "tune":
+                for values in figures(run).values():
+                    lines.append(f"| tune | Tuned code, 2.1 / 760 kHz mode | | "
+                                 f"{values.get('code_2m1', '-')} / {values.get('code_760k', '-')} | printed |")
+    lines.append("")
+    return lines
+
+
+def incomplete_swing(folder):
+    logs = sorted(folder.glob("spec/swing/*/command.log"))
+    if not logs:
+        return [f"swing: no run in {folder}"]
+    return [f"swing at {log.parent.name} stopped: {failure(log)}" for log in logs
+            if "swing_seconds" not in log.read_text()]
+
+
+def incomplete_crossings(folder):
+    problems = []
+    for name in CROSSINGS:
+        for bench in BENCHES:
+            run = folder / name / bench
+            if not rows(run):
+                problems.append(f"{name}/{bench} did not run: {failure(run.with_suffix('.log'))}")
+            for about, _, value, status in rows(run):
+                if not status.startswith("met"):
+                    print(f"{name}/{bench}: {about}: {value}, {status}")
+    return problems
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--swing", type=pathlib.Path, default=ROOT / "build/swing")
+    parser.add_argument("--crossings", type=pathlib.Path, default=ROOT / "build/crossings")
+    parser.add_argument("--check", choices=("swing", "crossings"), help="exit 1 where this run is incomplete")
+    arguments = parser.parse_args()
+
+    # Write the document from whatever the two runs left
+    lines = ["# Crossings and peak swing", "",
+             "This file is generated by `benches/crossings.py` from the output of `make swing` and `make crossings`. "
+             "Edit the generator rather than this file, and run both targets again to renew the figures.", ""]
+    lines += swing_section(arguments.swing.resolve())
+    lines += crossing_section(arguments.crossings.resolve())
+    DOCUMENT.write_text("\n".join(lines))
+    print(f"wrote {DOCUMENT.relative_to(ROOT)}")
+
+    # Fail where a run stopped or a bench did not run
+    if arguments.check == "swing":
+        problems = incomplete_swing(arguments.swing.resolve())
+    elif arguments.check == "crossings":
+        problems = incomplete_crossings(arguments.crossings.resolve())
+    else:
+        problems = []
+    for problem in problems:
+        print(problem)
+    sys.exit(1 if problems else 0)
+
+
+if __name__ == "__main__":
+    main()
