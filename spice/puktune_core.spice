@@ -32,7 +32,7 @@ XSTRB STRBB STRB VDD VSS sg13g2_buf_4
 XRBOFF RBOFFB RBOFF VDD VSS sg13g2_buf_1
 
 * Bias
-XBIAS VDD VSS RBOFFB IB1 IB2 IB3 IB4 IB5 IBR bias
+XBIAS VDD VSS RBOFFB IB1 IB2 IB3 IB4 IB5 IBR IBC bias
 
 * Filter
 XFILT VDD VSS INP INN OUTP OUTN VCM EN B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
@@ -42,10 +42,20 @@ XFILT VDD VSS INP INN OUTP OUTN VCM EN B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
 XREP VDD VSS VREFP VREFN VOUTP VOUTN VCM B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
 + PHRB PHRN PHIB ENG IBR replica
 
-* Comparators
-XCMPL VDD VSS VOUTP VOUTN REFLP REFLN STRBB LP LN cmp
-XCMPH VDD VSS VOUTP VOUTN REFHP REFHN STRBB HP HN cmp
-XCMPM VDD VSS VOUTP VOUTN REFMP REFMN STRBB MP MN cmp
+* Comparators, biased from IBC while RBOFF is low
+XCMPL VDD VSS VOUTP VOUTN REFLP REFLN STRBB IBC LP LN cmp
+XCMPH VDD VSS VOUTP VOUTN REFHP REFHN STRBB IBC HP HN cmp
+XCMPM VDD VSS VOUTP VOUTN REFMP REFMN STRBB IBC MP MN cmp
+
+* Operating point guesses for the comparator bias
+* Newton from zero fails once the preamplifier tails are on, and gmin
+* stepping then costs most of a minute in every analysis of the core. The
+* values are those of RESET, with VOUTP = VOUTN and every preamplifier
+* overdriven, between tt and ss_cold.
+.nodeset v(IBC)=0.65
+.nodeset v(XCMPL.T1)=0.78 v(XCMPL.T2)=0.65 v(XCMPL.T3)=0.65
+.nodeset v(XCMPH.T1)=0.78 v(XCMPH.T2)=0.65 v(XCMPH.T3)=0.65
+.nodeset v(XCMPM.T1)=0.78 v(XCMPM.T2)=0.65 v(XCMPM.T3)=0.65
 
 * Decision latches, set by the comparator's OUTP and reset by its OUTN
 XLL1 DECL LQN LN VDD VSS sg13g2_nor2_1

@@ -14,6 +14,7 @@ C {iopin.sym} -300 -250 0 0 {name=p6 lab=IB3}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=IB4}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=IB5}
 C {iopin.sym} -300 -160 0 0 {name=p9 lab=IBR}
+C {iopin.sym} -300 -130 0 0 {name=p10 lab=IBC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VP}
@@ -126,3 +127,15 @@ C {sg13g2_pr/cap_cpara.sym} 640 100 0 0 {name=C3 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 640 70 0 0 {name=l71 lab=VR}
 C {lab_pin.sym} 640 130 0 0 {name=l72 lab=VSS}
 T {wire} 600 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M17 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l73 lab=CD}
+C {lab_pin.sym} 780 100 0 0 {name=l74 lab=VN}
+C {lab_pin.sym} 820 130 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 820 100 0 0 {name=l76 lab=VSS}
+T {1:1, comparator preamplifiers} 760 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 0 {name=l77 lab=IBC}
+C {lab_pin.sym} 980 100 0 0 {name=l78 lab=RON}
+C {lab_pin.sym} 1020 130 0 0 {name=l79 lab=CD}
+C {lab_pin.sym} 1020 100 0 0 {name=l80 lab=VSS}
+T {comparators off} 960 145 0 0 0.2 0.2 {}
