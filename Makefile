@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/tune_ctrl.sv rtl/tune_ctrl_cosim.sv
 
-.PHONY: all netlists rtl tune check test signoff pending clean swing crossings FORCE
+.PHONY: all netlists rtl layout tune check test signoff pending clean swing crossings FORCE
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,23 @@ build/xschem/%.spice: xschem/%.sch
 	@xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 		--rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { cat build/xschem/$*.log; echo "netlist of $* failed"; rm -f $@; exit 1; }
+
+# Draw the op-amp with the kit's device generators
+# Magic leaves EXTBlock off rppd, so it is added to the GDS afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/opamp.gds build/layout/opamp.spice
+
+build/layout/opamp.gds: layout/opamp.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@echo "layout opamp"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/opamp.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/opamp_magic.gds || { cat build/layout/magic.log; echo "layout of opamp failed"; exit 1; }
+	@klayout -zz -r layout/extblock.py -rd source=build/layout/opamp_magic.gds -rd target=$@
+
+# Merge the extracted fingers, which simulate six times slower one by one
+build/layout/opamp.spice: build/layout/opamp.gds build/xschem/opamp.spice layout/merge.py
+	@$(PYTHON) layout/merge.py build/layout/opamp_flat.spice build/xschem/opamp.spice $@
 
 # Compile the tuning logic for d_cosim
 rtl: build/rtl/tune_ctrl.vvp
