@@ -1,6 +1,10 @@
 Comparator threshold and replica offset
 .include spice/puktune_core.spice
-.option method=gear
+* KLU solves the matrix of the extracted op-amps several times faster than Sparse 1.3,
+* and a 1 TOhm shunt at every node keeps its operating point from failing, as in tune.
+.option method=gear klu rshunt=1e12
+* The kit's rppd sheet resistance and MIM area capacitance of this run, printed with the figures
+.csparam kit_rsh={rsh_rppd} kit_carea={cap_carea}
 
 * Comparator ramp
 * The VCOMP side rises by 0.1 mV per strobe from RefM - 3 mV to RefM + 3 mV.
@@ -107,6 +111,7 @@ rr3 routp routn 50k
 
 .control
 set num_threads=1
+echo "info: rppd sheet resistance $&kit_rsh ohm, MIM area capacitance $&kit_carea F/um2"
 save cvp cvn cstrb cdecm xr.voutp xr.voutn
 
 * A step limit of 2 ns let the latch flip back and forth over 1 mV of ramp at

@@ -1,6 +1,9 @@
 Power-up of the bias, the filter and the replica
 .include spice/puktune_core.spice
-.option method=gear reltol=1e-4
+* KLU solves the matrix of the six extracted op-amps several times faster than Sparse 1.3.
+.option method=gear reltol=1e-4 klu
+* The kit's rppd sheet resistance and MIM area capacitance of this run, printed with the figures
+.csparam kit_rsh={rsh_rppd} kit_carea={cap_carea}
 
 * Supply ramp
 * VDD rises linearly over 10 us after 1 us at zero, as from an on-chip
@@ -55,6 +58,7 @@ rout outp outn 50k
 
 .control
 set num_threads=1
+echo "info: rppd sheet resistance $&kit_rsh ohm, MIM area capacitance $&kit_carea F/um2"
 
 save vdd xc.xfilt.op1 xc.xfilt.on1 xc.xfilt.op2 xc.xfilt.on2 xc.xfilt.op3 xc.xfilt.on3
 + xc.xfilt.op4 xc.xfilt.on4 outp outn xc.voutp xc.voutn

@@ -73,7 +73,8 @@ def tone_deck(environment, mode, levels, name, tone, start, step):
     stop = start + PERIODS / tone
     return f"""* puktune swing at {tone:.6g} Hz in mode {mode}
 {circuit(environment, mode, levels, inputs)}
-.option reltol=1e-4
+* KLU solves the matrix of the six extracted op-amps several times faster than Sparse 1.3.
+.option reltol=1e-4 klu
 
 .control
 set filetype=ascii
