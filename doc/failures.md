@@ -44,10 +44,44 @@ The op-amp's first stage drew 149.7 µA per side at tt against the budget of at 
 
 The plan holds every op-amp's unity-gain frequency in its loop to 80 to 160 MHz. INT5, with its 2 pF pin load, reaches unity gain at 67 MHz at ss_cold, and the gain-bandwidth at 2 MHz is 165 to 167 MHz at ff_hot. The corner spread of about 1.9 and the spread between integrators together exceed the window of 2. The ripple rows, which this window protects, are met at every corner (0.55 to 0.62 dB), so the window is kept as an open budget item rather than chased.
 
-## Tuned cutoff spread by comparator offset (open)
+## Tuned cutoff spread by comparator offset
 
 With the kit's mismatch models, 16 samples of `tune` at tt locked codes 9 to 14 in the 2.1 MHz mode, and sample 2 gave 1.959 MHz, outside the limit (run `signoff run`, schematic). The filter's own mismatch moves the cutoff by less than 0.1%, so the spread is in the tuning.
 
-Cause: the comparator's input-referred offset, measured alone at 8 seeds with a slow input ramp, was 6.1, 9.1, -9.5, -6.5, -0.7, 1.3, 3.2 and -1.7 mV (σ about 6 mV) against the budget of 1 mV. The four input devices share one tail, so most of the current is likely carried by the two with the lower gates, and the latch decides after little pre-amplification. Larger input devices (32/4 µm) stopped the cell from deciding at all within the strobe.
+Cause: the comparator's input-referred offset, measured alone at 8 seeds with a slow input ramp, was 6.1, 9.1, -9.5, -6.5, -0.7, 1.3, 3.2 and -1.7 mV (σ about 6 mV) against the budget of 1 mV. The four input devices shared one tail, and the gates at 0.475 V sit 250 mV above those at 0.225 V, so the two low-gate devices carried nearly all the current and the threshold hung on VOUTN against REFN alone. Larger input devices (32/4 µm) stopped the cell from deciding at all within the strobe. This was the first recorded attempt on the row `fc_2m1_mismatch`.
 
-Fix: not found yet. This is the first recorded attempt. The comparator needs more gain ahead of the latch, or a front end that holds the inputs during the strobe, with its kick still cancelled.
+The second attempt put a static preamplifier ahead of the latch. Its first stage has two PMOS pairs with their own tails and n-wells, pair 1 on (INP, REFP) and pair 2 on (REFN, INN), so each pair works near balance at the threshold and a gain mismatch between the pairs multiplies only the common-mode difference of a few mV. The steps on the way, each with `signoff sim` runs at tt:
+
+- Inputs of 80/1 µm with 10 µA tails and 15 kΩ loads gave a gain of 13.5, but time constants of 6 to 9 ns would have left about 0.4 mV of settling error at the strobe. The tails went to 40 µA, the loads to 10 kΩ and the inputs to 160/0.5 µm, in weak inversion, with a second gain stage behind.
+- With the `bias` cell feeding the tails, 2 of 16 offset runs stopped at the first strobe with "timestep too small", because the NOR latches started metastable. The offset deck now sets nodesets on the decision latches.
+- Splitting the mismatch by device group gave 0.40 mV from the inputs, 0.38 mV from the 1 × 38.5 µm first-stage load resistors and 0.21 mV from the rest. The load resistors went to 2 × 77 µm, which cut their share to 0.18 mV.
+- At ff_hot the decision flipped nine times over 1.2 mV of ramp. This was numerical, and one clean crossing remained with a 0.5 ns step limit, which the offset deck uses.
+- The operating point of the core fell back to gmin or source stepping once the preamplifier tails were on, and the stability deck took 10 minutes at ss_cold. The core now carries nodesets for the comparator bias.
+
+Fix: the comparator offset is 0.545 mV σ over 16 samples at tt (row `cmp_offset`), the strobe kick on the replica output fell from 5.35 mV to at most 0.61 mV, and the latch decides 1.1 to 2.2 ns after the strobe. Sixteen samples of `tune` at tt locked codes 10 and 11, 2.084 to 2.133 MHz and 769.1 to 770.3 kHz, which meets both mismatch rows (schematic op-amp).
+
+## Replica op-amp offset over its budget
+
+The first whole `signoff run` with the `offset` deck gave 0.675 mV σ over 16 samples at tt for the replica op-amp (row `replica_offset`, at most 0.5 mV), with the schematic op-amp of the first circuit. Its first-stage loads were one pair of 25/1 µm devices under the CMFB alone.
+
+The first attempt on the row resized the op-amp. The first-stage loads were split into a fixed part and a CMFB part: 42/3 µm devices mirrored 6:1 from a VBL diode (7/3 µm) that two more fingers of the input pair feed, and 14/2 µm devices mirrored 4:1 from the CMFB diode. The tail went to 256 µm, and two IB/4 pull-ups keep XP and XN out of the rail while the CMFB settles. With the extracted op-amp in the replica, `signoff sim signoff/puktune.toml offset --corner tt` gave 0.462 mV σ over the 16 samples, which meets the row with 8% to spare. Sample 5 alone reads -1.19 mV. Switching off the mismatch of every device but the op-amp's left that sample's offset unchanged, so the spread is the op-amp's own.
+
+A sweep of the extracted op-amp alone in unity gain at tt (150 seeds, outside the benches) split the σ of 0.37 mV into 0.26 mV from the input pair, 0.17 mV from the fixed loads and 0.21 mV from the CMFB loads. The kit's per-device length spread of 2 nm adds a current error that no area divides, and the loads' share grows with their gm against the pair's. The same sweep with the loads at 6 µm, the CMFB loads at 28/4 µm and the pair at 1 µm length gave 0.26 mV, which is the next step if the margin is needed; it widens the load row of the layout by half again.
+
+## Extracted op-amp off its common mode
+
+With the op-amp's layout in place of its schematic, `startup` at ss_cold failed: the output common mode settled at 0.380 V instead of 0.355 V, outside the 30 mV that the bench allows, and in another run the transient stopped at 9.4 µs with "timestep too small".
+
+Cause: the layout drew the fixed loads as 8 fingers of 5.25 µm while the schematic and the VBL diode use 3.5 µm fingers. LVS compares total width only, so it matched, but the narrow-width shift of the threshold made the drawn loads carry 9% more current than the 6:1 mirror intends. The CMFB then had to take that back through its pair, whose diode-loaded gain is only about 2, and the common mode moved by 25 mV. A DC run of the op-amp alone in resistive feedback showed the same 0.380 V with the schematic at 8 fingers, which pinned the cause.
+
+Fix: the load row is drawn as 24 fingers of 3.5 µm (12 per side, ABBA order, dummies at both ends). The extracted op-amp now sits at 0.3555 V at ss_cold, as the schematic does, and `startup` settles in 0.82 µs there.
+
+## Extracted op-amp slowed every transient
+
+With the extracted op-amp in all six places, one `tune` run at tt did not finish within the bench's 10 minutes while about ten other ngspice runs shared the eight cores. A transient of 0.6 µs took 77 s against 9 s with the schematic op-amp, with the same 1977 Newton iterations. Each iteration cost nine times as much: with the 179 extracted capacitors of each op-amp removed the run took 20 s, and with those under 1 fF removed 26 s, so the time went into solving the larger, denser matrix with Sparse 1.3.
+
+Fix: the transient decks use KLU, which took 12.5 s for the same run with the same iterations, and `stability` gives the same margins with KLU in 91 s instead of 132 s. KLU has no noise analysis, so the small-signal deck of `tune` keeps Sparse. With KLU, sample 13 of the 16 mismatch samples of `tune` found no operating point, where Sparse had found one by source stepping. A 1 TΩ shunt at every node (`rshunt`) let it converge, and `tune` and `offset` carry it.
+
+## Crossing runs refused by signoff
+
+`signoff sim --at rsh_rppd=... --at cap_carea=...` stopped the deck benches with "the deck of bench startup never uses {cap_carea}": the decks take the sheet resistance and the MIM capacitance only through the kit's models. The `stability`, `startup` and `offset` decks now print both values of the run beside their figures, so every crossing run records the kit values that it used.
