@@ -60,11 +60,17 @@ def where(folder):
 def op_amp_view(folders):
     """Name the op-amp netlist that the runs used."""
     views = {path.name.split(".")[1] for folder in folders for path in folder.glob("netlists/opamp.*.spice")}
+    # signoff names the extracted netlist opamp.spice and says so in its first line
+    for folder in folders:
+        plain = folder / "netlists/opamp.spice"
+        if plain.is_file() and "extracted" in plain.read_text().splitlines()[0]:
+            views.add("extracted")
     if not views:
         return "an op-amp netlist that the runs did not record"
     if views == {"schematic"}:
         return "schematics of every cell, the op-amp included"
-    return "the op-amp's " + " and ".join(sorted(views)) + " netlist, with the other cells as schematics"
+    return ("the op-amp's " + " and ".join(sorted(views)) + " netlist and the other cells as schematics "
+            "(signoff's status reads \"on the schematic\" in these runs, which hold schematic cells beside the extracted op-amp)")
 
 
 def source(folder):
@@ -120,6 +126,15 @@ def swing_section(folder):
     return lines
 
 
+def printed_figures(run):
+    """The figures of a bench whose rows need mismatch samples, as printed once."""
+    values = {}
+    for found in figures(run).values():
+        values.update(found)
+    shown = [f"{name} = {value}" for name, value in sorted(values.items()) if name.endswith("_mv")]
+    return ", ".join(shown)
+
+
 def crossing_section(folder):
     lines = ["## Crossings", ""]
     lines.append(
@@ -145,7 +160,12 @@ def crossing_section(folder):
             run = folder / name / bench
             table = rows(run)
             if not table:
-                lines.append(f"| {bench} | | | | {failure(run.with_suffix('.log'))} |")
+                printed = printed_figures(run)
+                if printed:
+                    lines.append(f"| {bench} | {printed} | | | printed; its rows are sigmas over mismatch samples, "
+                                 f"which a crossing does not run |")
+                else:
+                    lines.append(f"| {bench} | | | | {failure(run.with_suffix('.log'))} |")
             for about, limit, value, status in table:
                 lines.append(f"| {bench} | {about} | {limit} | {value} | {status} |")
             if bench == "tune":
@@ -169,7 +189,7 @@ def incomplete_crossings(folder):
     for name in CROSSINGS:
         for bench in BENCHES:
             run = folder / name / bench
-            if not rows(run):
+            if not rows(run) and not printed_figures(run):
                 problems.append(f"{name}/{bench} did not run: {failure(run.with_suffix('.log'))}")
             for about, _, value, status in rows(run):
                 if not status.startswith("met"):
