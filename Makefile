@@ -54,7 +54,9 @@ tune: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn op-amp first, then the whole filter with it extracted
 signoff: all
+	signoff run signoff/opamp.toml
 	signoff run signoff/puktune.toml
 
 pending:

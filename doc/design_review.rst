@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. Each finding below was shown with a concrete failing case. The table gives the fix and the test or run that covers it, and whether that test has run on the design as it now stands.
+The plan was reviewed twice before design work, and the first whole circuit once more. Each finding below was shown with a concrete failing case. The table gives the fix and the test or run that covers it, and whether that test has run on the design as it now stands. Unless a row says otherwise, the runs are those of the results table in the README: ``signoff run signoff/puktune.toml`` with the extracted op-amp in all six places and every other cell as a schematic.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - fatal
      - An off unit's switched plate is tied to its own op-amp output.
      - ``stability`` at codes 0 and 31 for every integrator, and ``idd_2m1``.
-     - run, met at every corner (worst 69.9° differential, 49.6° CMFB); ``idd_2m1`` met at tt (4.45 mA)
+     - run, met at every corner (worst 68.7° differential, 52.3° CMFB, both at ff_hot); ``idd_2m1`` met at tt (4.61 mA)
    * - The RefL to RefH window is narrower than one coarse step, so with R at +7.5% the coarse search reverses between codes 4 and 12 and either value misses the target by more than 4%.
      - fatal
      - A reversal is settled by one measurement at the lowest code of the upper coarse value against RefM.
      - ``tune_ctrl``; the logic bench's sweep of the whole R and C range (not built yet); a transistor run at R +7.5% outside CI.
-     - logic in place; sweep and crossing run pending
+     - the crossing run at tt with R at +7.5% locked codes 7 and 8, 2.129 MHz and 767.9 kHz, and met every row; the sweep is pending
    * - RefM at the target makes the fine search truncate, so the cutoff is up to 2.9% high near code 0.
      - serious
      - RefM is set 1.44% below the target, so the search rounds to the nearest code.
@@ -38,8 +38,8 @@ First review
    * - Replica op-amp offset enters VCOMP with a gain of 1.63 when the capacitors are simply shorted in reset.
      - serious
      - The replica is auto-zeroed in reset and the op-amp offset is held small by sizing.
-     - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``.
-     - run; ``fc_2m1_mismatch`` misses in 1 of 16 samples, listed pending
+     - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, and the project's row ``replica_offset``.
+     - run, met: 16 samples at tt span 2.087 to 2.137 MHz and 769.98 to 771.41 kHz; replica op-amp offset 0.462 mV σ
    * - The replica's single virtual-ground resistor stretches its time constant less than the filter's, so the cutoff lands 1.2 to 1.8% high.
      - serious
      - The phase-lead resistance removes most of the error, and a second string to VCM gives the replica INT2's virtual-ground conductance.
@@ -48,18 +48,18 @@ First review
    * - INT2 peaks at 2.3 times the input near the band edge, so a 0.4 V peak differential input needs 0.46 V of swing per side.
      - serious
      - The nodes stay unscaled for noise, and the largest input is stated as 0.17 V peak differential.
-     - A run outside CI of every integrator's peak swing at the largest input (not run yet).
-     - pending
+     - ``make swing``, outside CI, at tt and ss_cold in both modes.
+     - run; INT2 reaches at most 390 mV peak differential at the band edge, THD below -89 dB
    * - Within 0.9 mA, about 110 µA per side left for the input pair gives 11 to 14 nV/√Hz of op-amp noise and 59 to 65 nV/√Hz for the filter.
      - fatal
      - With the off units tied to the outputs the second stage needs less, so the first stage gets at least 150 µA per side and inputs of at least 160 µm².
-     - ``noise_2m1`` at every corner.
-     - schematic figure printed (at most 53.0 nV/√Hz at ss_hot); extracted row pending
+     - ``noise_2m1`` at every corner, on the extracted op-amp.
+     - run, met at every corner (at most 51.6 nV/√Hz at ss_hot)
    * - Twenty runs of ``tune`` at 3 minutes each take 30 minutes of CI on two cores.
      - serious
      - A settled start, reset released at once and a stop 0.5 µs after LOCK. The 0.5 ns step limit of the plan was too slow, so the transient runs with a 5 ns limit and the XSPICE trtol at 7, which moved VCOMP by less than 0.1 mV.
      - ``tune_seconds``, printed by every run of ``tune``.
-     - run; 69 to 93 s at tt and up to 125 s at ss_cold, listed pending
+     - run; with the extracted op-amp and KLU, 127 to 253 s over the four corners while CI ran them side by side, listed pending
 
 Second review
 -------------
@@ -77,12 +77,12 @@ Second review
      - serious
      - RST_N must stay low for at least 10 µs after VDD is valid and at every re-tune. The logic holds the replica bias on while RST_N is low.
      - The pin rule in the user guide; ``startup`` for the settling time; a transistor re-tune from LOCK.
-     - ``startup`` run at every corner (settle_us at most 0.78 µs); one transistor re-tune at tt, outside CI, with RST_N low for 1 µs from 0.5 µs after LOCK, locked the same code 11 with every VCOMP within 0.05 mV
+     - ``startup`` run at every corner (settle_us at most 0.82 µs); one transistor re-tune at tt, outside CI, with RST_N low for 1 µs from 0.5 µs after LOCK, locked the same code 11 with every VCOMP within 0.05 mV
    * - In the 760 kHz mode the filter's virtual-ground conductance is 2.763 times lower than the replica's, so the finite-bandwidth term that tuning removes is too large and the cutoff lands 1.3 to 2.6% high.
      - serious
      - The replica's second string to VCM is switched off when MODE is 1 (ENG is the inverse of MODE), and each mode is tuned on its own, in ``tune`` as well.
      - ``fc_760k`` at every corner.
-     - run, met at all four corners
+     - run, met at all four corners (764.0 to 794.2 kHz; 0.5% inside the upper limit at ff_hot)
    * - Trimming RefM alone, with RefL and RefH kept, moves the coarse window against the target, so the coarse search can stop one value early and the fine bits cannot reach the code.
      - serious
      - The tracking error is trimmed on VREFP - VREFN, which scales VCOMP against the whole window. The references REFL, REFM and REFH stay as planned.
@@ -91,15 +91,56 @@ Second review
    * - After auto-zero the replica offset still drives both the input string and the second string to VCM, and the second string stays on for half a period in HOLD, so the offset enters VCOMP with a gain of 1.58 instead of 0.63.
      - serious
      - The gain of 1.58 is carried in the cutoff budget, and the replica op-amp's offset must have σ of at most 0.5 mV.
-     - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``.
-     - run; the 2.1 MHz row misses in 1 of 16 samples through comparator offset, listed pending
+     - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, and the ``offset`` bench's row ``replica_offset``.
+     - run, met; replica op-amp offset 0.462 mV σ over 16 samples at tt
    * - The noise row is specified on the extracted op-amp, but ``tune`` would judge it on the schematic and could pass with no layout.
      - serious
-     - ``tune`` prints the schematic figure apart, as ``noise_2m1_schematic_nv``, and ``noise_2m1`` stays pending until the op-amp is drawn and extracted.
-     - ``noise_2m1`` with the extracted op-amp (not built yet).
-     - pending
+     - ``noise_2m1`` stayed pending until the op-amp was drawn. Now the op-amp's layout key in the configuration puts its extraction into every bench, and ``tune`` prints ``noise_2m1_nv`` from it.
+     - ``noise_2m1`` with the extracted op-amp.
+     - run, met at every corner (41.7 to 51.6 nV/√Hz)
    * - In RESET the replica op-amp is in unity gain and drives the whole connected bank (7.3 to 13.8 pF per side) through its series resistance, a loop that no integrator check covers.
      - serious
      - The replica in RESET at codes 0 and 31 is part of ``stability``, for both the differential and the CMFB loop.
      - ``opamp_dm_pm`` and ``opamp_cm_pm`` at every corner.
-     - run, met at every corner (worst CMFB margin 49.6° in the replica at ff_hot)
+     - run, met at every corner (worst CMFB margin 52.3° at ff_hot)
+
+Review of the first circuit
+---------------------------
+
+These findings were read from the tt tuning transient of the first circuit and from its first whole ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 30 24 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - At the last fine step at tt, the strobe's kick pulls VCOMP from 248.85 to 243.5 mV for about 5 ns while the latches resolve 4.8 ns after STRB. With a comparator offset σ of about 6 mV, 16 samples lock codes 9 to 14, and one misses the 2.1 MHz limit.
+     - fatal
+     - ``cmp`` gained a static preamplifier: two PMOS pairs with their own tails, each near balance at the threshold, and a gain stage ahead of the latch.
+     - The ``offset`` bench's row ``cmp_offset`` (16 samples, σ at most 1 mV) and its printed kick; ``fc_2m1_mismatch`` and ``fc_760k_mismatch``.
+     - run, met: 0.545 mV σ; kick at most 0.41 mV; latch set 1.2 to 1.4 ns after the strobe source; both mismatch rows met at 16 samples
+   * - The replica op-amp's own offset, which the cutoff budget holds to σ ≤ 0.5 mV with a gain of 1.58, had never been measured.
+     - serious
+     - The ``offset`` bench reads the replica output at the end of RESET, in unity gain. The op-amp's first-stage loads were split into a fixed 6:1 mirror and a CMFB share, and its layout draws the pair and loads in common centroid.
+     - The ``offset`` bench's row ``replica_offset`` (16 samples, σ at most 0.5 mV).
+     - run, met by 8%: 0.462 mV σ with the extracted op-amp
+   * - Every xschem leaf cell was a grid of devices joined by net labels, with no wires, so no schematic showed its topology.
+     - minor
+     - ``opamp`` and ``cmp`` are drawn again with wires, signal flow from left to right and supplies at top and bottom. Labels remain for supplies, bias lines and long runs.
+     - The netlists that every bench simulates; the op-amp's LVS against its layout.
+     - the redrawn ``opamp`` netlists to the same 40 devices and nets as before the redraw, and LVS matches
+   * - The crossings and the peak swing at the largest input had not been run.
+     - serious
+     - ``make crossings`` and ``make swing`` run outside CI and write the record "Crossings and peak swing" with their commit.
+     - Both targets.
+     - run on the extracted op-amp; every row met at every crossing, except the supply current at ff, 85 °C and 1.08 V (6.33 mA), which the specification limits at tt only
+   * - ``startup.sp`` read device currents by instance name, and ``stability.sp`` injected at inner op-amp nets; both names change or vanish in an extracted netlist.
+     - serious
+     - ``startup`` reads the bias currents at the mirror devices of the ``bias`` cell, a schematic cell, and ``stability`` injects at DP, DN, QP and QN, which the layout labels in the op-amp's top cell.
+     - ``startup`` and ``stability`` with the extracted op-amp.
+     - run at every corner and at the four crossings
+

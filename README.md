@@ -15,27 +15,31 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-Every figure below comes from transistor-level schematics (xschem netlists with estimated wire loads), with the tuning logic acting through d_cosim in the same ngspice run. Nothing has been drawn or extracted yet. The figures are those of `signoff run signoff/puktune.toml` (fixed seeds) on the design as committed with this table.
+The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) on commit 8489509, so each is a figure of the extracted op-amp in the schematic filter.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.088 MHz | 2.088 MHz | 2.089 MHz | 2.112 MHz |
-| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 770.4 kHz | 774.2 kHz | 756.2 kHz | 763.0 kHz |
-| Passband ripple, 2.1 MHz mode | at most 1 dB | 0.53 dB | 0.64 dB | 0.60 dB | 0.57 dB |
-| Passband ripple, 760 kHz mode | at most 1 dB | 0.52 dB | 0.58 dB | 0.56 dB | 0.54 dB |
-| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 63.9 dB | 64.0 dB | 63.8 dB | 63.4 dB |
-| Attenuation at 3 fc, 760 kHz mode | at least 50 dB | 63.3 dB | 63.1 dB | 64.0 dB | 63.7 dB |
+| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.136 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz |
+| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 771.3 kHz | 775.0 kHz | 794.2 kHz | 764.0 kHz |
+| Passband ripple, 2.1 MHz mode | at most 1 dB | 0.53 dB | 0.64 dB | 0.59 dB | 0.58 dB |
+| Passband ripple, 760 kHz mode | at most 1 dB | 0.52 dB | 0.59 dB | 0.54 dB | 0.56 dB |
+| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 62.9 dB | 63.9 dB | 62.3 dB | 63.3 dB |
+| Attenuation at 3 fc, 760 kHz mode | at least 50 dB | 63.2 dB | 63.1 dB | 61.8 dB | 63.7 dB |
+| Input noise in the passband, 2.1 MHz mode | at most 60 nV/√Hz | 43.4 nV/√Hz | 41.7 nV/√Hz | 43.9 nV/√Hz | 51.6 nV/√Hz |
 | Lock, reference cycles | at most 64 | 28 | 31 | 34 | 28 |
-| Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.45 mA | | | |
-| Differential loop phase margin, worst op-amp | at least 60° | 74.8° | 75.9° | 69.9° | 70.8° |
-| CMFB loop phase margin, worst op-amp | at least 45° | 57.1° | 65.1° | 49.6° | 55.1° |
-| Start-up settling after the supply ramp | at most 10 µs | 0.72 µs | 0.78 µs | 0.63 µs | 0.71 µs |
-| Tuned code, 2.1 / 760 kHz mode | | 11 / 11 | 0 / 0 | 28 / 29 | 11 / 12 |
-| Input noise, schematic op-amp | see below | 45.5 nV/√Hz | 42.8 nV/√Hz | 46.4 nV/√Hz | 53.0 nV/√Hz |
+| Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.61 mA | | | |
+| Differential loop phase margin, worst op-amp | at least 60° | 73.9° | 77.8° | 68.7° | 72.1° |
+| CMFB loop phase margin, worst op-amp | at least 45° | 58.0° | 66.2° | 52.3° | 55.0° |
+| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.74 µs |
+| Tuned code, 2.1 / 760 kHz mode | | 10 / 11 | 0 / 0 | 26 / 26 | 11 / 12 |
 
-With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 9 to 14 and the cutoff ranged from 1.959 to 2.179 MHz, so one sample misses the limit. The 760 kHz mode ranged from 722.6 to 786.6 kHz and met it. The spread comes from the comparator's offset, which is about six times its budget, and this row is on the pending list.
+With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.98 to 771.41 kHz. Both mismatch rows are met with margin. The comparator's offset is 0.545 mV σ (row `cmp_offset`, at most 1 mV) and the replica op-amp's 0.462 mV σ (row `replica_offset`, at most 0.5 mV), both over the same 16 samples; the second is met by 8% only. The strobe's kick moved the replica output by at most 0.41 mV in the 10 ns after the strobe, and the decision latch set 1.2 to 1.4 ns after the strobe source. The supply current is specified at tt only.
 
-The noise limit of 60 nV/√Hz applies to the extracted op-amp, which does not exist yet. The schematic figure is printed as `noise_2m1_schematic_nv` and judges nothing. The supply current is specified at tt only.
+At ff_hot the 760 kHz mode lands 0.5% inside its upper limit. With the schematic op-amp it locked code 29 and 756.2 kHz there; the extracted op-amp moves both modes to code 26. The cause has not been traced yet.
+
+The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.0° to 76.6° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38576 µm².
+
+Outside CI, `make crossings` runs `tune`, `stability`, `startup` and `offset` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +7.5%), and `make swing` drives the tuned filter at tt and ss_cold with the largest input. Both write the document "Crossings and peak swing", which names their commit. Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V, 6.33 mA, which the specification limits at tt only. INT2 swings to at most 390 mV peak differential near the band edge, and the output's THD stays below -89 dB.
 
 ## Use
 
@@ -59,11 +63,11 @@ VREFP - VREFN is 381 mV instead of the 400 mV of the first plan. The series resi
 
 ## Build and test
 
-The project needs ngspice with d_cosim and Icarus, xschem, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the design flow.
+The project needs ngspice with d_cosim and Icarus, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the design flow.
 
 ```
-make          # netlist the xschem cells and compile the tuning logic
-make check    # run the tests, signoff run on signoff/puktune.toml, and print signoff/pending
+make          # netlist the xschem cells, draw and extract the op-amp, and compile the tuning logic
+make check    # run the tests, signoff run on the drawn op-amp and on the filter, and print signoff/pending
 ```
 
 `make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took about 10 minutes, most of it in `signoff run`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
@@ -75,7 +79,9 @@ make check    # run the tests, signoff run on signoff/puktune.toml, and print si
 | `xschem/` | leaf cells: opamp, cmp, capbank_c1, capbank_c2, capbank_c3, rstring, rstring_in, tuneswitch, bias |
 | `spice/` | the assembly: filter, replica, puktune_core |
 | `rtl/` | tune_ctrl and its d_cosim wrapper |
-| `benches/` | the tune, stability and startup benches |
+| `layout/` | the op-amp's Magic script, the EXTBlock step for rppd and the finger merge of its extraction |
+| `benches/` | the tune, stability, startup, offset and op-amp loop benches, and the swing and crossing runs |
 | `puktune/` | raw-file reader, measurements and the ngspice runner of the command benches |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | the design review table and the log of design failures |
+| `doc/` | the design review table, the log of design failures, and the crossings and peak swing record |
+| `tests/` | tests of the measurements, the raw-file reader and the finger merge, with their cases, and the planted faults |
