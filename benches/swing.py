@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import tune  # noqa: E402
 from puktune import measure, rawfile  # noqa: E402
-from puktune.simulate import Environment, SimulationError, run  # noqa: E402
+from puktune.simulate import SimulationError, run  # noqa: E402
 
 INPUT_PEAK = 0.17
 # Tones of the 2.1 MHz mode below INT2's peak, which the .ac run finds; the 760 kHz mode scales them
@@ -120,9 +120,7 @@ def swing_at(environment, mode, levels, index, tone):
 
 def main():
     started = time.time()
-    environment = Environment()
-    environment.write_spiceinit()
-    environment.link("build/rtl/tune_ctrl.vvp", "tune_ctrl.vvp")
+    environment = tune.prepare()
     print(f"swing bench at {environment.corner}, {INPUT_PEAK} V peak differential input", flush=True)
 
     # Tune each mode, then drive the locked filter at three tones

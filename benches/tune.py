@@ -193,11 +193,17 @@ def respond(environment, mode, levels):
     return figures
 
 
-def main():
-    started = time.time()
+def prepare():
+    """The run folder of a command bench, with ngspice's models and the compiled logic in place."""
     environment = Environment()
     environment.write_spiceinit()
     environment.link("build/rtl/tune_ctrl.vvp", "tune_ctrl.vvp")
+    return environment
+
+
+def main():
+    started = time.time()
+    environment = prepare()
     print(f"tune bench at {environment.corner}, seed '{environment.seed}'", flush=True)
 
     # Tune and measure each mode
@@ -213,7 +219,7 @@ def main():
         print(f"fc_{suffix}_hz = {figures['fc_hz']:.6g}")
         print(f"ripple_{suffix}_db = {figures['ripple_db']:.4f}")
         print(f"atten_{suffix}_db = {figures['atten_db']:.3f}")
-        # The noise row is judged on the extracted op-amp, so the schematic figure is printed apart
+        # The noise row, which the specification judges on the extracted op-amp
         if mode == 0:
             print(f"noise_2m1_nv = {figures['noise_nv']:.3f}")
         sys.stdout.flush()

@@ -28,11 +28,16 @@ def params(fields):
     return dict(field.split("=", 1) for field in fields if "=" in field)
 
 
-def test_parallel_fingers_become_one_device(tmp_path):
+def gated(tmp_path, gate):
+    """The merged devices of the test netlist whose gate is the given net."""
     result, output = run_merge("merge_flat.spice", tmp_path)
     assert result.returncode == 0, result.stderr
     mos, _ = devices(output)
-    pair = [fields for fields in mos if fields[2] == "INP"]
+    return [fields for fields in mos if fields[2] == gate]
+
+
+def test_parallel_fingers_become_one_device(tmp_path):
+    pair = gated(tmp_path, "INP")
     assert len(pair) == 1
     values = params(pair[0])
     # Two fingers of 2 um, drawn with source and drain swapped, give 4 um in two fingers
@@ -43,10 +48,7 @@ def test_parallel_fingers_become_one_device(tmp_path):
 
 
 def test_other_gate_stays_apart(tmp_path):
-    result, output = run_merge("merge_flat.spice", tmp_path)
-    assert result.returncode == 0, result.stderr
-    mos, _ = devices(output)
-    other = [fields for fields in mos if fields[2] == "INN"]
+    other = gated(tmp_path, "INN")
     assert len(other) == 1
     assert float(params(other[0])["w"]) == pytest.approx(2e-6, rel=1e-6)
 
