@@ -70,7 +70,7 @@ make          # netlist the xschem cells, draw and extract the op-amp, and compi
 make check    # run the tests, signoff run on the drawn op-amp and on the filter, and print signoff/pending
 ```
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took about 10 minutes, most of it in `signoff run`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took 998 s on a clean clone of commit b164f83, 975 s of it in the two `signoff run` calls. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 
