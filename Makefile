@@ -37,7 +37,8 @@ build/layout/opamp.gds: layout/opamp.tcl layout/extblock.py
 	@test -s build/layout/opamp_magic.gds || { cat build/layout/magic.log; echo "layout of opamp failed"; exit 1; }
 	@klayout -zz -r layout/extblock.py -rd source=build/layout/opamp_magic.gds -rd target=$@
 
-# Merge the extracted fingers, which simulate six times slower one by one
+# Merge the extracted fingers into one device each, as the schematic has them, so each
+# device draws its mismatch once, as in the schematic
 build/layout/opamp.spice: build/layout/opamp.gds build/xschem/opamp.spice layout/merge.py
 	@$(PYTHON) layout/merge.py build/layout/opamp_flat.spice build/xschem/opamp.spice $@
 

@@ -1,7 +1,7 @@
 Comparator threshold and replica offset
 .include spice/puktune_core.spice
-* KLU solves the matrix of the extracted op-amps several times faster than Sparse 1.3,
-* and a 1 TOhm shunt at every node keeps its operating point from failing, as in tune.
+* KLU, as in tune, where Sparse 1.3 took six times longer with the extracted op-amps, and the
+* same 1 TOhm shunt at every node that one mismatch sample of tune needed for its operating point
 .option method=gear klu rshunt=1e12
 * The kit's rppd sheet resistance and MIM area capacitance of this run, printed with the figures
 .csparam kit_rsh={rsh_rppd} kit_carea={cap_carea}

@@ -168,7 +168,7 @@ in31_6 0 xc31.xrep.xa.qn dc 0 ac 0
 + v(xc31.strbb)=0 v(xc31.rboffb)=0 v(xc31.xrep.enr)={vdd}
 .nodeset v(q31l)=0 v(q31h)=0 v(q31m)=0 v(xc31.lqn)={vdd} v(xc31.hqn)={vdd} v(xc31.mqn)={vdd}
 
-* KLU solves the matrix of the extracted op-amps faster than Sparse 1.3, with the same margins.
+* KLU: 91 s instead of 132 s at tt with the extracted op-amps, and the same margins
 .option klu
 * The kit's rppd sheet resistance and MIM area capacitance of this run, printed with the figures
 .csparam kit_rsh={rsh_rppd} kit_carea={cap_carea}

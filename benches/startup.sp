@@ -1,6 +1,6 @@
 Power-up of the bias, the filter and the replica
 .include spice/puktune_core.spice
-* KLU solves the matrix of the six extracted op-amps several times faster than Sparse 1.3.
+* KLU, as in tune, where Sparse 1.3 took six times longer with the extracted op-amps
 .option method=gear reltol=1e-4 klu
 * The kit's rppd sheet resistance and MIM area capacitance of this run, printed with the figures
 .csparam kit_rsh={rsh_rppd} kit_carea={cap_carea}

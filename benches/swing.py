@@ -73,7 +73,7 @@ def tone_deck(environment, mode, levels, name, tone, start, step):
     stop = start + PERIODS / tone
     return f"""* puktune swing at {tone:.6g} Hz in mode {mode}
 {circuit(environment, mode, levels, inputs)}
-* KLU solves the matrix of the six extracted op-amps several times faster than Sparse 1.3.
+* KLU, as in tune, where Sparse 1.3 took six times longer with the extracted op-amps
 .option reltol=1e-4 klu
 
 .control

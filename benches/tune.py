@@ -77,7 +77,7 @@ def tuning_deck(environment, mode):
 {includes(environment)}
 .include benches/tune_ctrl.spice
 * XSPICE lowers trtol to 1 by default, which tripled the run time for no change in VCOMP
-* KLU solves the matrix of the six extracted op-amps six times faster than Sparse 1.3.
+* KLU: with the six extracted op-amps, Sparse 1.3 took six times longer for the same iterations.
 * With KLU, one mismatch sample found no operating point until a 1 TOhm shunt sat at every node.
 .option method=gear xtrtol=7 klu rshunt=1e12
 

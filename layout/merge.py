@@ -23,8 +23,10 @@ def merge(lines):
 
     Fingers are parallel when gate, bulk, model, width and length agree and their
     source and drain join the same two nets. Junction areas and perimeters add up, so
-    the model takes them as given for the merged device. A finger whose four
-    terminals are all one net is a dummy and is left out.
+    the model takes them as given for the merged device. Each finger's drain area and
+    perimeter belong to the net on its drain and its source's to the net on its source,
+    whichever way round the finger is drawn. A finger whose four terminals are all one
+    net is a dummy and is left out.
     """
     groups = collections.OrderedDict()
     others = []
@@ -38,14 +40,21 @@ def merge(lines):
         if drain == gate == source == bulk:
             continue
         key = (model, tuple(sorted((drain, source))), gate, bulk, params["w"], params["l"])
-        groups.setdefault(key, []).append(params)
+        groups.setdefault(key, []).append((drain, source, params))
     merged = []
     for index, (key, fingers) in enumerate(groups.items()):
         model, (first, second), gate, bulk, width, length = key
-        total = {name: sum(value(finger.get(name, "0")) for finger in fingers) for name in ("ad", "as", "pd", "ps")}
+        # Area and perimeter on each of the two nets
+        area = collections.Counter()
+        perimeter = collections.Counter()
+        for drain, source, params in fingers:
+            area[drain] += value(params.get("ad", "0"))
+            area[source] += value(params.get("as", "0"))
+            perimeter[drain] += value(params.get("pd", "0"))
+            perimeter[source] += value(params.get("ps", "0"))
         merged.append(f"XM{index} {first} {gate} {second} {bulk} {model} w={value(width) * len(fingers):.6g} "
-                      f"l={length} ng={len(fingers)} ad={total['ad']:.6g} as={total['as']:.6g} "
-                      f"pd={total['pd']:.6g} ps={total['ps']:.6g} pre_layout=0")
+                      f"l={length} ng={len(fingers)} ad={area[first]:.6g} as={area[second]:.6g} "
+                      f"pd={perimeter[first]:.6g} ps={perimeter[second]:.6g} pre_layout=0")
     return merged, others
 
 

@@ -43,8 +43,14 @@ def test_parallel_fingers_become_one_device(tmp_path):
     # Two fingers of 2 um, drawn with source and drain swapped, give 4 um in two fingers
     assert float(values["w"]) == pytest.approx(4e-6, rel=1e-6)
     assert values["ng"] == "2"
-    assert float(values["ad"]) + float(values["as"]) == pytest.approx(10e-12, rel=1e-6)
     assert sorted(pair[0][1:4:2]) == ["TAIL", "XP"]
+    # Each net keeps the areas of the terminals on it: TAIL has 2p + 3p, XP has 1p + 5p
+    area = {pair[0][1]: float(values["ad"]), pair[0][3]: float(values["as"])}
+    perimeter = {pair[0][1]: float(values["pd"]), pair[0][3]: float(values["ps"])}
+    assert area["TAIL"] == pytest.approx(5e-12, rel=1e-6)
+    assert area["XP"] == pytest.approx(6e-12, rel=1e-6)
+    assert perimeter["TAIL"] == pytest.approx(13e-6, rel=1e-6)
+    assert perimeter["XP"] == pytest.approx(14e-6, rel=1e-6)
 
 
 def test_other_gate_stays_apart(tmp_path):

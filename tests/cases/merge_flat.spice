@@ -1,7 +1,7 @@
 * Flat netlist in the form that Magic writes, for the finger merge tests
 * Two fingers of one pair device, drawn with source and drain swapped
 X0 XP INP TAIL TAIL sg13_lv_pmos ad=1p pd=5u as=2p ps=6u w=2u l=0.5u
-X1 TAIL INP XP TAIL sg13_lv_pmos ad=3p pd=7u as=4p ps=8u w=2u l=0.5u
+X1 TAIL INP XP TAIL sg13_lv_pmos ad=3p pd=7u as=5p ps=9u w=2u l=0.5u
 * The other side of the pair, one finger
 X2 XN INN TAIL TAIL sg13_lv_pmos ad=1p pd=5u as=2p ps=6u w=2u l=0.5u
 * A dummy with all four terminals on one net

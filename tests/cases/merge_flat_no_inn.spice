@@ -1,7 +1,7 @@
 * Flat netlist that lost the INN side of the pair
 * Two fingers of one pair device, drawn with source and drain swapped
 X0 XP INP TAIL TAIL sg13_lv_pmos ad=1p pd=5u as=2p ps=6u w=2u l=0.5u
-X1 TAIL INP XP TAIL sg13_lv_pmos ad=3p pd=7u as=4p ps=8u w=2u l=0.5u
+X1 TAIL INP XP TAIL sg13_lv_pmos ad=3p pd=7u as=5p ps=9u w=2u l=0.5u
 * The other side of the pair, one finger
 * A dummy with all four terminals on one net
 X3 VDD VDD VDD VDD sg13_lv_pmos ad=9p pd=9u as=9p ps=9u w=2u l=0.5u

@@ -85,3 +85,9 @@ Fix: the transient decks use KLU, which took 12.5 s for the same run with the sa
 ## Crossing runs refused by signoff
 
 `signoff sim --at rsh_rppd=... --at cap_carea=...` stopped the deck benches with "the deck of bench startup never uses {cap_carea}": the decks take the sheet resistance and the MIM capacitance only through the kit's models. The `stability`, `startup` and `offset` decks now print both values of the run beside their figures, so every crossing run records the kit values that it used.
+
+## Junction areas put on the wrong net by the finger merge
+
+Reading the merge of the extracted fingers again showed that it summed every finger's drain area into whichever of the two nets sorted first, so a finger drawn the other way round put its drain area on its source net. Six of the 22 merged devices were affected: the tail, the VBL diode, the CMFB tail, the CMFB pair and its diode on VCMC. The largest shift was on the VBL diode, whose drain area on VBL goes from 1.86 to 2.38 µm²; the pair, the loads and the second stage are drawn one way round and were right.
+
+Fix: the merge adds each finger's drain area and perimeter to the net on its drain and its source's to the net on its source. A test with two fingers drawn opposite ways and unequal areas fails on the old merge and passes on the new one. The figures of the results table came from the earlier merge; the CI run after the fix is named where it changed them.
