@@ -59,7 +59,7 @@ First review
      - serious
      - A settled start, reset released at once and a stop 0.5 µs after LOCK. The 0.5 ns step limit of the plan was too slow, so the transient runs with a 5 ns limit and the XSPICE trtol at 7, which moved VCOMP by less than 0.1 mV.
      - ``tune_seconds``, printed by every run of ``tune``.
-     - run; with the extracted op-amp and KLU, 127 to 253 s over the four corners while CI ran them side by side, listed pending
+     - run; with the extracted op-amp and KLU, 100 to 218 s over the four corners while CI ran them side by side, listed pending
 
 Second review
 -------------

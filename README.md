@@ -15,7 +15,7 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) on commit 8489509, so each is a figure of the extracted op-amp in the schematic filter.
+The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit 8d05fea on a clean clone, so each is a figure of the extracted op-amp in the schematic filter.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, a
 | Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.61 mA | | | |
 | Differential loop phase margin, worst op-amp | at least 60° | 73.9° | 77.8° | 68.7° | 72.1° |
 | CMFB loop phase margin, worst op-amp | at least 45° | 58.0° | 66.2° | 52.3° | 55.0° |
-| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.74 µs |
+| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.68 µs | 0.75 µs |
 | Tuned code, 2.1 / 760 kHz mode | | 10 / 11 | 0 / 0 | 26 / 26 | 11 / 12 |
 
 With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.98 to 771.41 kHz. Both mismatch rows are met with margin. The comparator's offset is 0.545 mV σ (row `cmp_offset`, at most 1 mV) and the replica op-amp's 0.462 mV σ (row `replica_offset`, at most 0.5 mV), both over the same 16 samples; the second is met by 8% only. The strobe's kick moved the replica output by at most 0.41 mV in the 10 ns after the strobe, and the decision latch set 1.2 to 1.4 ns after the strobe source. The supply current is specified at tt only.
@@ -70,7 +70,7 @@ make          # netlist the xschem cells, draw and extract the op-amp, and compi
 make check    # run the tests, signoff run on the drawn op-amp and on the filter, and print signoff/pending
 ```
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took 998 s on a clean clone of commit b164f83, 975 s of it in the two `signoff run` calls. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took 867 s on a clean clone of commit 8d05fea, 849 s of it in `make check`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 

@@ -90,4 +90,4 @@ Fix: the transient decks use KLU, which took 12.5 s for the same run with the sa
 
 Reading the merge of the extracted fingers again showed that it summed every finger's drain area into whichever of the two nets sorted first, so a finger drawn the other way round put its drain area on its source net. Six of the 22 merged devices were affected: the tail, the VBL diode, the CMFB tail, the CMFB pair and its diode on VCMC. The largest shift was on the VBL diode, whose drain area on VBL goes from 1.86 to 2.38 µm²; the pair, the loads and the second stage are drawn one way round and were right.
 
-Fix: the merge adds each finger's drain area and perimeter to the net on its drain and its source's to the net on its source. A test with two fingers drawn opposite ways and unequal areas fails on the old merge and passes on the new one. The figures of the results table came from the earlier merge; the CI run after the fix is named where it changed them.
+Fix: the merge adds each finger's drain area and perimeter to the net on its drain and its source's to the net on its source. A test with two fingers drawn opposite ways and unequal areas fails on the old merge and passes on the new one. With the fix, the CI run of commit 8d05fea moved the CMFB margins by 0.03° and the start-up times by at most 12 ns against the run before it; every other figure of the results table is unchanged.
