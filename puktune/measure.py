@@ -123,15 +123,7 @@ def lock_cycles(time, clock, reset_n, lock, threshold):
 
 def mean_current(time, current, start, stop):
     """Mean of a current over a window, by the trapezoid rule."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.size != current.size or time.size < 2:
-        raise MeasureError("time and current must be equal arrays of two points or more")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
-    grid = np.unique(np.concatenate(([start, stop], time[(time > start) & (time < stop)])))
-    values = np.interp(grid, time, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+    return charge(time, current, start, stop) / (stop - start)
 
 
 def logic_level(value, supply):
@@ -212,3 +204,62 @@ def peak_frequency(frequency, magnitude):
     shift = 0.0 if curvature == 0 else 0.5 * (low - high) / curvature
     step = frequency[index + 1] - frequency[index] if shift > 0 else frequency[index] - frequency[index - 1]
     return float(frequency[index] + shift * step)
+
+
+def series_rc(admittance, frequency):
+    """Capacitance and series resistance of a branch from its admittance at one frequency."""
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency <= 0 or admittance.size == 0 or not np.all(np.isfinite(admittance)):
+        raise MeasureError("need a positive frequency and finite admittances")
+    if np.any(admittance == 0):
+        raise MeasureError("an admittance is zero")
+    impedance = 1 / admittance
+    if np.any(impedance.imag >= 0) or np.any(impedance.real < 0):
+        raise MeasureError("a branch is not a capacitance in series with a resistance")
+    return -1 / (2 * np.pi * frequency * impedance.imag), impedance.real
+
+
+def _complex_at(frequency, values, at_hz):
+    frequency, values = _frequency_axis(frequency, values)
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise MeasureError(f"{at_hz:g} Hz lies outside the sweep")
+    axis = np.log10(frequency)
+    return complex(np.interp(np.log10(at_hz), axis, values.real), np.interp(np.log10(at_hz), axis, values.imag))
+
+
+def single_pole(frequency, gain, low_hz, high_hz):
+    """DC gain and gain-bandwidth of the single-pole fit 1/A = 1/A0 + j f/GBW.
+
+    The DC gain is read at low_hz, and the gain-bandwidth from the phase lag at high_hz.
+    """
+    gain = np.asarray(gain, dtype=complex)
+    if np.any(gain == 0):
+        raise MeasureError("gain has a zero")
+    low = 1 / _complex_at(frequency, gain, low_hz)
+    high = 1 / _complex_at(frequency, gain, high_hz)
+    if not (low.real > 0 and high.imag > 0):
+        raise MeasureError("gain is not that of a non-inverting amplifier with lagging phase")
+    return 1 / abs(low), high_hz / high.imag
+
+
+def ramp_threshold(levels, start, step):
+    """Input halfway between the last low and the first high decision of a rising ramp."""
+    levels = list(levels)
+    if len(levels) < 2 or any(level not in (0, 1) for level in levels):
+        raise MeasureError("decisions must be two or more levels of 0 or 1")
+    if step <= 0:
+        raise MeasureError("the ramp must rise")
+    if levels[0] == 1:
+        raise MeasureError("the decision is high at the start of the ramp")
+    for index in range(1, len(levels)):
+        if levels[index] == 1 and levels[index - 1] == 0:
+            return start + (index - 0.5) * step
+    raise MeasureError("the decision never rises along the ramp")
+
+
+def charge(time, current, start, stop):
+    """Charge of a current over a window, by the trapezoid rule."""
+    time, current = _window(time, current, start, stop)
+    grid = np.unique(np.concatenate(([start, stop], time[(time > start) & (time < stop)])))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))

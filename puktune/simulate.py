@@ -20,13 +20,14 @@ class Environment:
     def __init__(self, environ=None):
         environ = os.environ if environ is None else environ
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-                                     "SIGNOFF_CORNER") if not environ.get(name)]
+                                     "SIGNOFF_TEMP", "SIGNOFF_CORNER") if not environ.get(name)]
         if missing:
             raise SimulationError("not started by signoff: " + ", ".join(missing) + " unset")
         self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
         self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
         self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
         self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temperature = float(environ["SIGNOFF_TEMP"])
         self.corner = environ["SIGNOFF_CORNER"]
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.pdk_root = pathlib.Path(environ.get("PDK_ROOT", "/opt/pdk"))

@@ -1,0 +1,392 @@
+#!/usr/bin/env python3
+"""Model parameters and the model against the transistors"""
+
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+# One thread, as every ngspice run
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import tune  # noqa: E402
+from puktune import measure, model, rawfile  # noqa: E402
+from puktune.simulate import ROOT, SimulationError, run  # noqa: E402
+
+VCM = 0.35
+STEP = 0.01
+BANK_FREQUENCY = 2e6
+GAIN_FREQUENCY = 1e3
+GBW_FREQUENCY = 2e6
+# INT2's output load: its own feedback bank and the strings to INT1 and INT3
+LOAD_CAPACITANCE = 9.87e-12
+LOAD_SERIES = 161.0
+LOAD_STRING = 10e3
+# Comparator ramps, each around its own reference
+RAMP_SPAN = 3e-3
+RAMP_STEP = 0.1e-3
+RAMP_FIRST = 100e-9
+WINDOW_START = 20e-9
+COMPARATORS = (("l", model.REFL), ("h", model.REFH), ("m", model.REFM))
+
+
+def includes(environment):
+    return f".include {environment.header}\n.include {environment.netlist}"
+
+
+def bits(code):
+    return " ".join("hi" if code >> bit & 1 else "lo" for bit in range(5))
+
+
+def inverse_bits(code):
+    return " ".join("lo" if code >> bit & 1 else "hi" for bit in range(5))
+
+
+def resistor_deck(environment):
+    """Each string at VCM with 10 mV across, in both states of its switch."""
+    lines = []
+    for cell in ("rstring", "rstring_in"):
+        for mode, enable in ((0, "hi"), (1, "lo")):
+            name = f"{cell}_{mode}"
+            lines += [f"X{name} top b_{name} {enable} 0 {cell}", f"V{name} b_{name} cm 0"]
+
+    # Replica paths: reference string and input switch, second string and its switch
+    for name, reference, ground in (("replica_input", "top", "cm"), ("replica_ground", "cm", "top")):
+        lines += [
+            f"XS{name} {reference} sip_{name} hi 0 rstring",
+            f"XSN{name} {reference} sin_{name} hi 0 rstring",
+            f"XG{name} {ground} gsp_{name} hi 0 rstring",
+            f"XGN{name} {ground} gsn_{name} hi 0 rstring",
+            f"XW{name} 0 lo hi hi hi sip_{name} sin_{name} vgp_{name} vgn_{name} cm cm cm cm gsp_{name} gsn_{name} cm "
+            "tuneswitch",
+            f"V{name} vgp_{name} cm 0",
+            f"VN{name} vgn_{name} cm 0",
+        ]
+    currents = " ".join(f"i(v{cell}_{mode})" for cell in ("rstring", "rstring_in") for mode in (0, 1))
+    return f"""* puktune model: string resistance
+{includes(environment)}
+.option klu
+VHI hi 0 {{vdd}}
+VLO lo 0 0
+VCM cm 0 {VCM}
+VTOP top 0 {VCM + STEP}
+{chr(10).join(lines)}
+
+.control
+set filetype=ascii
+op
+write resistors.raw {currents} i(vreplica_input) i(vreplica_ground)
+.endc
+.end
+"""
+
+
+def window_deck(environment):
+    """Charge through the replica's input switches over one measurement, virtual grounds held at VCM."""
+    start = WINDOW_START
+    stop = start + model.CLOCK_PERIOD
+    edge = 100e-12
+    half = model.VREF / 2
+    return f"""* puktune model: integration window
+{includes(environment)}
+.option method=gear klu
+VDD vdd 0 {{vdd}}
+VLO lo 0 0
+VCM cm 0 {VCM}
+VREFP refp_src 0 {VCM + half}
+RREFP refp_src refp 10
+VREFN refn_src 0 {VCM - half}
+RREFN refn_src refn 10
+XTIE enr vdd 0 sg13g2_tiehi
+
+* Input phase through the core's buffer, with the logic's 100 ps edges
+VPHI phi_src 0 PWL(0 0 {start} 0 {start + edge} {{vdd}} {stop} {{vdd}} {stop + edge} 0)
+XPHI phi phi_src vdd 0 sg13g2_buf_4
+
+* Reference and second strings, switches in INTEGRATE and HOLD
+XRSP refp sip enr 0 rstring
+XRSN refn sin enr 0 rstring
+XRGP cm gsp enr 0 rstring
+XRGN cm gsn enr 0 rstring
+XSW 0 lo vdd phi vdd sip sin vgp vgn cm cm cm cm gsp gsn cm tuneswitch
+VGP vgp cm 0
+VGN vgn cm 0
+
+.control
+set filetype=ascii
+tran 10p {stop + model.CLOCK_PERIOD / 2} 0 50p
+write window.raw i(vgp) i(vgn)
+.endc
+.end
+"""
+
+
+def bank_deck(environment):
+    """Every bank at every code, driven at its virtual-ground plate, output plate held at VCM."""
+    lines = []
+    for bank in model.BANKS:
+        for code in range(model.CODES):
+            name = f"{bank}_{code}"
+            lines += [f"X{name} drive o_{name} {bits(code)} {inverse_bits(code)} 0 capbank_{bank}",
+                      f"V{name} o_{name} cm 0"]
+    currents = " ".join(f"i(v{bank}_{code})" for bank in model.BANKS for code in range(model.CODES))
+    return f"""* puktune model: bank capacitance
+{includes(environment)}
+.option klu
+VHI hi 0 {{vdd}}
+VLO lo 0 0
+VCM cm 0 {VCM}
+VDRIVE drive 0 DC {VCM} AC 1
+{chr(10).join(lines)}
+
+.control
+set filetype=ascii
+ac lin 1 {BANK_FREQUENCY} {BANK_FREQUENCY}
+write banks.raw {currents}
+.endc
+.end
+"""
+
+
+def opamp_deck(environment):
+    """Open-loop gain and input noise in INT2's load, with the loop closed for DC only."""
+    load = []
+    for side in ("p", "n"):
+        load += [
+            f"CF{side} out{side} lead{side} {LOAD_CAPACITANCE}",
+            f"RF{side} lead{side} cm {LOAD_SERIES} noisy=0",
+            f"RA{side} out{side} cm {LOAD_STRING} noisy=0",
+            f"RB{side} out{side} cm {LOAD_STRING} noisy=0",
+        ]
+    return f"""* puktune model: op-amp gain and noise
+{includes(environment)}
+VDD vdd 0 {{vdd}}
+VCM cm 0 {VCM}
+XBIAS vdd 0 0 vdd vdd vdd vdd ib vdd vdd bias
+XA vdd 0 inp inn outp outn cm ib opamp
+
+* Unity gain at DC through the inductors, open loop above a few hertz
+LFP outp inn 1e6
+LFN outn inp 1e6
+CIP inp drive 1
+CIN inn cm 1
+VDRIVE drive cm DC 0 AC 1
+{chr(10).join(load)}
+
+.control
+set filetype=ascii
+ac dec 20 {GAIN_FREQUENCY} 100Meg
+write opamp_ac.raw v(outp) v(outn) v(inp) v(inn)
+noise v(outp,outn) VDRIVE dec 10 {GAIN_FREQUENCY} 100Meg
+setplot noise1
+write opamp_noise.raw inoise_spectrum
+.endc
+.end
+"""
+
+
+def comparator_deck(environment):
+    """Each comparator's input ramps across its reference by one step per strobe."""
+    strobes = int(round(2 * RAMP_SPAN / RAMP_STEP))
+    stop = RAMP_FIRST + (strobes + 1) * model.CLOCK_PERIOD
+    ramp_end = RAMP_FIRST + strobes * model.CLOCK_PERIOD
+    lines = []
+    for name, reference in COMPARATORS:
+        start, end = (reference - RAMP_SPAN) / 2, (reference + RAMP_SPAN) / 2
+        half = reference / 2
+        lines += [
+            f"VIP{name} sip{name} 0 PWL(0 {VCM + start} {RAMP_FIRST} {VCM + start} {ramp_end} {VCM + end})",
+            f"VIN{name} sin{name} 0 PWL(0 {VCM - start} {RAMP_FIRST} {VCM - start} {ramp_end} {VCM - end})",
+            # The replica output in HOLD is about 200 ohm near 100 MHz
+            f"RIP{name} sip{name} ip{name} 200",
+            f"RIN{name} sin{name} in{name} 200",
+            f"VRP{name} srp{name} 0 {VCM + half}",
+            f"VRN{name} srn{name} 0 {VCM - half}",
+            f"RRP{name} srp{name} rp{name} 100",
+            f"RRN{name} srn{name} rn{name} 100",
+            f"X{name} vdd 0 ip{name} in{name} rp{name} rn{name} strobe ibc p{name} n{name} cmp",
+            f".nodeset v(x{name}.t1)=0.8 v(x{name}.t2)=0.6 v(x{name}.t3)=0.8",
+            # Decision latch as in the core, started low
+            f"XL{name}1 dec{name} q{name} n{name} vdd 0 sg13g2_nor2_1",
+            f"XL{name}2 q{name} p{name} dec{name} vdd 0 sg13g2_nor2_1",
+            f".nodeset v(dec{name})=0 v(q{name})={{vdd}}",
+        ]
+    half_period = model.CLOCK_PERIOD / 2
+    return f"""* puktune model: comparator thresholds
+{includes(environment)}
+.option method=gear klu
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 0 vdd vdd vdd vdd vdd vdd ibc bias
+.nodeset v(ibc)=0.7
+VSTROBE strobe_src 0 PULSE(0 {{vdd}} {RAMP_FIRST} 100p 100p {half_period - 100e-12} {model.CLOCK_PERIOD})
+XSTROBE strobe strobe_src vdd 0 sg13g2_buf_4
+{chr(10).join(lines)}
+
+.control
+set filetype=ascii
+save strobe decl dech decm
+* A longer step let the latch flip back and forth near the threshold
+tran 1n {stop} 0 0.5n
+write comparators.raw strobe decl dech decm
+.endc
+.end
+"""
+
+
+def read_resistors(folder):
+    plot = rawfile.read_plot(folder / "resistors.raw")
+    values = {}
+    for name in ("rstring_0", "rstring_1", "rstring_in_0", "rstring_in_1", "replica_input", "replica_ground"):
+        current = float(np.real(rawfile.vector(plot, f"i(v{name})")[0]))
+        # Current flows from the 10 mV side into the measuring source
+        if not current > 0:
+            raise SimulationError(f"{name}: no current through the string ({current:g} A)")
+        values[name] = STEP / current
+    return values
+
+
+def read_window(folder, replica_input):
+    """Differential charge into the virtual grounds beyond that of an ideal window."""
+    plot = rawfile.read_plot(folder / "window.raw")
+    time_axis = np.real(rawfile.vector(plot, "time"))
+    # The measuring sources carry the current out of the virtual grounds
+    current = np.real(rawfile.vector(plot, "i(vgp)") - rawfile.vector(plot, "i(vgn)"))
+    charge = measure.charge(time_axis, current, 0.0, time_axis[-1])
+    return charge - model.VREF * model.CLOCK_PERIOD / replica_input
+
+
+def read_banks(folder):
+    plot = rawfile.read_plot(folder / "banks.raw")
+    banks = {}
+    for bank in model.BANKS:
+        admittance = np.array([rawfile.vector(plot, f"i(v{bank}_{code})")[0] for code in range(model.CODES)])
+        banks[bank] = measure.series_rc(admittance, BANK_FREQUENCY)
+    return banks
+
+
+def read_opamp(folder):
+    plot = rawfile.read_plot(folder / "opamp_ac.raw")
+    frequency = np.real(rawfile.vector(plot, "frequency"))
+    gain = ((rawfile.vector(plot, "v(outp)") - rawfile.vector(plot, "v(outn)"))
+            / (rawfile.vector(plot, "v(inp)") - rawfile.vector(plot, "v(inn)")))
+    dc_gain, gbw = measure.single_pole(frequency, gain, GAIN_FREQUENCY, GBW_FREQUENCY)
+    noise = rawfile.read_plot(folder / "opamp_noise.raw")
+    density = np.real(rawfile.vector(noise, "inoise_spectrum"))
+    return dc_gain, gbw, {"frequency": list(np.real(noise["frequency"])), "density": list(density)}
+
+
+def read_comparators(folder, vdd):
+    plot = rawfile.read_plot(folder / "comparators.raw")
+    time_axis = np.real(rawfile.vector(plot, "time"))
+    strobes = int(round(2 * RAMP_SPAN / RAMP_STEP))
+    offsets = []
+    for name, _ in COMPARATORS:
+        signal = np.real(rawfile.vector(plot, f"v(dec{name})"))
+        # Read each decision late in its strobe period
+        read_times = RAMP_FIRST + np.arange(strobes + 1) * model.CLOCK_PERIOD + 25e-9
+        levels = [measure.logic_level(np.interp(t, time_axis, signal), vdd) for t in read_times]
+        offsets.append(measure.ramp_threshold(levels, -RAMP_SPAN, RAMP_STEP))
+    return tuple(offsets)
+
+
+def block_parameters(environment):
+    """Run the block simulations and turn their figures into model parameters."""
+    folder = environment.folder
+    run(folder, "resistors", resistor_deck(environment), ["resistors.raw"])
+    run(folder, "window", window_deck(environment), ["window.raw"])
+    run(folder, "banks", bank_deck(environment), ["banks.raw"])
+    run(folder, "opamp", opamp_deck(environment), ["opamp_ac.raw", "opamp_noise.raw"])
+    run(folder, "comparators", comparator_deck(environment), ["comparators.raw"])
+    resistors = read_resistors(folder)
+    dc_gain, gbw, noise = read_opamp(folder)
+    return model.Parameters(
+        corner=environment.corner,
+        temperature=environment.temperature,
+        string={0: resistors["rstring_0"], 1: resistors["rstring_1"]},
+        input_string={0: resistors["rstring_in_0"], 1: resistors["rstring_in_1"]},
+        replica_input=resistors["replica_input"],
+        replica_ground=resistors["replica_ground"],
+        window_charge=read_window(folder, resistors["replica_input"]),
+        banks={bank: (list(c), list(r)) for bank, (c, r) in read_banks(folder).items()},
+        opamp_gain=dc_gain,
+        opamp_gbw=gbw,
+        opamp_noise=noise,
+        cmp_offsets=read_comparators(folder, environment.vdd),
+        source=f"benches/model.py at {environment.corner}, commit {describe()}, schematic cells with the extracted op-amp",
+    )
+
+
+def describe():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
+def transistor_cutoff(environment):
+    """Tune the 2.1 MHz mode on the transistors, then one .ac with the code held."""
+    levels, tuned = tune.tune(environment, 0)
+    run(environment.folder, "response_0", tune.small_signal_deck(environment, 0, levels, False), ["ac_0.raw"])
+    plot = rawfile.read_plot(environment.folder / "ac_0.raw")
+    frequency = rawfile.vector(plot, "frequency").real
+    gain = measure.gain_db(rawfile.vector(plot, "v(outp)") - rawfile.vector(plot, "v(outn)"))
+    return tuned["code"], measure.cutoff_hz(frequency, gain)
+
+
+def main():
+    started = time.time()
+    environment = tune.prepare()
+    print(f"model bench at {environment.corner}", flush=True)
+
+    # Block figures
+    parameters = block_parameters(environment)
+    (environment.folder / "parameters.json").write_text(parameters.to_json() + "\n")
+    print(f"string_ohm = {parameters.string[0]:.2f}")
+    print(f"string_760k_ohm = {parameters.string[1]:.2f}")
+    print(f"replica_input_ohm = {parameters.replica_input:.2f}")
+    print(f"replica_ground_ohm = {parameters.replica_ground:.2f}")
+    print(f"window_charge_fc = {1e15 * parameters.window_charge:.2f}")
+    for bank in model.BANKS:
+        capacitance, series = parameters.banks[bank]
+        print(f"{bank}_code0_pf = {1e12 * capacitance[0]:.4f}")
+        print(f"{bank}_code31_pf = {1e12 * capacitance[-1]:.4f}")
+    print(f"opamp_gain_db = {20 * np.log10(parameters.opamp_gain):.2f}")
+    print(f"opamp_gbw_mhz = {1e-6 * parameters.opamp_gbw:.2f}")
+    for (name, _), offset in zip(COMPARATORS, parameters.cmp_offsets):
+        print(f"cmp_{name}_offset_mv = {1e3 * offset:.3f}")
+    sys.stdout.flush()
+
+    # Model in both modes
+    for mode in (0, 1):
+        suffix = model.MODE_NAMES[mode]
+        result, modelled = model.tuned(parameters, mode)
+        print(f"model_code_{suffix} = {result.code}")
+        print(f"model_fc_{suffix}_hz = {modelled['fc_hz']:.6g}")
+        print(f"model_ripple_{suffix}_db = {modelled['ripple_db']:.4f}")
+        print(f"model_atten_{suffix}_db = {modelled['atten_db']:.3f}")
+        if mode == 0:
+            print(f"model_noise_2m1_nv = {1e9 * modelled['noise_v']:.3f}")
+            model_cutoff = modelled["fc_hz"]
+    sys.stdout.flush()
+
+    # Transistors in the 2.1 MHz mode
+    code, cutoff = transistor_cutoff(environment)
+    print(f"code_2m1 = {code}")
+    print(f"fc_2m1_hz = {cutoff:.6g}")
+    error = 100 * (model_cutoff / cutoff - 1)
+    print(f"fc_error_signed_pct = {error:.3f}")
+    print(f"fc_error_pct = {abs(error):.3f}")
+    print(f"model_seconds = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, rawfile.RawFileError, model.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,172 @@
+"""Filter and tuning model against known answers"""
+
+import dataclasses
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from puktune import model
+
+R = 10e3
+FINE_STEP = 0.0213
+FIXED_SHARE = 0.74
+# Passband edge of the 2.1 MHz mode, whose -3 dB point lies 1.059 times higher
+EDGE = 2 * np.pi * 2.1e6 / 1.059
+
+
+def ideal(gain=1e9, gbw=1e15, series=0.0, noise=0.0, offsets=(0.0, 0.0, 0.0)):
+    """Ideal blocks: code 12 gives each integrator its prototype value."""
+    prototype = model.ladder_prototype()
+    banks = {}
+    for bank, g in (("c1", prototype[0]), ("c2", prototype[1]), ("c3", prototype[2])):
+        unit = g / (EDGE * R) / (FIXED_SHARE + 12 * FINE_STEP)
+        banks[bank] = ([unit * (FIXED_SHARE + code * FINE_STEP) for code in range(model.CODES)],
+                       [series] * model.CODES)
+    return model.Parameters(
+        corner="tt", temperature=26.85, string={0: R, 1: 2.763 * R}, input_string={0: R / 2, 1: 2.763 * R / 2},
+        replica_input=R, replica_ground=R, window_charge=0.0, banks=banks, opamp_gain=gain, opamp_gbw=gbw,
+        opamp_noise={"frequency": [1.0, 1e9], "density": [noise, noise]}, cmp_offsets=offsets)
+
+
+def test_prototype_matches_published_values():
+    assert model.ladder_prototype() == pytest.approx([1.7058, 1.2296, 2.5408, 1.2296, 1.7058], abs=2e-4)
+
+
+def test_ideal_filter_is_the_prototype():
+    parameters = ideal()
+    frequency = np.logspace(4, 7, 61)
+    zeros, poles, gain = signal.cheb1ap(5, 0.5)
+    _, expected = signal.freqs_zpk(zeros, poles * EDGE, gain * EDGE ** 5, 2 * np.pi * frequency)
+    found = model.response(parameters, 0, 12, frequency)
+    # The prototype's gain at DC is 1 for an odd order
+    assert np.abs(found) == pytest.approx(np.abs(expected), rel=1e-6)
+    assert model.cutoff(parameters, 0, 12) == pytest.approx(2.1e6, rel=3e-3)
+
+
+def test_slow_mode_scales_the_cutoff():
+    parameters = ideal()
+    assert model.cutoff(parameters, 1, 12) == pytest.approx(2.1e6 / 2.763, rel=3e-3)
+
+
+def test_cutoff_follows_the_code():
+    parameters = ideal()
+    ratio = model.cutoff(parameters, 0, 0) / model.cutoff(parameters, 0, 31)
+    assert ratio == pytest.approx((FIXED_SHARE + 31 * FINE_STEP) / FIXED_SHARE, rel=1e-3)
+
+
+def test_ideal_replica_integrates_reference_over_one_period():
+    parameters = ideal()
+    capacitance = parameters.banks["c2"][0][12]
+    for mode in (0, 1):
+        replica = model.Replica(parameters, mode)
+        assert replica.vcomp(12) == pytest.approx(model.VREF * model.CLOCK_PERIOD / (R * capacitance), rel=1e-6)
+
+
+def test_replica_offset_gain_in_both_modes():
+    parameters = ideal()
+    share = model.CLOCK_PERIOD / (R * parameters.banks["c2"][0][12])
+    offset = 1e-3
+    # The second string carries the offset for the period and the half period of HOLD
+    for mode, gain in ((0, 2.5 * share), (1, share)):
+        clean = model.Replica(parameters, mode).vcomp(12)
+        shifted = model.Replica(parameters, mode, opamp_offset=offset).vcomp(12)
+        assert (clean - shifted) / offset == pytest.approx(gain, rel=1e-4)
+
+
+def test_finite_bandwidth_lowers_vcomp():
+    gbw = 110e6
+    parameters = ideal(gbw=gbw)
+    capacitance = parameters.banks["c2"][0][12]
+    loss = 1 - model.Replica(parameters, 0).vcomp(12) / model.Replica(ideal(), 0).vcomp(12)
+    # Both strings lose the current that holds the virtual ground off zero
+    expected = 2 / (2 * np.pi * gbw * R * capacitance)
+    assert loss == pytest.approx(expected, rel=0.15)
+    assert model.Replica(parameters, 1).vcomp(12) > model.Replica(parameters, 0).vcomp(12)
+
+
+def test_decisions_against_each_reference():
+    parameters = ideal()
+    replica = model.Replica(parameters, 0)
+    value = replica.vcomp(12)
+    assert replica.decisions(12) == (int(value > model.REFL), int(value > model.REFH), int(value > model.REFM))
+    shifted = model.Replica(parameters, 0, cmp_offsets=(0.0, 0.0, value - model.REFM + 1e-4))
+    assert shifted.decisions(12)[2] == 0
+
+
+def test_search_finds_the_exhaustive_code_over_the_range():
+    misses = []
+    for r_scale in np.linspace(0.85, 1.15, 13):
+        for c_scale in np.linspace(0.85, 1.15, 13):
+            replica = model.Replica(ideal().scaled(r_scale, c_scale), 0)
+            result = model.search(replica)
+            if result.code != model.exhaustive_code(replica) or result.cycles > 64:
+                misses.append((r_scale, c_scale, result.code))
+    assert not misses
+
+
+def test_search_saturates_beyond_the_range():
+    # A small RC needs the largest bank
+    small = model.search(model.Replica(ideal().scaled(0.6, 0.6), 0))
+    large = model.search(model.Replica(ideal().scaled(1.4, 1.4), 0))
+    assert small.code == 31 and large.code == 0
+    assert small.cycles <= 64 and large.cycles <= 64
+
+
+def test_search_counts_cycles_from_reset():
+    result = model.search(model.Replica(ideal(), 0))
+    assert result.cycles == model.SETTLE_CYCLES + 3 * len(result.measurements)
+
+
+def test_code_outside_the_bank_fails():
+    with pytest.raises(model.ModelError):
+        model.Replica(ideal(), 0).vcomp(32)
+
+
+def test_noise_at_low_frequency():
+    # At low frequency every virtual-ground current reaches the output with weight R/2
+    kelvin = 300.0
+    thermal = 4 * model.BOLTZMANN * kelvin
+    quiet = model.input_noise(ideal(), 0, 12, [100.0])[0]
+    assert quiet == pytest.approx(np.sqrt(6 * thermal * R), rel=1e-3)
+    amplifier = 5e-9
+    noisy = model.input_noise(ideal(noise=amplifier), 0, 12, [100.0])[0]
+    assert noisy == pytest.approx(np.sqrt(6 * thermal * R + 8 * amplifier ** 2), rel=1e-3)
+
+
+def test_scaling_moves_every_figure():
+    parameters = ideal(gbw=100e6)
+    scaled = parameters.scaled(1.1, 0.9)
+    assert scaled.string[0] == pytest.approx(1.1 * R)
+    assert scaled.banks["c3"][0][5] == pytest.approx(0.9 * parameters.banks["c3"][0][5])
+    assert scaled.opamp_gbw == pytest.approx(100e6 / 0.99)
+
+
+def test_parameters_round_trip_and_garbled_input():
+    parameters = ideal()
+    assert model.Parameters.from_json(parameters.to_json()) == dataclasses.replace(
+        parameters, opamp_noise={"frequency": [1.0, 1e9], "density": [0.0, 0.0]})
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json("{}")
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(parameters.to_json().replace('"opamp_gain"', '"gain"'))
+    with pytest.raises(ValueError):
+        model.Parameters.from_json("not json")
+
+
+def test_falling_bank_is_refused():
+    parameters = ideal()
+    banks = dict(parameters.banks)
+    banks["c2"] = (banks["c2"][0][::-1], banks["c2"][1])
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(parameters, banks=banks)
+
+
+def test_window_charge_adds_its_share():
+    parameters = ideal()
+    capacitance = parameters.banks["c2"][0][12]
+    charge = 0.1e-12
+    shifted = dataclasses.replace(parameters, window_charge=charge)
+    for mode in (0, 1):
+        gain = model.Replica(shifted, mode).vcomp(12) - model.Replica(parameters, mode).vcomp(12)
+        assert gain == pytest.approx(charge / capacitance, rel=1e-6)

@@ -91,3 +91,11 @@ Fix: the transient decks use KLU, which took 12.5 s for the same run with the sa
 Reading the merge of the extracted fingers again showed that it summed every finger's drain area into whichever of the two nets sorted first, so a finger drawn the other way round put its drain area on its source net. Six of the 22 merged devices were affected: the tail, the VBL diode, the CMFB tail, the CMFB pair and its diode on VCMC. The largest shift was on the VBL diode, whose drain area on VBL goes from 1.86 to 2.38 µm²; the pair, the loads and the second stage are drawn one way round and were right.
 
 Fix: the merge adds each finger's drain area and perimeter to the net on its drain and its source's to the net on its source. A test with two fingers drawn opposite ways and unequal areas fails on the old merge and passes on the new one. With the fix, the CI run of commit 8d05fea moved the CMFB margins by 0.03° and the start-up times by at most 12 ns against the run before it; every other figure of the results table is unchanged.
+
+## Reference trim put down to the wrong cause
+
+The trim of VREFP - VREFN from 400 to 381 mV was put down to the banks' series resistance, from a diagnostic run with near-ideal amplifiers. The model bench, which takes every block's figures at the corner, showed otherwise. With the real op-amp, the series resistance's phase lead and the op-amp's lag cancel, and the op-amp's finite gain-bandwidth acts on the filter and on the replica alike (3.4% on VCOMP at tt), as the second string intends. The model with the blocks' figures alone put the 2.1 MHz mode at code 8 and 2.222 MHz, 4% above the transistors' code 10 and 2.137 MHz.
+
+Cause: while the replica's input switch is open, its reference side (the 100 µm mode switch of the string, the 120 µm input switch and the wiring) charges to VREFP or VREFN. When the switch closes, that charge flows into the virtual ground at once. The window deck of the model bench measures it as 100 fC of differential charge at tt, which is 2.6 ns more of integration than the 62.5 ns period, or 4.2% of VCOMP. A transient of the replica at code 12 showed VCOMP 10 mV ahead of the model within the first 3 ns of INTEGRATE and parallel to it after.
+
+Fix: the model carries the measured window charge, which brings it to within 0.6% of the transistors at tt. The trim stays, and the comments and the user guide give this cause. Moving the switch's charge out of the window (a reset of the reference side to VCM in RESET) would remove the trim, and was not done.
