@@ -19,10 +19,13 @@ MAX_STEP = 5e-9
 NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
 NOISE_STOP = 2.2e6
 MODE_NAMES = {0: "2m1", 1: "760k"}
-# VREF is trimmed from 200 mV to 190.5 mV per side, because the series resistance of the
-# banks lowers the filter's cutoff by 4.7% against the replica's RC (measured at tt)
+# VREF is trimmed from 200 mV to 190.5 mV per side. The charge held on the reference side
+# of the replica's input switches adds about 2.6 ns to the 62.5 ns window (the model bench's
+# window_charge_fc), which would tune the filter 4.7% low (measured at tt).
 REFERENCES = {"VREF": 0.1905, "REFL": 0.1169, "REFH": 0.1319, "REFM": 0.12485}
 LOGIC_OUTPUTS = ("code4", "code3", "code2", "code1", "code0", "phr", "phi", "strb", "rboff")
+# Kept in the tuning raw file for the datasheet plot
+TRACES = ("decl", "dech", "decm", "xcore.voutp", "xcore.voutn")
 SUPPLY_NAME = "vdd_supply"
 
 
@@ -72,7 +75,7 @@ def tuning_deck(environment, mode):
     """Reset, tune and lock in one transient, then stop 0.5 us after LOCK."""
     vdd = environment.vdd
     half = CLOCK_PERIOD / 2
-    saved = " ".join(f"v({name})" for name in ("clk", "rst_n", "lock") + LOGIC_OUTPUTS)
+    saved = " ".join(f"v({name})" for name in ("clk", "rst_n", "lock") + LOGIC_OUTPUTS + TRACES)
     return f"""* puktune tuning in mode {mode}
 {includes(environment)}
 .include benches/tune_ctrl.spice
@@ -143,7 +146,7 @@ RINN inn_src INN 50 noisy=0
 
 .control
 set filetype=ascii
-ac dec 200 1k 20Meg
+ac dec 200 1k 100Meg
 write ac_{mode}.raw v(OUTP) v(OUTN)
 {noise_lines}.endc
 .end
