@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/tune_ctrl.sv rtl/tune_ctrl_cosim.sv
 
-.PHONY: all netlists rtl layout tune check test signoff pending clean swing crossings FORCE
+.PHONY: all netlists rtl layout tune check test signoff pending clean swing crossings parameters sweep retune FORCE
 
 all: netlists rtl layout
 
@@ -107,5 +107,62 @@ $(CROSSINGS_OUT)/%: FORCE
 
 FORCE:
 
+# Model parameters at tt, committed as puktune/parameters_tt.json for the logic testbench
+PARAMETERS_OUT ?= build/parameters
+
+parameters: all
+	signoff sim signoff/puktune.toml model --corner tt --samples 0 --out $(PARAMETERS_OUT) || true
+	cp $(PARAMETERS_OUT)/spec/model/tt/parameters.json puktune/parameters_tt.json
+
+# Transistor re-tune from LOCK at tt, recorded in the datasheet
+RETUNE_OUT ?= build/retune
+
+retune: all
+	signoff sim signoff/puktune.toml retune --corner tt --samples 0 --out $(RETUNE_OUT)
+	@git describe --always --dirty > $(RETUNE_OUT)/source.txt || echo unknown > $(RETUNE_OUT)/source.txt
+
+# Tuned error over the R and C grid and over offset draws, on the model
+# The offset run gives the sigma of both offsets. signoff sim exits non-zero on a missed
+# row too, so the sweep goes on and fails only where a run left no figures.
+SWEEP_OUT ?= build/sweep
+
+sweep: all
+	@rm -rf $(SWEEP_OUT) && mkdir -p $(SWEEP_OUT)
+	@git describe --always --dirty > $(SWEEP_OUT)/source.txt || echo unknown > $(SWEEP_OUT)/source.txt
+	signoff sim signoff/puktune.toml model --corner tt --samples 0 --out $(SWEEP_OUT)/model || true
+	signoff sim signoff/puktune.toml offset --corner tt --samples 16 -j $(JOBS) --out $(SWEEP_OUT)/offset || true
+	$(PYTHON) benches/sweep.py --parameters $(SWEEP_OUT)/model/spec/model/tt/parameters.json \
+		--offsets $(SWEEP_OUT)/offset/spec/values.csv --out $(SWEEP_OUT) --source "$$(cat $(SWEEP_OUT)/source.txt)"
+
 clean:
 	rm -rf build
+
+# Place and route the tuning logic into build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# Datasheet plots from a fresh tune run at the four corners
+# No --corner is given, because it would judge every row at every corner, and the supply
+# current is specified at tt alone. The rows' own corners are all four. signoff sim exits
+# non-zero on a missed row too, so the plots are drawn first and the target fails afterwards.
+# Add a plot as doc/plots/NAME.py and DATASHEET_PLOTS += NAME.
+DATASHEET_OUT ?= build/datasheet/tune
+DATASHEET_PLOTS := response tuning noise layout
+
+.PHONY: datasheet
+
+datasheet: all
+	@start=$$(date +%s); \
+	source=$$(git describe --always --dirty 2>/dev/null || echo unknown); \
+	status=0; \
+	signoff sim signoff/puktune.toml tune --samples 0 -j $(JOBS) --out $(DATASHEET_OUT) || status=$$?; \
+	mkdir -p $(DATASHEET_OUT) && echo "$$source" > $(DATASHEET_OUT)/source.txt; \
+	for plot in $(DATASHEET_PLOTS); do \
+		echo "plot $$plot"; \
+		$(PYTHON) doc/plots/$$plot.py --run $(DATASHEET_OUT) || exit 1; \
+	done; \
+	echo "plot model_error, from the last make sweep"; \
+	$(PYTHON) doc/plots/model_error.py --run $(SWEEP_OUT) || exit 1; \
+	echo "== make datasheet took $$(( $$(date +%s) - start )) s"; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exited with status $$status"; exit $$status; fi

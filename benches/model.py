@@ -29,11 +29,15 @@ GBW_FREQUENCY = 2e6
 LOAD_CAPACITANCE = 9.87e-12
 LOAD_SERIES = 161.0
 LOAD_STRING = 10e3
-# Comparator ramps, each around its own reference
-RAMP_SPAN = 3e-3
-RAMP_STEP = 0.1e-3
-RAMP_FIRST = 100e-9
+# Comparator levels, each series around its own reference
+COMPARATOR_SPAN = 8e-3
+COMPARATOR_STEP = 0.2e-3
+COMPARATOR_LEVELS = 81
+COMPARATOR_FIRST = 100e-9
+CYCLES = 3
+EDGE = 100e-12
 WINDOW_START = 20e-9
+REPLICA_RESET = 250e-9
 COMPARATORS = (("l", model.REFL), ("h", model.REFH), ("m", model.REFM))
 
 
@@ -128,6 +132,49 @@ write window.raw i(vgp) i(vgn)
 """
 
 
+def replica_deck(environment):
+    """The replica through one measurement at code 16, for its output common mode at the strobe."""
+    period = model.CLOCK_PERIOD
+    reset_end = REPLICA_RESET
+    edge = 100e-12
+    half = model.VREF / 2
+    phases = {
+        "phr": f"0 {{vdd}} {reset_end} {{vdd}} {reset_end + edge} 0",
+        "phi": f"0 0 {reset_end} 0 {reset_end + edge} {{vdd}} {reset_end + period} {{vdd}} {reset_end + period + edge} 0",
+    }
+    return f"""* puktune model: replica output at the strobe
+{includes(environment)}
+.include spice/replica.spice
+.option method=gear klu
+VDD vdd 0 {{vdd}}
+VLO lo 0 0
+VHI hi 0 {{vdd}}
+VCM cm_src 0 {VCM}
+RCM cm_src cm 20
+VREFP refp_src 0 {VCM + half}
+RREFP refp_src refp 10
+VREFN refn_src 0 {VCM - half}
+RREFN refn_src refn 10
+XBIAS vdd 0 0 vdd vdd vdd vdd vdd ibr vdd bias
+
+* Phases through the core's drivers, with the logic's 100 ps edges
+VPHR phr_src 0 PWL({phases["phr"]})
+VPHI phi_src 0 PWL({phases["phi"]})
+XPHR phrb phr_src vdd 0 sg13g2_buf_4
+XPHRN phrn phrb vdd 0 sg13g2_inv_4
+XPHI phib phi_src vdd 0 sg13g2_buf_4
+
+XREP vdd 0 refp refn outp outn cm {bits(16)} {inverse_bits(16)} phrb phrn phib hi ibr replica
+
+.control
+set filetype=ascii
+tran 0.1n {reset_end + 1.5 * period + 1e-9} 0 0.2n
+write replica.raw v(outp) v(outn)
+.endc
+.end
+"""
+
+
 def bank_deck(environment):
     """Every bank at every code, driven at its virtual-ground plate, output plate held at VCM."""
     lines = []
@@ -192,18 +239,34 @@ write opamp_noise.raw inoise_spectrum
 """
 
 
-def comparator_deck(environment):
-    """Each comparator's input ramps across its reference by one step per strobe."""
-    strobes = int(round(2 * RAMP_SPAN / RAMP_STEP))
-    stop = RAMP_FIRST + (strobes + 1) * model.CLOCK_PERIOD
-    ramp_end = RAMP_FIRST + strobes * model.CLOCK_PERIOD
+def comparator_waveform(reference, side, common_mode):
+    """One side of VCOMP as the replica gives it, one measurement per level.
+
+    Each measurement is at VCM for a RESET period, ramps to its level over INTEGRATE and holds
+    it through HOLD at the replica's common mode, so the comparator meets each level as it
+    does while tuning.
+    """
+    period = model.CLOCK_PERIOD
+    points = [(0.0, VCM)]
+    for index in range(COMPARATOR_LEVELS):
+        level = reference - COMPARATOR_SPAN + index * COMPARATOR_STEP
+        begin = COMPARATOR_FIRST + index * CYCLES * period
+        held = common_mode + side * level / 2
+        points += [(begin + period, VCM), (begin + 2 * period, held), (begin + 3 * period - EDGE, held),
+                   (begin + 3 * period, VCM)]
+    return " ".join(f"{time:.6g} {value:.7g}" for time, value in points)
+
+
+def comparator_deck(environment, common_mode):
+    """Each comparator meets a rising series of VCOMP levels around its reference."""
+    period = model.CLOCK_PERIOD
+    stop = COMPARATOR_FIRST + COMPARATOR_LEVELS * CYCLES * period
     lines = []
     for name, reference in COMPARATORS:
-        start, end = (reference - RAMP_SPAN) / 2, (reference + RAMP_SPAN) / 2
         half = reference / 2
         lines += [
-            f"VIP{name} sip{name} 0 PWL(0 {VCM + start} {RAMP_FIRST} {VCM + start} {ramp_end} {VCM + end})",
-            f"VIN{name} sin{name} 0 PWL(0 {VCM - start} {RAMP_FIRST} {VCM - start} {ramp_end} {VCM - end})",
+            f"VIP{name} sip{name} 0 PWL({comparator_waveform(reference, 1, common_mode)})",
+            f"VIN{name} sin{name} 0 PWL({comparator_waveform(reference, -1, common_mode)})",
             # The replica output in HOLD is about 200 ohm near 100 MHz
             f"RIP{name} sip{name} ip{name} 200",
             f"RIN{name} sin{name} in{name} 200",
@@ -218,14 +281,15 @@ def comparator_deck(environment):
             f"XL{name}2 q{name} p{name} dec{name} vdd 0 sg13g2_nor2_1",
             f".nodeset v(dec{name})=0 v(q{name})={{vdd}}",
         ]
-    half_period = model.CLOCK_PERIOD / 2
+    # Strobe from the falling clock edge in HOLD for one period, as tune_ctrl drives it
+    strobe_start = COMPARATOR_FIRST + 2.5 * period
     return f"""* puktune model: comparator thresholds
 {includes(environment)}
-.option method=gear klu
+.option method=gear
 VDD vdd 0 {{vdd}}
 XBIAS vdd 0 0 vdd vdd vdd vdd vdd vdd ibc bias
 .nodeset v(ibc)=0.7
-VSTROBE strobe_src 0 PULSE(0 {{vdd}} {RAMP_FIRST} 100p 100p {half_period - 100e-12} {model.CLOCK_PERIOD})
+VSTROBE strobe_src 0 PULSE(0 {{vdd}} {strobe_start} {EDGE} {EDGE} {period - EDGE} {CYCLES * period})
 XSTROBE strobe strobe_src vdd 0 sg13g2_buf_4
 {chr(10).join(lines)}
 
@@ -262,6 +326,16 @@ def read_window(folder, replica_input):
     return charge - model.VREF * model.CLOCK_PERIOD / replica_input
 
 
+def read_replica(folder):
+    """VCOMP and the output common mode at the strobe."""
+    plot = rawfile.read_plot(folder / "replica.raw")
+    time_axis = np.real(rawfile.vector(plot, "time"))
+    strobe = REPLICA_RESET + 1.5 * model.CLOCK_PERIOD
+    positive = measure.value_at(time_axis, np.real(rawfile.vector(plot, "v(outp)")), strobe)
+    negative = measure.value_at(time_axis, np.real(rawfile.vector(plot, "v(outn)")), strobe)
+    return positive - negative, (positive + negative) / 2
+
+
 def read_banks(folder):
     plot = rawfile.read_plot(folder / "banks.raw")
     banks = {}
@@ -285,28 +359,33 @@ def read_opamp(folder):
 def read_comparators(folder, vdd):
     plot = rawfile.read_plot(folder / "comparators.raw")
     time_axis = np.real(rawfile.vector(plot, "time"))
-    strobes = int(round(2 * RAMP_SPAN / RAMP_STEP))
     offsets = []
     for name, _ in COMPARATORS:
         signal = np.real(rawfile.vector(plot, f"v(dec{name})"))
-        # Read each decision late in its strobe period
-        read_times = RAMP_FIRST + np.arange(strobes + 1) * model.CLOCK_PERIOD + 25e-9
+        # Read each decision in RESET of the next measurement
+        read_times = COMPARATOR_FIRST + (np.arange(COMPARATOR_LEVELS) + 1) * CYCLES * model.CLOCK_PERIOD - 5e-9
         levels = [measure.logic_level(np.interp(t, time_axis, signal), vdd) for t in read_times]
-        offsets.append(measure.ramp_threshold(levels, -RAMP_SPAN, RAMP_STEP))
+        offsets.append(measure.ramp_threshold(levels, -COMPARATOR_SPAN, COMPARATOR_STEP))
     return tuple(offsets)
 
 
 def block_parameters(environment):
-    """Run the block simulations and turn their figures into model parameters."""
+    """Run the block simulations and turn their figures into model parameters.
+
+    The replica's own run gives the common mode at which the comparators are measured, and
+    its VCOMP at code 16 for a check of the model's replica.
+    """
     folder = environment.folder
     run(folder, "resistors", resistor_deck(environment), ["resistors.raw"])
     run(folder, "window", window_deck(environment), ["window.raw"])
     run(folder, "banks", bank_deck(environment), ["banks.raw"])
     run(folder, "opamp", opamp_deck(environment), ["opamp_ac.raw", "opamp_noise.raw"])
-    run(folder, "comparators", comparator_deck(environment), ["comparators.raw"])
+    run(folder, "replica", replica_deck(environment), ["replica.raw"])
+    vcomp, common_mode = read_replica(folder)
+    run(folder, "comparators", comparator_deck(environment, common_mode), ["comparators.raw"])
     resistors = read_resistors(folder)
     dc_gain, gbw, noise = read_opamp(folder)
-    return model.Parameters(
+    parameters = model.Parameters(
         corner=environment.corner,
         temperature=environment.temperature,
         string={0: resistors["rstring_0"], 1: resistors["rstring_1"]},
@@ -321,6 +400,7 @@ def block_parameters(environment):
         cmp_offsets=read_comparators(folder, environment.vdd),
         source=f"benches/model.py at {environment.corner}, commit {describe()}, schematic cells with the extracted op-amp",
     )
+    return parameters, vcomp, common_mode
 
 
 def describe():
@@ -344,8 +424,11 @@ def main():
     print(f"model bench at {environment.corner}", flush=True)
 
     # Block figures
-    parameters = block_parameters(environment)
+    parameters, replica_vcomp, replica_common_mode = block_parameters(environment)
     (environment.folder / "parameters.json").write_text(parameters.to_json() + "\n")
+    print(f"replica_vcomp_16_mv = {1e3 * replica_vcomp:.3f}")
+    print(f"model_vcomp_16_mv = {1e3 * model.Replica(parameters, 0).vcomp(16):.3f}")
+    print(f"replica_common_mode_mv = {1e3 * replica_common_mode:.2f}")
     print(f"string_ohm = {parameters.string[0]:.2f}")
     print(f"string_760k_ohm = {parameters.string[1]:.2f}")
     print(f"replica_input_ohm = {parameters.replica_input:.2f}")

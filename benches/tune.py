@@ -124,16 +124,21 @@ def static_logic(levels, vdd):
 
 
 def small_signal_deck(environment, mode, levels, noise):
-    """Frequency response and input noise with the locked code held on the core."""
-    noise_lines = ""
+    """Frequency response, or input noise, with the locked code held on the core."""
     if noise:
-        noise_lines = f"""noise v(OUTP,OUTN) VIN dec 40 10k {NOISE_STOP}
+        # KLU has no noise analysis, so this deck keeps Sparse
+        options = ""
+        analysis = f"""noise v(OUTP,OUTN) VIN dec 40 10k {NOISE_STOP}
 setplot noise1
-write noise_{mode}.raw inoise_spectrum
-"""
-    return f"""* puktune response in mode {mode}
+write noise_{mode}.raw inoise_spectrum"""
+    else:
+        # KLU gave the same response as Sparse in a quarter of the time
+        options = ".option klu\n"
+        analysis = f"""ac dec 200 1k 100Meg
+write ac_{mode}.raw v(OUTP) v(OUTN)"""
+    return f"""* puktune {"noise" if noise else "response"} in mode {mode}
 {includes(environment)}
-
+{options}
 {sources(mode)}
 * Differential input, source resistors kept out of the noise figure
 VCMIN inn_src 0 {VCM}
@@ -146,9 +151,8 @@ RINN inn_src INN 50 noisy=0
 
 .control
 set filetype=ascii
-ac dec 200 1k 100Meg
-write ac_{mode}.raw v(OUTP) v(OUTN)
-{noise_lines}.endc
+{analysis}
+.endc
 .end
 """
 
@@ -176,9 +180,7 @@ def tune(environment, mode):
 
 def respond(environment, mode, levels):
     """Run .ac (and .noise in the 2.1 MHz mode) and return the filter figures."""
-    name = f"response_{mode}"
-    outputs = [f"ac_{mode}.raw"] + ([f"noise_{mode}.raw"] if mode == 0 else [])
-    run(environment.folder, name, small_signal_deck(environment, mode, levels, mode == 0), outputs)
+    run(environment.folder, f"response_{mode}", small_signal_deck(environment, mode, levels, False), [f"ac_{mode}.raw"])
     plot = rawfile.read_plot(environment.folder / f"ac_{mode}.raw")
     frequency = rawfile.vector(plot, "frequency").real
     gain = measure.gain_db(rawfile.vector(plot, "v(outp)") - rawfile.vector(plot, "v(outn)"))
@@ -190,6 +192,7 @@ def respond(environment, mode, levels):
         "gain_db": measure.gain_at(frequency, gain, measure.REFERENCE_HZ),
     }
     if mode == 0:
+        run(environment.folder, f"noise_{mode}", small_signal_deck(environment, mode, levels, True), [f"noise_{mode}.raw"])
         noise = rawfile.read_plot(environment.folder / f"noise_{mode}.raw")
         figures["noise_nv"] = 1e9 * measure.noise_average(noise["frequency"], rawfile.vector(noise, "inoise_spectrum"),
                                                          measure.REFERENCE_HZ, NOMINAL_CUTOFF[0])

@@ -263,3 +263,9 @@ def charge(time, current, start, stop):
     grid = np.unique(np.concatenate(([start, stop], time[(time > start) & (time < stop)])))
     values = np.interp(grid, time, current)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def value_at(time, signal, at):
+    """A signal's value at one instant of the run, interpolated."""
+    time, signal = _window(time, signal, at, at + 1e-9 * (np.ptp(time) or 1.0))
+    return float(np.interp(at, time, signal))

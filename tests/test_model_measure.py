@@ -76,3 +76,12 @@ def test_charge_outside_the_run_fails():
         measure.charge(time, np.ones(11), 0, 200e-9)
     with pytest.raises(measure.MeasureError):
         measure.charge(time, np.ones(10), 0, 50e-9)
+
+
+def test_value_at_a_known_instant():
+    time = np.linspace(0, 100e-9, 101)
+    assert measure.value_at(time, 2 * time / 100e-9, 25e-9) == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(time, time, 150e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(time, time[:-1], 50e-9)

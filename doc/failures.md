@@ -26,6 +26,8 @@ Cause: ngspice lowers the transient tolerance trtol to 1 whenever XSPICE devices
 
 Fix: `.option xtrtol=7` and a 5 ns step limit, since the clock edges set the step anyway. VCOMP at each measurement moved by less than 0.1 mV, and 2.3 µs of tuning took 33 s instead of 38 s with a 2 ns limit. A whole `tune` run (both modes) takes about 1.9 minutes, which is still above the 1.5 minutes that the plan allows.
 
+A third attempt ran every .ac with KLU in a deck of its own and kept Sparse for the .noise deck alone. KLU gave the same response to the eighth digit of the cutoff in a quarter of the time (4.7 s against 17.2 s for the 760 kHz mode at tt). One `tune` run at tt then took 127 s against 154 s before, with the extracted op-amp in all six places. The two tuning transients take about 50 s each, so the plan's 1.5 minutes stays out of reach without a shorter transient.
+
 ## Stability bench slow and broken
 
 The first `stability` deck ran 10.6 minutes at tt and then aborted. Vectors of earlier plots were named with a syntax that ngspice does not take, the replica was selected by a numeric compare of a string, and every `ac` fell back to source stepping for its operating point.
@@ -99,3 +101,11 @@ The trim of VREFP - VREFN from 400 to 381 mV was put down to the banks' series r
 Cause: while the replica's input switch is open, its reference side (the 100 µm mode switch of the string, the 120 µm input switch and the wiring) charges to VREFP or VREFN. When the switch closes, that charge flows into the virtual ground at once. The window deck of the model bench measures it as 100 fC of differential charge at tt, which is 2.6 ns more of integration than the 62.5 ns period, or 4.2% of VCOMP. A transient of the replica at code 12 showed VCOMP 10 mV ahead of the model within the first 3 ns of INTEGRATE and parallel to it after.
 
 Fix: the model carries the measured window charge, which brings it to within 0.6% of the transistors at tt. The trim stays, and the comments and the user guide give this cause. Moving the switch's charge out of the window (a reset of the reference side to VCM in RESET) would remove the trim, and was not done.
+
+## Comparator threshold moved by the replica's common mode
+
+At ff_hot the 2.1 MHz mode locked code 26 where the model, with the comparators' thresholds from a slow ramp at VCM, gave 27 and 28. The tuning transient showed the REFM comparator deciding "below" at code 27 with VCOMP at 252.7 mV, 3 mV above REFM. A transistor run of the replica alone at code 26 gave VCOMP within 0.3% of the model's in both modes, so the replica was not the cause.
+
+Cause: in HOLD the replica's outputs sit 15 mV below VCM at ff_hot (334.8 mV at code 16), and 2 mV below at tt, while the comparators' reference pairs sit at VCM. The two PMOS pairs of `cmp` then carry different currents, and the threshold moves. With the signal pair 15.3 mV below VCM, the three comparators' thresholds at ff_hot moved from +0.3 mV to +6.1 to +7.3 mV, which is about 2.5% of VCOMP and two codes.
+
+Fix: the model bench runs the replica through one measurement for its output common mode, and measures the comparators there, with each level reached as the replica reaches it (VCM in RESET, a ramp over INTEGRATE, held through HOLD). The circuit is unchanged. The threshold shift lowers the tuned code at ff_hot and puts the 760 kHz mode there at 794 kHz against its 798 kHz limit. Holding the replica's output common mode at VCM in HOLD, or a comparator whose pairs share one tail, would remove it.
