@@ -22,6 +22,7 @@ from puktune import model  # noqa: E402
 SPREAD = 0.15
 POINTS = 31
 DRAWS = 1000
+OFFSET_STRIDE = 5
 SEED = 20261223
 
 
@@ -88,19 +89,28 @@ def grid(parameters, mode):
     return scales, codes, errors, cycles
 
 
-def draws(parameters, mode, cmp_sigma, opamp_sigma):
-    """Tuned cutoff error over fixed-seed draws of comparator and op-amp offset."""
+def draws(parameters, mode, cmp_sigma, opamp_sigma, scales, clean):
+    """Tuned cutoff error over fixed-seed draws of comparator and op-amp offset.
+
+    The draws run at every OFFSET_STRIDE-th point of the grid in R and in C. Each error is
+    returned with its shift from the same point's error without offsets.
+    """
     generator = np.random.default_rng(SEED + mode)
-    cutoffs = {}
-    errors = []
-    for _ in range(DRAWS):
-        cmp_offsets = tuple(generator.normal(0, cmp_sigma, 3))
-        opamp_offset = generator.normal(0, opamp_sigma)
-        code = model.search(model.Replica(parameters, mode, cmp_offsets, opamp_offset)).code
-        if code not in cutoffs:
-            cutoffs[code] = model.cutoff(parameters, mode, code)
-        errors.append(error_pct(cutoffs[code], mode))
-    return errors, sorted(cutoffs)
+    errors, shifts = [], []
+    for i in range(0, POINTS, OFFSET_STRIDE):
+        for j in range(0, POINTS, OFFSET_STRIDE):
+            scaled = parameters.scaled(scales[i], scales[j])
+            cutoffs = {}
+            for _ in range(DRAWS):
+                cmp_offsets = tuple(generator.normal(0, cmp_sigma, 3))
+                opamp_offset = generator.normal(0, opamp_sigma)
+                code = model.search(model.Replica(scaled, mode, cmp_offsets, opamp_offset)).code
+                if code not in cutoffs:
+                    cutoffs[code] = error_pct(model.cutoff(scaled, mode, code), mode)
+                errors.append(cutoffs[code])
+                shifts.append(cutoffs[code] - clean[i, j])
+        print(f"sweep: mode {mode}, offset draws at R {100 * (scales[i] - 1):+.1f}% done", flush=True)
+    return np.array(errors), np.array(shifts)
 
 
 def main():
@@ -119,13 +129,14 @@ def main():
               "draws": DRAWS, "seed": SEED, "cmp_sigma_v": cmp_sigma, "opamp_sigma_v": opamp_sigma, "modes": {}}
     for mode in (0, 1):
         scales, codes, errors, cycles = grid(parameters, mode)
-        offset_errors, offset_codes = draws(parameters, mode, cmp_sigma, opamp_sigma)
+        offset_errors, offset_shifts = draws(parameters, mode, cmp_sigma, opamp_sigma, scales, errors)
         entry = {
             "scales": scales.tolist(), "codes": codes.tolist(), "errors_pct": errors.tolist(),
             "grid": summary(errors.ravel()), "most_cycles": cycles,
-            "offsets": summary(offset_errors), "offset_codes": offset_codes,
+            "offsets": summary(offset_errors),
         }
-        entry["offsets"]["three_sigma_pct"] = 3 * entry["offsets"]["sigma_pct"]
+        entry["offsets"]["three_sigma_shift_pct"] = 3 * float(np.std(offset_shifts, ddof=1))
+        entry["offsets"]["points"] = len(range(0, POINTS, OFFSET_STRIDE)) ** 2
         record["modes"][model.MODE_NAMES[mode]] = entry
 
         # Report each mode as it finishes
@@ -134,10 +145,10 @@ def main():
         print(f"sweep {name}: grid worst {grid_figures['worst_pct']:+.2f}%, "
               f"{100 * grid_figures['within_5_pct']:.1f}% within 5%, {100 * grid_figures['within_3_pct']:.1f}% within 3%, "
               f"at most {cycles} cycles to LOCK")
-        print(f"sweep {name}: offsets mean {offset_figures['mean_pct']:+.2f}%, "
-              f"3 sigma {offset_figures['three_sigma_pct']:.2f}%, worst {offset_figures['worst_pct']:+.2f}%, "
-              f"{100 * offset_figures['within_5_pct']:.1f}% within 5%, {100 * offset_figures['within_3_pct']:.1f}% "
-              f"within 3%, codes {offset_codes}", flush=True)
+        print(f"sweep {name}: {DRAWS} offset draws at each of {offset_figures['points']} points: "
+              f"3 sigma of the shift {offset_figures['three_sigma_shift_pct']:.2f}%, worst {offset_figures['worst_pct']:+.2f}%, "
+              f"{100 * offset_figures['within_5_pct']:.3f}% within 5%, {100 * offset_figures['within_3_pct']:.3f}% "
+              f"within 3%", flush=True)
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "sweep.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -28,18 +28,18 @@ First review
    * - The RefL to RefH window is narrower than one coarse step, so with R at +7.5% the coarse search reverses between codes 4 and 12 and either value misses the target by more than 4%.
      - fatal
      - A reversal is settled by one measurement at the lowest code of the upper coarse value against RefM.
-     - ``tune_ctrl``; the logic bench's sweep of the whole R and C range (not built yet); a transistor run at R +7.5% outside CI.
-     - the crossing run at tt with R at +7.5% locked codes 7 and 8, 2.129 MHz and 767.9 kHz, and met every row; the sweep is pending
+     - ``tune_ctrl``; the row ``logic_bench``, whose testbench sweeps a 31 by 31 grid of R and C from -15% to +15% in both modes through the model's replica; a transistor run at R +7.5% outside CI.
+     - the logic testbench found no miss over the grid, which holds 453 reversals in both directions, with LOCK after at most 37 cycles; the crossing run at tt with R at +7.5% locked codes 7 and 8, 2.129 MHz and 767.9 kHz, and met every row
    * - RefM at the target makes the fine search truncate, so the cutoff is up to 2.9% high near code 0.
      - serious
      - RefM is set 1.44% below the target, so the search rounds to the nearest code.
-     - The cutoff rows; the logic bench's check of each final code against the nearest code (not built yet).
-     - cutoff rows run, met at every corner; sweep pending
+     - The cutoff rows; the row ``logic_bench``, which checks each final code against the code that a comparison of every code against RefM keeps, and against the code whose modelled cutoff is nearest the nominal; ``make sweep`` on the model.
+     - cutoff rows run, met at every corner; the logic testbench found every final code equal to the first and within one code of the second (one code below it at 261 of 961 grid points in the 2.1 MHz mode and 319 in the 760 kHz mode); ``make sweep`` put the tuned cutoff within ±2.3% of nominal over the whole grid
    * - Replica op-amp offset enters VCOMP with a gain of 1.63 when the capacitors are simply shorted in reset.
      - serious
      - The replica is auto-zeroed in reset and the op-amp offset is held small by sizing.
-     - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, and the project's row ``replica_offset``.
-     - run, met: 16 samples at tt span 2.087 to 2.137 MHz and 769.98 to 771.41 kHz; replica op-amp offset 0.462 mV σ
+     - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, the project's row ``replica_offset``, and the model's offset term in ``make sweep``.
+     - run, met: 16 samples at tt span 2.087 to 2.137 MHz and 769.98 to 771.41 kHz; replica op-amp offset 0.462 mV σ; the sweep's 1000 offset draws are in the datasheet
    * - The replica's single virtual-ground resistor stretches its time constant less than the filter's, so the cutoff lands 1.2 to 1.8% high.
      - serious
      - The phase-lead resistance removes most of the error, and a second string to VCM gives the replica INT2's virtual-ground conductance.
@@ -77,7 +77,7 @@ Second review
      - serious
      - RST_N must stay low for at least 10 µs after VDD is valid and at every re-tune. The logic holds the replica bias on while RST_N is low.
      - The pin rule in the user guide; ``startup`` for the settling time; a transistor re-tune from LOCK.
-     - ``startup`` run at every corner (settle_us at most 0.82 µs); one transistor re-tune at tt, outside CI, with RST_N low for 1 µs from 0.5 µs after LOCK, locked the same code 11 with every VCOMP within 0.05 mV
+     - ``startup`` run at every corner (settle_us at most 0.82 µs); ``make retune`` at tt, with RST_N low for 1 µs from about 1.2 µs after LOCK, locked the same code 10 in the same 28 cycles, with every VCOMP within 0.13 mV of the first search; the logic testbench's re-tune and reset-in-search cases
    * - In the 760 kHz mode the filter's virtual-ground conductance is 2.763 times lower than the replica's, so the finite-bandwidth term that tuning removes is too large and the cutoff lands 1.3 to 2.6% high.
      - serious
      - The replica's second string to VCM is switched off when MODE is 1 (ENG is the inverse of MODE), and each mode is tuned on its own, in ``tune`` as well.
@@ -86,12 +86,12 @@ Second review
    * - Trimming RefM alone, with RefL and RefH kept, moves the coarse window against the target, so the coarse search can stop one value early and the fine bits cannot reach the code.
      - serious
      - The tracking error is trimmed on VREFP - VREFN, which scales VCOMP against the whole window. The references REFL, REFM and REFH stay as planned.
-     - The cutoff rows of both modes; the logic bench's sweep with the trimmed reference (not built yet).
-     - cutoff rows run; sweep pending
+     - The cutoff rows of both modes; the row ``logic_bench``, whose model replica integrates the trimmed reference.
+     - cutoff rows run, met; the logic testbench met over the whole grid in both modes
    * - After auto-zero the replica offset still drives both the input string and the second string to VCM, and the second string stays on for half a period in HOLD, so the offset enters VCOMP with a gain of 1.58 instead of 0.63.
      - serious
      - The gain of 1.58 is carried in the cutoff budget, and the replica op-amp's offset must have σ of at most 0.5 mV.
-     - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, and the ``offset`` bench's row ``replica_offset``.
+     - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, the ``offset`` bench's row ``replica_offset``, and the model, whose replica gives the gain of 1.58 in the 2.1 MHz mode and 0.63 in the 760 kHz mode (a test with a known answer).
      - run, met; replica op-amp offset 0.462 mV σ over 16 samples at tt
    * - The noise row is specified on the extracted op-amp, but ``tune`` would judge it on the schematic and could pass with no layout.
      - serious
