@@ -12,22 +12,12 @@ sys.path.insert(0, str(ROOT))
 # The simulator's Python imports the test module from the runner's own path
 sys.path.insert(0, str(BENCHES))
 
-from puktune.logic import LogicReadError, failures, read_checks  # noqa: E402
+from puktune.logic import BenchError, LogicReadError, run_folder, failures, read_checks  # noqa: E402
 
 TEST_MODULE = "logic_bench_test"
 TESTS = ("sweep", "reset_in_search", "retune_after_lock", "mode_change", "beyond_range")
 SOURCES = ("rtl/tune_ctrl.sv",)
 SEED = 1
-
-
-class BenchError(RuntimeError):
-    """A logic bench that could not run or be read."""
-
-
-def run_folder():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/logic_bench")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def simulate(folder):
@@ -70,7 +60,7 @@ def simulate(folder):
 
 
 def main():
-    folder = run_folder()
+    folder = run_folder("logic_bench")
     started = time.time()
     simulate(folder)
     print(f"simulation took {time.time() - started:.0f} s")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Tuning logic reset test"""
 
-import os
 import pathlib
 import subprocess
 import sys
@@ -9,21 +8,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from puktune.logic import LogicReadError, read_reset  # noqa: E402
+from puktune.logic import BenchError, LogicReadError, run_folder, read_reset  # noqa: E402
 
 SOURCES = ("benches/logic_reset.sv", "rtl/tune_ctrl.sv")
 # A bound on a hung simulation only, which takes well under a second
 SIMULATION_TIMEOUT = 120
-
-
-class BenchError(RuntimeError):
-    """A reset test that could not run or be read."""
-
-
-def run_folder():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/logic_reset")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def run_step(command, folder, log_name):
@@ -42,7 +31,7 @@ def run_step(command, folder, log_name):
 
 
 def main():
-    folder = run_folder()
+    folder = run_folder("logic_reset")
     binary = folder / "logic_reset.vvp"
     binary.unlink(missing_ok=True)
     sources = [str(ROOT / source) for source in SOURCES]

@@ -45,6 +45,11 @@ def includes(environment):
     return f".include {environment.header}\n.include {environment.netlist}"
 
 
+def static_levels():
+    """Logic levels and VCM for the static block decks."""
+    return f"VHI hi 0 {{vdd}}\nVLO lo 0 0\nVCM cm 0 {VCM}"
+
+
 def bits(code):
     return " ".join("hi" if code >> bit & 1 else "lo" for bit in range(5))
 
@@ -77,9 +82,7 @@ def resistor_deck(environment):
     return f"""* puktune model: string resistance
 {includes(environment)}
 .option klu
-VHI hi 0 {{vdd}}
-VLO lo 0 0
-VCM cm 0 {VCM}
+{static_levels()}
 VTOP top 0 {VCM + STEP}
 {chr(10).join(lines)}
 
@@ -187,9 +190,7 @@ def bank_deck(environment):
     return f"""* puktune model: bank capacitance
 {includes(environment)}
 .option klu
-VHI hi 0 {{vdd}}
-VLO lo 0 0
-VCM cm 0 {VCM}
+{static_levels()}
 VDRIVE drive 0 DC {VCM} AC 1
 {chr(10).join(lines)}
 

@@ -1,6 +1,8 @@
 """Readers of the logic benches' output"""
 
 import dataclasses
+import os
+import pathlib
 import re
 
 OUTPUT_BITS = 10
@@ -11,6 +13,18 @@ SUMMARY_PATTERNS = {
 }
 CHECK_PATTERN = re.compile(r"^check (pass|miss) (\S+): (.+)$")
 CHECK_END_PATTERN = re.compile(r"^checks end (\d+)$")
+
+
+class BenchError(RuntimeError):
+    """A logic bench that could not run or be read."""
+
+
+def run_folder(name):
+    """The folder that signoff gives the bench, or one under build/logic when run by hand."""
+    root = pathlib.Path(__file__).resolve().parent.parent
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or root / "build/logic" / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
 
 
 class LogicReadError(ValueError):
