@@ -15,12 +15,12 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit 8d05fea on a clean clone, so each is a figure of the extracted op-amp in the schematic filter.
+The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in RUN_NAME, so each transistor figure is one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.136 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz |
-| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 771.3 kHz | 775.0 kHz | 794.2 kHz | 764.0 kHz |
+| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.137 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz |
+| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 771.2 kHz | 775.0 kHz | 794.3 kHz | 764.0 kHz |
 | Passband ripple, 2.1 MHz mode | at most 1 dB | 0.53 dB | 0.64 dB | 0.59 dB | 0.58 dB |
 | Passband ripple, 760 kHz mode | at most 1 dB | 0.52 dB | 0.59 dB | 0.54 dB | 0.56 dB |
 | Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 62.9 dB | 63.9 dB | 62.3 dB | 63.3 dB |
@@ -28,14 +28,18 @@ The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, a
 | Input noise in the passband, 2.1 MHz mode | at most 60 nV/√Hz | 43.4 nV/√Hz | 41.7 nV/√Hz | 43.9 nV/√Hz | 51.6 nV/√Hz |
 | Lock, reference cycles | at most 64 | 28 | 31 | 34 | 28 |
 | Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.61 mA | | | |
-| Differential loop phase margin, worst op-amp | at least 60° | 73.9° | 77.8° | 68.7° | 72.1° |
-| CMFB loop phase margin, worst op-amp | at least 45° | 58.0° | 66.2° | 52.3° | 55.0° |
-| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.68 µs | 0.75 µs |
+| Differential loop phase margin, worst op-amp | at least 60° | 73.9° | 75.9° | 68.7° | 69.8° |
+| CMFB loop phase margin, worst op-amp | at least 45° | 58.0° | 65.8° | 52.4° | 54.8° |
+| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.75 µs |
 | Tuned code, 2.1 / 760 kHz mode | | 10 / 11 | 0 / 0 | 26 / 26 | 11 / 12 |
+| Model's tuned cutoff, 2.1 MHz mode | | 2.126 MHz | 2.073 MHz | 2.162 MHz | 2.101 MHz |
+| Model against transistors, row `model_fc` | at most 3% | 0.51% | 0.78% | 0.09% | 0.66% |
 
-With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.98 to 771.41 kHz. Both mismatch rows are met with margin. The comparator's offset is 0.545 mV σ (row `cmp_offset`, at most 1 mV) and the replica op-amp's 0.462 mV σ (row `replica_offset`, at most 0.5 mV), both over the same 16 samples; the second is met by 8% only. The strobe's kick moved the replica output by at most 0.41 mV in the 10 ns after the strobe, and the decision latch set 1.2 to 1.4 ns after the strobe source. The supply current is specified at tt only.
+With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.95 to 771.39 kHz. The comparator's offset is 0.545 mV σ (row `cmp_offset`, at most 1 mV) and the replica op-amp's 0.462 mV σ (row `replica_offset`, at most 0.5 mV); the second is met by 8% only. The supply current is specified at tt only.
 
-At ff_hot the 760 kHz mode lands 0.5% inside its upper limit. With the schematic op-amp it locked code 29 and 756.2 kHz there; the extracted op-amp moves both modes to code 26. The cause has not been traced yet.
+The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 12 360 checks over the whole R and C range in both modes (`logic_bench`), the reset test in Icarus found no unknown output (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.93 ns of setup slack and 0.125 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The four planted faults are caught.
+
+At ff_hot the 760 kHz mode lands 0.5% inside its upper limit. The model bench traced it: in HOLD the replica's outputs sit 15 mV below VCM there, and the comparators' thresholds move by 6 to 7 mV with it, so the 2.1 MHz mode locks one code lower and the 760 kHz mode two. On the model over R and C from -15% to +15% (`make sweep`), the tuned cutoff stays within 2.3% of nominal without offsets and within 3.25% with 49 000 offset draws.
 
 The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.0° to 76.6° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38576 µm².
 
@@ -59,16 +63,28 @@ Outside CI, `make crossings` runs `tune`, `stability`, `startup` and `offset` on
 
 RST_N must be held low for at least 10 µs after VDD is valid, and for at least 10 µs at every re-tune. The logic keeps the replica biased while RST_N is low, so the bias and every op-amp have settled before the first measurement. A change of MODE needs a re-tune, because each mode is tuned on its own.
 
-VREFP - VREFN is 381 mV instead of the 400 mV of the first plan. The series resistance that cancels the op-amps' phase lag lowers the filter's cutoff by about 4.7% against the replica, by the same amount at every corner, and the trim absorbs it. The comparator references stay as planned.
+VREFP - VREFN is 381 mV instead of the 400 mV of the first plan. While the replica's input switches are open, their reference side charges to VREFP or VREFN, and that charge (about 100 fC at tt) reaches the capacitors as the switches close. It adds about 2.6 ns to the 62.5 ns window, which would tune the filter 4.7% low, and the trim absorbs it. The comparator references stay as planned.
 
 ## Build and test
 
-The project needs ngspice with d_cosim and Icarus, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the design flow.
+The project needs ngspice with d_cosim and Icarus, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with the packages in `requirements.txt` (cocotb for the logic testbench, SciPy for the model), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the design flow.
 
 ```
 make          # netlist the xschem cells, draw and extract the op-amp, and compile the tuning logic
 make check    # run the tests, signoff run on the drawn op-amp and on the filter, and print signoff/pending
 ```
+
+These targets run outside CI and record their results:
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| `make sweep` | the model's tuning over a 31 by 31 grid of R and C and over 1000 offset draws at 49 points of it | the datasheet |
+| `make crossings` | `tune`, `stability`, `startup` and `offset` at four crossings inside the specification's ranges | "Crossings and peak swing" |
+| `make swing` | the tuned filter at the largest input, at tt and ss_cold | "Crossings and peak swing" |
+| `make retune` | a transistor re-tune from LOCK at tt | the datasheet |
+| `make datasheet` | `tune` at the four corners and every plot of the datasheet | `doc/plots/` |
+| `make parameters` | the model bench at tt, whose parameters the logic testbench uses | `puktune/parameters_tt.json` |
+| `make flow` | the OpenROAD flow of `tune_ctrl` alone | `build/flow` |
 
 `make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took 867 s on a clean clone of commit 8d05fea, 849 s of it in `make check`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
@@ -80,8 +96,13 @@ make check    # run the tests, signoff run on the drawn op-amp and on the filter
 | `spice/` | the assembly: filter, replica, puktune_core |
 | `rtl/` | tune_ctrl and its d_cosim wrapper |
 | `layout/` | the op-amp's Magic script, the EXTBlock step for rppd and the finger merge of its extraction |
-| `benches/` | the tune, stability, startup, offset and op-amp loop benches, and the swing and crossing runs |
-| `puktune/` | raw-file reader, measurements and the ngspice runner of the command benches |
+| `benches/` | the tune, model, stability, startup, offset, op-amp loop, logic, reset and flow benches, and the swing, crossing, re-tune and sweep runs |
+| `flow/` | the OpenROAD flow configuration and constraints of tune_ctrl on ihp-sg13g2 |
+| `puktune/` | the filter and tuning model with its parameters at tt, raw-file reader, measurements, report readers and the ngspice runner |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | the design review table, the log of design failures, and the crossings and peak swing record |
-| `tests/` | tests of the measurements, the raw-file reader and the finger merge, with their cases, and the planted faults |
+| `doc/` | the datasheet and its plots, the design review table, the log of design failures, and the crossings and peak swing record |
+| `tests/` | tests of the model, measurements and readers, with their cases, and the planted faults |
+
+## Follow-on work
+
+The 100 kHz and 13 kHz modes of the specification are follow-on work and are not built.
