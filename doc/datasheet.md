@@ -49,7 +49,7 @@ The search starts at code 12. The coarse phase steps the two upper bits up while
 
 ### MODE
 
-MODE switches the filter's strings and the replica's second string together, and each mode is tuned on its own. A change of MODE therefore needs a re-tune by RST_N. `make retune` runs one transistor re-tune at tt in the 2.1 MHz mode, with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In the run of commit 45c973a the second search measured the same codes, locked the same code 10 in the same 28 cycles, and every VCOMP was within 0.13 mV of the first search.
+MODE switches the filter's strings and the replica's second string together, and each mode is tuned on its own. A change of MODE therefore needs a re-tune by RST_N, which the logic testbench covers on the model's replica. `make retune` runs one transistor re-tune at tt in the 2.1 MHz mode, with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In the run of commit 45c973a the second search measured the same codes, locked the same code 10 in the same 28 cycles, and every VCOMP was within 0.13 mV of the first search.
 
 ## Performance
 
