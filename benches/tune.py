@@ -132,8 +132,9 @@ def small_signal_deck(environment, mode, levels, noise):
 setplot noise1
 write noise_{mode}.raw inoise_spectrum"""
     else:
-        # KLU gave the same response as Sparse in a quarter of the time
-        options = ".option klu\n"
+        # KLU gave the same response as Sparse in a quarter of the time. As in the tuning
+        # deck, two mismatch samples found no operating point with KLU until the shunt was added.
+        options = ".option klu rshunt=1e12\n"
         analysis = f"""ac dec 200 1k 100Meg
 write ac_{mode}.raw v(OUTP) v(OUTN)"""
     return f"""* puktune {"noise" if noise else "response"} in mode {mode}

@@ -42,7 +42,7 @@ def merge(lines):
         key = (model, tuple(sorted((drain, source))), gate, bulk, params["w"], params["l"])
         groups.setdefault(key, []).append((drain, source, params))
     merged = []
-    for index, (key, fingers) in enumerate(groups.items()):
+    for index, (key, fingers) in enumerate(sorted(groups.items())):
         model, (first, second), gate, bulk, width, length = key
         # Area and perimeter on each of the two nets
         area = collections.Counter()
@@ -55,7 +55,28 @@ def merge(lines):
         merged.append(f"XM{index} {first} {gate} {second} {bulk} {model} w={value(width) * len(fingers):.6g} "
                       f"l={length} ng={len(fingers)} ad={area[first]:.6g} as={area[second]:.6g} "
                       f"pd={perimeter[first]:.6g} ps={perimeter[second]:.6g} pre_layout=0")
-    return merged, others
+    return merged, canonical(others)
+
+
+def canonical(lines):
+    """The other elements in an order and with names of their own.
+
+    Magic writes them in an order that changes from run to run, and ngspice numbers nodes
+    and draws each device's mismatch in the order of the netlist, so an unsorted netlist
+    gives another simulation on every build.
+    """
+    elements = []
+    for line in lines:
+        fields = line.split()
+        if fields[0][0] == "C":
+            fields[1:3] = sorted(fields[1:3])
+        elements.append((fields[0][0], fields[1:]))
+    ordered = []
+    counts = collections.Counter()
+    for letter, rest in sorted(elements):
+        ordered.append(" ".join([f"{letter}{counts[letter]}"] + rest))
+        counts[letter] += 1
+    return ordered
 
 
 def main():

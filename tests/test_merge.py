@@ -65,8 +65,8 @@ def test_dummy_is_dropped_and_passives_kept(tmp_path):
     mos, lines = devices(output)
     assert len(mos) == 2
     assert not any(fields[1] == fields[2] == fields[3] == "VDD" for fields in mos)
-    assert any(line.startswith("X4 XP OUTP VSS rppd") for line in lines)
-    assert any(line.startswith("X5 XN OUTN cap_cmim") for line in lines)
+    assert any(line.split()[1:5] == ["XP", "OUTP", "VSS", "rppd"] for line in lines)
+    assert any(line.split()[1:4] == ["XN", "OUTN", "cap_cmim"] for line in lines)
     assert lines[1] == ".subckt opamp VDD VSS INP INN OUTP OUTN"
     assert lines[-1] == ".ends opamp"
 
@@ -97,3 +97,17 @@ def test_missing_flat_netlist_fails(tmp_path):
     result, output = run_merge("no_such_netlist.spice", tmp_path)
     assert result.returncode != 0
     assert not output.exists()
+
+
+def test_output_does_not_follow_the_input_order(tmp_path):
+    lines = (CASES / "merge_flat.spice").read_text().splitlines()
+    body = [line for line in lines if line and not line.startswith("*") and not line.startswith(".")]
+    shuffled = tmp_path / "shuffled.spice"
+    shuffled.write_text("\n".join(body[::-1]) + "\n")
+    output = tmp_path / "reversed.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(shuffled), str(CASES / "merge_schematic.spice"),
+                             str(output)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    straight, straight_output = run_merge("merge_flat.spice", tmp_path)
+    assert straight.returncode == 0, straight.stderr
+    assert output.read_text() == straight_output.read_text()

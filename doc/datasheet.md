@@ -141,7 +141,7 @@ The comparators' offset is not trimmed, and it is part of the cutoff error. The 
 | Offsets of the comparators and the replica op-amp, 3σ | ±1.4% | ±2.41% | ±1.4% | ±1.55% |
 | Total against the limit of ±5% | ±3.9% | +2.98% worst of all draws | ±4.6% | +3.25% worst of all draws |
 
-With 16 mismatch samples at tt on the transistors, the 2.1 MHz mode locked codes 10 and 11 and spans 2.087 to 2.137 MHz (-0.6% to +1.8%), and the 760 kHz mode spans 769.95 to 771.39 kHz. That spread sits inside the model's offset shift. The mode's 3σ is larger than the plan's 1.4% because one code step is about 2.2% of the cutoff near code 10 and a draw that moves the code moves the cutoff by a whole step.
+With 16 mismatch samples at tt on the transistors, the 2.1 MHz mode locked codes 10 and 11 and spans 2.087 to 2.137 MHz (-0.6% to +1.8%), and the 760 kHz mode spans 769.95 to 771.39 kHz. That spread sits inside the model's offset shift. The 2.1 MHz mode's 3σ on the model is larger than the plan's 1.4% because one code step is about 2.2% of the cutoff near code 10 and a draw that moves the code moves the cutoff by a whole step.
 
 ## Changes from the 3 V source design
 
@@ -163,7 +163,7 @@ The source design, "Design of a CMOS Multi-Mode Baseband Filter with New Automat
 
 The final code is one code below the code with the nearest modelled cutoff at 261 of the 961 grid points in the 2.1 MHz mode and 319 in the 760 kHz mode. At those points the final code's modelled cutoff is high by less than one code step. At tt, for example, the model puts code 10 at +1.2% and code 11 at -0.93%, and REFM keeps code 10, as the transistors do.
 
-Four planted faults, each a patch that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitors at a quarter of their area fail `opamp_dm_pm`; the reversal check with the wrong sense fails `logic_bench`; the fixed capacitor of `capbank_c2` drawn at the size of `capbank_c1`'s fails `tuned_tt`, while the model's predicted cutoff moves with it (to 2.278 MHz against the transistors' 2.292 MHz at tt, code 0); and a drain of the input pair crossed in the op-amp's layout fails its LVS.
+Four planted faults, each a patch that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitors at a quarter of their area fail `opamp_dm_pm`; the reversal check with the wrong sense fails `logic_bench`; the fixed capacitor of `capbank_c2` drawn at the size of `capbank_c1`'s fails `tuned_tt`, while the model's predicted cutoff moves with it (in one run of the model bench at tt on a patched copy, outside CI and before the bench measured the comparators at the replica's common mode, to 2.278 MHz against the transistors' 2.292 MHz, both at code 0); and a drain of the input pair crossed in the op-amp's layout fails its LVS.
 
 ## Layout
 

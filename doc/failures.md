@@ -109,3 +109,11 @@ At ff_hot the 2.1 MHz mode locked code 26 where the model, with the comparators'
 Cause: in HOLD the replica's outputs sit 15 mV below VCM at ff_hot (334.8 mV at code 16), and 2 mV below at tt, while the comparators' reference pairs sit at VCM. The two PMOS pairs of `cmp` then carry different currents, and the threshold moves. With the signal pair 15.3 mV below VCM, the three comparators' thresholds at ff_hot moved from +0.3 mV to +6.1 to +7.3 mV, which is about 2.5% of VCOMP and two codes.
 
 Fix: the model bench runs the replica through one measurement for its output common mode, and measures the comparators there, with each level reached as the replica reaches it (VCM in RESET, a ramp over INTEGRATE, held through HOLD). The circuit is unchanged. The threshold shift lowers the tuned code at ff_hot and puts the 760 kHz mode there at 794 kHz against its 798 kHz limit. Holding the replica's output common mode at VCM in HOLD, or a comparator whose pairs share one tail, would remove it.
+
+## Mismatch samples that changed from build to build
+
+The `.ci/run` of commit 8d597f2 failed: four of the 16 mismatch samples of `tune` and one of `offset` found no operating point ("Transient op failed, timestep too small", a singular matrix at a node of the replica's second string), while a `signoff run` on the same sources in the working tree had passed every sample an hour before.
+
+Cause: Magic writes the extracted capacitors and passive devices of the op-amp in an order that changes from one extraction to the next, and the finger merge kept that order. ngspice numbers the nodes and draws each device's mismatch in the order of the netlist, so every build simulated other samples with another matrix ordering. Two extractions of the same layout held the same 217 elements in different orders.
+
+Fix: the merge sorts the devices and the other elements and names them by their place in that order, so that every build writes the same netlist. A test reverses the input netlist and compares the two outputs.
