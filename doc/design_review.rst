@@ -39,7 +39,7 @@ First review
      - serious
      - The replica is auto-zeroed in reset and the op-amp offset is held small by sizing.
      - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, the project's row ``replica_offset``, and the model's offset term in ``make sweep``.
-     - run, met: 16 samples at tt span 2.087 to 2.137 MHz and 769.98 to 771.41 kHz; replica op-amp offset 0.462 mV σ; the sweep's 1000 offset draws are in the datasheet
+     - run, met: 16 samples at tt span 2.087 to 2.137 MHz and 769.96 to 771.43 kHz; replica op-amp offset 0.342 mV σ; the sweep's offset draws are in the datasheet
    * - The replica's single virtual-ground resistor stretches its time constant less than the filter's, so the cutoff lands 1.2 to 1.8% high.
      - serious
      - The phase-lead resistance removes most of the error, and a second string to VCM gives the replica INT2's virtual-ground conductance.
@@ -59,7 +59,7 @@ First review
      - serious
      - A settled start, reset released at once and a stop 0.5 µs after LOCK. The 0.5 ns step limit of the plan was too slow, so the transient runs with a 5 ns limit and the XSPICE trtol at 7, which moved VCOMP by less than 0.1 mV.
      - ``tune_seconds``, printed by every run of ``tune``.
-     - run; with the extracted op-amp and KLU, 100 to 218 s over the four corners while CI ran them side by side, listed pending
+     - run; with the extracted op-amp, KLU in the transients and in the .ac, 93 to 154 s over the four corners while CI ran them side by side, and the whole ``.ci/run`` in 941 s on eight cores; out of reach of the plan's 1.5 minutes after three recorded attempts, listed pending
 
 Second review
 -------------
@@ -92,7 +92,7 @@ Second review
      - serious
      - The gain of 1.58 is carried in the cutoff budget, and the replica op-amp's offset must have σ of at most 0.5 mV.
      - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, the ``offset`` bench's row ``replica_offset``, and the model, whose replica gives the gain of 1.58 in the 2.1 MHz mode and 0.63 in the 760 kHz mode (a test with a known answer).
-     - run, met; replica op-amp offset 0.462 mV σ over 16 samples at tt
+     - run, met; replica op-amp offset 0.342 mV σ over 16 samples at tt
    * - The noise row is specified on the extracted op-amp, but ``tune`` would judge it on the schematic and could pass with no layout.
      - serious
      - ``noise_2m1`` stayed pending until the op-amp was drawn. Now the op-amp's layout key in the configuration puts its extraction into every bench, and ``tune`` prints ``noise_2m1_nv`` from it.
@@ -127,7 +127,7 @@ These findings were read from the tt tuning transient of the first circuit and f
      - serious
      - The ``offset`` bench reads the replica output at the end of RESET, in unity gain. The op-amp's first-stage loads were split into a fixed 6:1 mirror and a CMFB share, and its layout draws the pair and loads in common centroid.
      - The ``offset`` bench's row ``replica_offset`` (16 samples, σ at most 0.5 mV).
-     - run, met by 8%: 0.462 mV σ with the extracted op-amp
+     - run, met: 0.342 mV σ with the extracted op-amp, and 0.462 mV σ with the same seeds before the extraction was written in one order
    * - Every xschem leaf cell was a grid of devices joined by net labels, with no wires, so no schematic showed its topology.
      - minor
      - ``opamp`` and ``cmp`` are drawn again with wires, signal flow from left to right and supplies at top and bottom. Labels remain for supplies, bias lines and long runs.

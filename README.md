@@ -15,7 +15,7 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in RUN_NAME, so each transistor figure is one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
+The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit 6251189 on a clean clone, so each transistor figure is one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
@@ -30,18 +30,18 @@ The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, a
 | Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.61 mA | | | |
 | Differential loop phase margin, worst op-amp | at least 60° | 73.9° | 75.9° | 68.7° | 69.8° |
 | CMFB loop phase margin, worst op-amp | at least 45° | 58.0° | 65.8° | 52.4° | 54.8° |
-| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.75 µs |
+| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.74 µs |
 | Tuned code, 2.1 / 760 kHz mode | | 10 / 11 | 0 / 0 | 26 / 26 | 11 / 12 |
 | Model's tuned cutoff, 2.1 MHz mode | | 2.126 MHz | 2.073 MHz | 2.162 MHz | 2.101 MHz |
-| Model against transistors, row `model_fc` | at most 3% | 0.51% | 0.78% | 0.09% | 0.66% |
+| Model against transistors, row `model_fc` | at most 3% | 0.51% | 0.79% | 0.09% | 0.66% |
 
-With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.95 to 771.39 kHz. The comparator's offset is 0.545 mV σ (row `cmp_offset`, at most 1 mV) and the replica op-amp's 0.462 mV σ (row `replica_offset`, at most 0.5 mV); the second is met by 8% only. The supply current is specified at tt only.
+With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.96 to 771.43 kHz. The comparator's offset is 0.545 mV σ (row `cmp_offset`, at most 1 mV) and the replica op-amp's 0.342 mV σ (row `replica_offset`, at most 0.5 mV). The same 16 seeds gave 0.462 mV σ before the extraction was written in one order, which drew the devices' mismatch in another order; the margin is not wide. The supply current is specified at tt only.
 
 The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 12 360 checks over the whole R and C range in both modes (`logic_bench`), the reset test in Icarus found no unknown output (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.93 ns of setup slack and 0.125 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The four planted faults are caught.
 
 At ff_hot the 760 kHz mode lands 0.5% inside its upper limit. The model bench traced it: in HOLD the replica's outputs sit 15 mV below VCM there, and the comparators' thresholds move by 6 to 7 mV with it, so the 2.1 MHz mode locks one code lower and the 760 kHz mode two. On the model over R and C from -15% to +15% (`make sweep`), the tuned cutoff stays within 2.3% of nominal without offsets and within 3.25% with 49 000 offset draws.
 
-The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.0° to 76.6° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38576 µm².
+The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.1° to 76.8° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38576 µm².
 
 Outside CI, `make crossings` runs `tune`, `stability`, `startup` and `offset` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +7.5%), and `make swing` drives the tuned filter at tt and ss_cold with the largest input. Both write the document "Crossings and peak swing", which names their commit. Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V, 6.33 mA, which the specification limits at tt only. INT2 swings to at most 390 mV peak differential near the band edge, and the output's THD stays below -89 dB.
 
@@ -86,7 +86,7 @@ These targets run outside CI and record their results:
 | `make parameters` | the model bench at tt, whose parameters the logic testbench uses | `puktune/parameters_tt.json` |
 | `make flow` | the OpenROAD flow of `tune_ctrl` alone | `build/flow` |
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took 867 s on a clean clone of commit 8d05fea, 849 s of it in `make check`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took 941 s on a clean clone of commit 6251189, 916 s of it in `make check`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 

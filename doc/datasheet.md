@@ -53,7 +53,7 @@ MODE switches the filter's strings and the replica's second string together, and
 
 ## Performance
 
-Every row of the specification at every corner of its own, from `signoff run signoff/puktune.toml` in RUN_NAME. The transistor rows are simulated with the drawn op-amp's extraction in all six places and every other cell as a schematic with estimated wire loads (signoff reads such runs as "on the schematic"). The model row compares the model with a transistor tuning, the logic rows run the RTL, and the flow rows the routed layout of `tune_ctrl`. The corners are tt (1.2 V, 27 °C, typical R and C), ss_cold (1.08 V, -40 °C, R and C +15%), ff_hot (1.32 V, 85 °C, R and C -15%) and ss_hot (1.08 V, 85 °C, R +15%, C -15%).
+Every row of the specification at every corner of its own, from `signoff run signoff/puktune.toml` in the `.ci/run` of commit 6251189 on a clean clone. The transistor rows are simulated with the drawn op-amp's extraction in all six places and every other cell as a schematic with estimated wire loads (signoff reads such runs as "on the schematic"). The model row compares the model with a transistor tuning, the logic rows run the RTL, and the flow rows the routed layout of `tune_ctrl`. The corners are tt (1.2 V, 27 °C, typical R and C), ss_cold (1.08 V, -40 °C, R and C +15%), ff_hot (1.32 V, 85 °C, R and C -15%) and ss_hot (1.08 V, 85 °C, R +15%, C -15%).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|
@@ -67,14 +67,14 @@ Every row of the specification at every corner of its own, from `signoff run sig
 | Input noise averaged over the passband, 2.1 MHz mode | at most 60 nV/√Hz | 43.4 nV/√Hz | 41.7 nV/√Hz | 43.9 nV/√Hz | 51.6 nV/√Hz | transistors, extracted op-amp |
 | Lock | at most 64 cycles | 28 | 31 | 34 | 28 | transistors |
 | Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.61 mA | | | | transistors |
-| Model against transistors on tuned cutoff, 2.1 MHz mode | at most 3% | 0.51% | 0.78% | 0.09% | 0.66% | model and transistors |
+| Model against transistors on tuned cutoff, 2.1 MHz mode | at most 3% | 0.51% | 0.79% | 0.09% | 0.66% | model and transistors |
 | Differential loop phase margin, worst op-amp at codes 0 and 31 | at least 60° | 73.9° | 75.9° | 68.7° | 69.8° | transistors |
 | CMFB loop phase margin, worst op-amp at codes 0 and 31 | at least 45° | 58.0° | 65.8° | 52.4° | 54.8° | transistors |
-| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.75 µs | transistors |
+| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.74 µs | transistors |
 | Tuned cutoff within 3%, 2.1 MHz mode (stretch) | 2.037 to 2.163 MHz | 2.137 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz | transistors |
 | Ripple at most 0.7 dB, 2.1 MHz mode (stretch) | at most 0.7 dB | 0.53 dB | 0.64 dB | 0.59 dB | 0.58 dB | transistors |
 
-The mismatch rows run 16 fixed-seed samples at tt. The 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.95 to 771.39 kHz (limits as above). The comparator's offset is 0.545 mV σ (at most 1 mV) and the replica op-amp's 0.462 mV σ (at most 0.5 mV), over the same samples. The logic and flow rows have no corner of their own.
+The mismatch rows run 16 fixed-seed samples at tt. The 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.96 to 771.43 kHz (limits as above). The comparator's offset is 0.545 mV σ (at most 1 mV) and the replica op-amp's 0.342 mV σ (at most 0.5 mV), over the same samples. The logic and flow rows have no corner of their own.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -109,7 +109,7 @@ The `model` bench takes every parameter from block simulations at the corner and
 | Tuned code, model / transistors, 2.1 MHz mode | 10 / 10 | 0 / 0 | 26 / 26 | 11 / 11 |
 | Tuned cutoff, model, 2.1 MHz mode | 2.126 MHz | 2.073 MHz | 2.162 MHz | 2.101 MHz |
 | Tuned cutoff, transistors, 2.1 MHz mode | 2.137 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz |
-| Model against transistors (row `model_fc`) | -0.51% | -0.78% | +0.09% | -0.66% |
+| Model against transistors (row `model_fc`) | -0.51% | -0.79% | +0.09% | -0.66% |
 | Tuned code and cutoff, model, 760 kHz mode (not judged) | 11, 767.1 kHz | 0, 769.8 kHz | 26, 790.5 kHz | 12, 759.1 kHz |
 | Input noise, model, 2.1 MHz mode (not judged) | 42.9 nV/√Hz | 41.4 nV/√Hz | 43.2 nV/√Hz | 51.2 nV/√Hz |
 
@@ -141,7 +141,7 @@ The comparators' offset is not trimmed, and it is part of the cutoff error. The 
 | Offsets of the comparators and the replica op-amp, 3σ | ±1.4% | ±2.41% | ±1.4% | ±1.55% |
 | Total against the limit of ±5% | ±3.9% | +2.98% worst of all draws | ±4.6% | +3.25% worst of all draws |
 
-With 16 mismatch samples at tt on the transistors, the 2.1 MHz mode locked codes 10 and 11 and spans 2.087 to 2.137 MHz (-0.6% to +1.8%), and the 760 kHz mode spans 769.95 to 771.39 kHz. That spread sits inside the model's offset shift. The 2.1 MHz mode's 3σ on the model is larger than the plan's 1.4% because one code step is about 2.2% of the cutoff near code 10 and a draw that moves the code moves the cutoff by a whole step.
+With 16 mismatch samples at tt on the transistors, the 2.1 MHz mode locked codes 10 and 11 and spans 2.087 to 2.137 MHz (-0.6% to +1.8%), and the 760 kHz mode spans 769.96 to 771.43 kHz. That spread sits inside the model's offset shift. The 2.1 MHz mode's 3σ on the model is larger than the plan's 1.4% because one code step is about 2.2% of the cutoff near code 10 and a draw that moves the code moves the cutoff by a whole step.
 
 ## Changes from the 3 V source design
 
