@@ -39,7 +39,7 @@ With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 10 and 11, from 2.
 
 The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 12 360 checks over the whole R and C range in both modes (`logic_bench`), the reset test in Icarus found no unknown output (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.93 ns of setup slack and 0.125 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The four planted faults are caught.
 
-At ff_hot the 760 kHz mode lands 0.5% inside its upper limit. The model bench traced it: in HOLD the replica's outputs sit 15 mV below VCM there, and the comparators' thresholds move by 6 to 7 mV with it, so the 2.1 MHz mode locks one code lower and the 760 kHz mode two. On the model over R and C from -15% to +15% (`make sweep`), the tuned cutoff stays within 2.3% of nominal without offsets and within 3.25% with 49 000 offset draws.
+At ff_hot the 760 kHz mode lands 0.5% inside its upper limit. The model bench traced it: in HOLD the replica's outputs sit 15 mV below VCM there, and the comparators' thresholds move by 6 to 7 mV with it, so the 2.1 MHz mode locks one code lower and the 760 kHz mode two. On the model over R and C from -15% to +15% (`make sweep`), the tuned cutoff stays within 2.3% of nominal without offsets and within 3% with 49 000 offset draws.
 
 The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.1° to 76.8° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38576 µm².
 
