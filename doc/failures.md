@@ -116,4 +116,4 @@ The `.ci/run` of commit 8d597f2 failed: four of the 16 mismatch samples of `tune
 
 Cause: Magic writes the extracted capacitors and passive devices of the op-amp in an order that changes from one extraction to the next, and the finger merge kept that order. ngspice numbers the nodes and draws each device's mismatch in the order of the netlist, so every build simulated other samples with another matrix ordering. Two extractions of the same layout held the same 217 elements in different orders.
 
-Fix: the merge sorts the devices and the other elements and names them by their place in that order, so that every build writes the same netlist. A test reverses the input netlist and compares the two outputs.
+Fix: the merge sorts the devices and the other elements and names them by their place in that order, so that every build writes the same netlist. A test reverses the input netlist and compares the two outputs. With the one order, samples 3 and 9 of `tune` found no operating point in the new .ac deck under KLU, which had no shunt. It now carries the same 1 TΩ shunt as the tuning deck, and all 16 samples of `tune` and `offset` ran.
