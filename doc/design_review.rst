@@ -29,12 +29,12 @@ First review
      - fatal
      - A reversal is settled by one measurement at the lowest code of the upper coarse value against RefM.
      - ``tune_ctrl``; the row ``logic_bench``, whose testbench sweeps a 31 by 31 grid of R and C from -15% to +15% in both modes through the model's replica; a transistor run at R +7.5% outside CI.
-     - the logic testbench found no miss over the grid, which holds 453 reversals in both directions, with LOCK after at most 37 cycles; the crossing run at tt with R at +7.5% locked codes 7 and 8, 2.129 MHz and 767.9 kHz, and met every row
+     - in the CI run of commit 6251189 the logic testbench found no miss over the grid, with LOCK after at most 37 cycles; the crossing run at tt with R at +7.5% locked codes 7 and 8, 2.129 MHz and 767.9 kHz, and met every row
    * - RefM at the target makes the fine search truncate, so the cutoff is up to 2.9% high near code 0.
      - serious
      - RefM is set 1.44% below the target, so the search rounds to the nearest code.
      - The cutoff rows; the row ``logic_bench``, which checks each final code against the code that a comparison of every code against RefM keeps, and against the code whose modelled cutoff is nearest the nominal; ``make sweep`` on the model.
-     - cutoff rows run, met at every corner; the logic testbench found every final code equal to the first and within one code of the second (one code below it at 261 of 961 grid points in the 2.1 MHz mode and 319 in the 760 kHz mode); ``make sweep`` put the tuned cutoff within ±2.3% of nominal over the whole grid
+     - cutoff rows run, met at every corner; the logic testbench found every final code equal to the first and within one code of the second (in the CI run of commit 6251189, one code below it at 285 of 961 grid points in the 2.1 MHz mode and 356 in the 760 kHz mode, and one code above at one point); ``make sweep`` put the tuned cutoff within ±2.3% of nominal over the whole grid
    * - Replica op-amp offset enters VCOMP with a gain of 1.63 when the capacitors are simply shorted in reset.
      - serious
      - The replica is auto-zeroed in reset and the op-amp offset is held small by sizing.

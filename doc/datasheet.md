@@ -98,7 +98,7 @@ The peak swing of every integrator at the largest input, and every row at four c
 
 `puktune/model.py` holds the leapfrog prototype from `scipy.signal`, each integrator with its bank's capacitance and series resistance at the code and the op-amp's finite gain and gain-bandwidth, and the replica over one measurement. The replica model carries its second string, the op-amp's gain-bandwidth, the 1.58 gain on the op-amp's offset, the charge that the input switch brings into the window and the comparators' thresholds, and runs the same search as `tune_ctrl`. Its noise model carries every resistor's thermal noise and each op-amp's input noise to the output.
 
-The `model` bench takes every parameter from block simulations at the corner and compares the model's tuned cutoff in the 2.1 MHz mode with its own transistor tuning.
+The `model` bench takes every parameter from block simulations at the corner and compares the model's tuned cutoff in the 2.1 MHz mode with its own transistor tuning. The figures below are those of the same `.ci/run` of commit 6251189, with the extracted op-amp and every other cell as a schematic in the block runs.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -153,7 +153,7 @@ The source design, "Design of a CMOS Multi-Mode Baseband Filter with New Automat
 
 ## Tuning logic
 
-`tune_ctrl` is synthesisable SystemVerilog. It runs in the transistor benches through ngspice's d_cosim on Icarus, and on its own in three checks.
+`tune_ctrl` is synthesisable SystemVerilog. It runs in the transistor benches through ngspice's d_cosim on Icarus, and on its own in three checks. The figures below are those of the same `.ci/run` of commit 6251189, with the logic testbench on the model parameters of `puktune/parameters_tt.json`.
 
 | Check | What it runs | Result |
 |---|---|---|
@@ -161,7 +161,7 @@ The source design, "Design of a CMOS Multi-Mode Baseband Filter with New Automat
 | Reset test (`logic_reset`, Icarus) | power-up with every register and RST_N unknown, reset, then four searches to LOCK, every output sampled each nanosecond | 0 unknown or floating outputs after reset |
 | OpenROAD flow (`flow`) | the kit's stock flow at 16 MHz, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, 5% derate | 0 violations, setup slack 17.93 ns, hold slack 0.125 ns, 163 cells (28 flip-flops) on a 104.8 by 104.8 µm die |
 
-The final code is one code below the code with the nearest modelled cutoff at 261 of the 961 grid points in the 2.1 MHz mode and 319 in the 760 kHz mode. At those points the final code's modelled cutoff is high by less than one code step. At tt, for example, the model puts code 10 at +1.2% and code 11 at -0.93%, and REFM keeps code 10, as the transistors do.
+In that run the final code is one code below the code with the nearest modelled cutoff at 285 of the 961 grid points in the 2.1 MHz mode and 356 in the 760 kHz mode, and one code above it at one point. At those points the final code's modelled cutoff is high by less than one code step. At tt, for example, the model puts code 10 at +1.2% and code 11 at -0.93%, and REFM keeps code 10, as the transistors do.
 
 Four planted faults, each a patch that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitors at a quarter of their area fail `opamp_dm_pm`; the reversal check with the wrong sense fails `logic_bench`; the fixed capacitor of `capbank_c2` drawn at the size of `capbank_c1`'s fails `tuned_tt`, while the model's predicted cutoff moves with it (in one run of the model bench at tt on a patched copy, outside CI and before the bench measured the comparators at the replica's common mode, to 2.278 MHz against the transistors' 2.292 MHz, both at code 0); and a drain of the input pair crossed in the op-amp's layout fails its LVS.
 
