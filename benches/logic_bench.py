@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 # The simulator's Python imports the test module from the runner's own path
 sys.path.insert(0, str(BENCHES))
 
-from puktune.logic import BenchError, LogicReadError, run_folder, failures, read_checks  # noqa: E402
+from puktune.logic import BenchError, LogicReadError, failures, listed, read_checks, run_folder  # noqa: E402
 
 TEST_MODULE = "logic_bench_test"
 TESTS = ("sweep", "reset_in_search", "retune_after_lock", "mode_change", "beyond_range")
@@ -67,6 +67,7 @@ def main():
 
     total = 0
     missed = 0
+    noted = 0
     for name in TESTS:
         path = folder / f"checks_{name}.txt"
         if not path.is_file():
@@ -76,14 +77,18 @@ def main():
         except LogicReadError as error:
             raise BenchError(f"{path} not read: {error}") from error
         misses = failures(checks)
-        print(f"{name}: {len(checks)} checks, {misses} missed")
+        listed_misses = listed(checks)
+        print(f"{name}: {len(checks)} checks, {misses} missed, {listed_misses} listed")
         for check in checks:
             if not check.passed:
-                print(f"  miss {check.name}: {check.detail}")
+                print(f"  {'listed' if check.listed else 'miss'} {check.name}: {check.detail}")
         total += len(checks)
         missed += misses
+        noted += listed_misses
 
     print(f"{total} checks in all")
+    # Final codes other than the nearest-cutoff code, which gate nothing
+    print(f"nearest_misses = {noted}")
     print(f"failures = {missed}")
 
 

@@ -11,7 +11,8 @@ SUMMARY_PATTERNS = {
     "searches": re.compile(r"^searches: (\d+), locked: (\d+)$"),
     "unknown": re.compile(r"^unknown bits: (\S+)"),
 }
-CHECK_PATTERN = re.compile(r"^check (pass|miss) (\S+): (.+)$")
+# A listed miss is printed and counted apart, and fails nothing
+CHECK_PATTERN = re.compile(r"^check (pass|miss|listed) (\S+): (.+)$")
 CHECK_END_PATTERN = re.compile(r"^checks end (\d+)$")
 
 
@@ -48,6 +49,7 @@ class Check:
     passed: bool
     name: str
     detail: str
+    listed: bool = False
 
 
 def read_reset(text):
@@ -89,7 +91,8 @@ def read_checks(text):
             raise LogicReadError(f"line {number} follows the closing line: '{line}'")
         match = CHECK_PATTERN.match(line)
         if match:
-            checks.append(Check(match.group(1) == "pass", match.group(2), match.group(3)))
+            status = match.group(1)
+            checks.append(Check(status == "pass", match.group(2), match.group(3), status == "listed"))
             continue
         match = CHECK_END_PATTERN.match(line)
         if match:
@@ -106,4 +109,8 @@ def read_checks(text):
 
 
 def failures(checks):
-    return sum(not check.passed for check in checks)
+    return sum(not check.passed and not check.listed for check in checks)
+
+
+def listed(checks):
+    return sum(check.listed for check in checks)

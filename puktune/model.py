@@ -13,7 +13,9 @@ BOLTZMANN = 1.380649e-23
 CODES = 32
 NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
 MODE_NAMES = {0: "2m1", 1: "760k"}
-BANKS = ("c1", "c2", "c3")
+# The filter's banks, and the replica's own copy of c2, half a unit smaller
+BANKS = ("c1", "c2", "c3", "rep")
+REPLICA_BANK = "rep"
 TYPICAL = pathlib.Path(__file__).resolve().parent / "parameters_tt.json"
 
 # Differential references, VREFP - VREFN trimmed from 400 mV
@@ -271,8 +273,8 @@ class Replica:
     def _phase(self, state, duration, input_on, code):
         """Advance [vc, y] through one phase with the input string on or off."""
         p = self.parameters
-        capacitance = p.banks["c2"][0][code]
-        series = p.banks["c2"][1][code]
+        capacitance = p.banks[REPLICA_BANK][0][code]
+        series = p.banks[REPLICA_BANK][1][code]
         g_input = 1 / p.replica_input if input_on else 0.0
         g_ground = 1 / p.replica_ground if self.mode == 0 else 0.0
         g_total = g_input + g_ground
@@ -300,7 +302,7 @@ class Replica:
             settled = gain * self.opamp_offset / (1 + gain)
             # The reference side of the input switch holds VREF while open, and its charge
             # reaches the capacitors as the switch closes
-            extra = self.parameters.window_charge / self.parameters.banks["c2"][0][code]
+            extra = self.parameters.window_charge / self.parameters.banks[REPLICA_BANK][0][code]
             state = np.array([settled + extra, settled, 1.0])
             state = self._phase(state, CLOCK_PERIOD, True, code)
             state = self._phase(state, CLOCK_PERIOD / 2, False, code)

@@ -7,6 +7,13 @@
 * crossed (P to the INP-side virtual ground). Integrator k drives OPk/ONk and
 * has virtual grounds VPk (INP) and VNk (INN).
 
+* Floorplan estimate for the wire loads: the five integrators stand in a row
+* at a pitch of about 250 um, each op-amp between its two banks, and every
+* string sits at the virtual ground that it feeds, so the long runs belong to
+* the driving outputs. Wires are 0.5 um Metal2 or Metal3 at about 0.1 fF/um
+* (the kit's extraction figures give 18 aF/um2 of area and 35 aF/um of fringe
+* per edge on Metal2, with one neighbour at twice the minimum space).
+
 * Integrator 1: input, own loss, integrator 2
 XA1 VDD VSS VP1 VN1 OP1 ON1 VCM IB1 opamp
 XC1P VN1 OP1 B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_c1
@@ -18,6 +25,12 @@ XR11N ON1 VP1 EN VSS rstring
 XR12P OP2 VN1 EN VSS rstring
 XR12N ON2 VP1 EN VSS rstring
 
+* Wire loads, 200 um at the virtual grounds and 400 um at the outputs
+XWV1P VP1 VSS cparasitic C=20f
+XWV1N VN1 VSS cparasitic C=20f
+XWO1P OP1 VSS cparasitic C=40f
+XWO1N ON1 VSS cparasitic C=40f
+
 * Integrator 2: integrators 1 and 3
 XA2 VDD VSS VP2 VN2 OP2 ON2 VCM IB2 opamp
 XC2P VN2 OP2 B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_c2
@@ -26,6 +39,12 @@ XR21P OP1 VP2 EN VSS rstring
 XR21N ON1 VN2 EN VSS rstring
 XR23P OP3 VN2 EN VSS rstring
 XR23N ON3 VP2 EN VSS rstring
+
+* Wire loads, 200 um at the virtual grounds and 600 um at the outputs
+XWV2P VP2 VSS cparasitic C=20f
+XWV2N VN2 VSS cparasitic C=20f
+XWO2P OP2 VSS cparasitic C=60f
+XWO2N ON2 VSS cparasitic C=60f
 
 * Integrator 3: integrators 2 and 4
 XA3 VDD VSS VP3 VN3 OP3 ON3 VCM IB3 opamp
@@ -36,6 +55,12 @@ XR32N ON2 VN3 EN VSS rstring
 XR34P OP4 VN3 EN VSS rstring
 XR34N ON4 VP3 EN VSS rstring
 
+* Wire loads, 200 um at the virtual grounds and 600 um at the outputs
+XWV3P VP3 VSS cparasitic C=20f
+XWV3N VN3 VSS cparasitic C=20f
+XWO3P OP3 VSS cparasitic C=60f
+XWO3N ON3 VSS cparasitic C=60f
+
 * Integrator 4: integrators 3 and 5
 XA4 VDD VSS VP4 VN4 OP4 ON4 VCM IB4 opamp
 XC4P VN4 OP4 B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_c2
@@ -45,6 +70,12 @@ XR43N ON3 VN4 EN VSS rstring
 XR45P OUTP VN4 EN VSS rstring
 XR45N OUTN VP4 EN VSS rstring
 
+* Wire loads, 200 um at the virtual grounds and 600 um at the outputs
+XWV4P VP4 VSS cparasitic C=20f
+XWV4N VN4 VSS cparasitic C=20f
+XWO4P OP4 VSS cparasitic C=60f
+XWO4N ON4 VSS cparasitic C=60f
+
 * Integrator 5: integrator 4, own loss
 XA5 VDD VSS VP5 VN5 OUTP OUTN VCM IB5 opamp
 XC5P VN5 OUTP B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_c1
@@ -53,5 +84,11 @@ XR54P OP4 VP5 EN VSS rstring
 XR54N ON4 VN5 EN VSS rstring
 XR55P OUTP VN5 EN VSS rstring
 XR55N OUTN VP5 EN VSS rstring
+
+* Wire loads, 200 um at the virtual grounds and 500 um at the outputs
+XWV5P VP5 VSS cparasitic C=20f
+XWV5N VN5 VSS cparasitic C=20f
+XWO5P OUTP VSS cparasitic C=50f
+XWO5N OUTN VSS cparasitic C=50f
 
 .ends filter

@@ -12,10 +12,10 @@ XRSN VREFN SIN ENR VSS rstring
 XRGP VCM GSP ENR VSS rstring
 XRGN VCM GSN ENR VSS rstring
 
-* Integrator
+* Integrator, on capbank_c2 less half a unit, so the fine search rounds
 XA VDD VSS VGP VGN OUTP OUTN VCM IBR opamp
-XCP VGP CPN B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_c2
-XCN VGN CPP B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_c2
+XCP VGP CPN B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_rep
+XCN VGN CPP B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_rep
 XSW VSS PHR PHRN PHI ENG SIP SIN VGP VGN OUTP OUTN CPP CPN GSP GSN VCM tuneswitch
 
 .ends replica

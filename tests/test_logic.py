@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from puktune.logic import LogicReadError, failures, read_checks, read_reset
+from puktune.logic import LogicReadError, failures, listed, read_checks, read_reset
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -59,13 +59,30 @@ def test_reset_without_samples_fails():
 
 
 def test_checks_known_answer():
-    print("six checks, two missed")
+    print("seven checks, two missed and one listed")
     checks = read_checks(case("logic_checks_known.txt"))
-    assert len(checks) == 6
+    assert len(checks) == 7
     assert failures(checks) == 2
-    missed = [check.name for check in checks if not check.passed]
+    assert listed(checks) == 1
+    missed = [check.name for check in checks if not check.passed and not check.listed]
     assert missed == ["sweep/mode0/r-15.0/c-15.0/exhaustive", "sweep/mode0/r-15.0/c-15.0/model_search"]
+    assert [check.name for check in checks if check.listed] == ["sweep/mode0/r-14.0/c-15.0/nearest"]
     assert checks[2].detail == "code 30, exhaustive 31"
+
+
+def test_listed_miss_is_not_a_failure():
+    text = case("logic_checks_known.txt").replace("check miss", "check pass")
+    checks = read_checks(text)
+    assert (failures(checks), listed(checks)) == (0, 1)
+    text = case("logic_checks_known.txt").replace("check listed", "check miss")
+    checks = read_checks(text)
+    assert (failures(checks), listed(checks)) == (3, 0)
+
+
+def test_checks_unknown_status_fails():
+    text = case("logic_checks_known.txt").replace("check listed", "check noted")
+    with pytest.raises(LogicReadError, match="line 7"):
+        read_checks(text)
 
 
 def test_checks_garbled_line_fails():
@@ -79,8 +96,8 @@ def test_checks_missing_closing_line_fails():
 
 
 def test_checks_count_must_agree():
-    text = case("logic_checks_known.txt").replace("checks end 6", "checks end 7")
-    with pytest.raises(LogicReadError, match="7 checks"):
+    text = case("logic_checks_known.txt").replace("checks end 7", "checks end 8")
+    with pytest.raises(LogicReadError, match="8 checks"):
         read_checks(text)
 
 

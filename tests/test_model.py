@@ -10,7 +10,7 @@ from puktune import model
 
 R = 10e3
 FINE_STEP = 0.0213
-FIXED_SHARE = 0.74
+FIXED_SHARE = 0.718
 # Passband edge of the 2.1 MHz mode, whose -3 dB point lies 1.059 times higher
 EDGE = 2 * np.pi * 2.1e6 / 1.059
 
@@ -23,6 +23,9 @@ def ideal(gain=1e9, gbw=1e15, series=0.0, noise=0.0, offsets=(0.0, 0.0, 0.0)):
         unit = g / (EDGE * R) / (FIXED_SHARE + 12 * FINE_STEP)
         banks[bank] = ([unit * (FIXED_SHARE + code * FINE_STEP) for code in range(model.CODES)],
                        [series] * model.CODES)
+    # The replica's bank is c2 less half a unit
+    unit = banks["c2"][0][1] - banks["c2"][0][0]
+    banks[model.REPLICA_BANK] = ([value - unit / 2 for value in banks["c2"][0]], [series] * model.CODES)
     return model.Parameters(
         corner="tt", temperature=26.85, string={0: R, 1: 2.763 * R}, input_string={0: R / 2, 1: 2.763 * R / 2},
         replica_input=R, replica_ground=R, window_charge=0.0, banks=banks, opamp_gain=gain, opamp_gbw=gbw,
@@ -57,7 +60,7 @@ def test_cutoff_follows_the_code():
 
 def test_ideal_replica_integrates_reference_over_one_period():
     parameters = ideal()
-    capacitance = parameters.banks["c2"][0][12]
+    capacitance = parameters.banks[model.REPLICA_BANK][0][12]
     for mode in (0, 1):
         replica = model.Replica(parameters, mode)
         assert replica.vcomp(12) == pytest.approx(model.VREF * model.CLOCK_PERIOD / (R * capacitance), rel=1e-6)
@@ -65,7 +68,7 @@ def test_ideal_replica_integrates_reference_over_one_period():
 
 def test_replica_offset_gain_in_both_modes():
     parameters = ideal()
-    share = model.CLOCK_PERIOD / (R * parameters.banks["c2"][0][12])
+    share = model.CLOCK_PERIOD / (R * parameters.banks[model.REPLICA_BANK][0][12])
     offset = 1e-3
     # The second string carries the offset for the period and the half period of HOLD
     for mode, gain in ((0, 2.5 * share), (1, share)):
@@ -77,7 +80,7 @@ def test_replica_offset_gain_in_both_modes():
 def test_finite_bandwidth_lowers_vcomp():
     gbw = 110e6
     parameters = ideal(gbw=gbw)
-    capacitance = parameters.banks["c2"][0][12]
+    capacitance = parameters.banks[model.REPLICA_BANK][0][12]
     loss = 1 - model.Replica(parameters, 0).vcomp(12) / model.Replica(ideal(), 0).vcomp(12)
     # Both strings lose the current that holds the virtual ground off zero
     expected = 2 / (2 * np.pi * gbw * R * capacitance)
@@ -164,9 +167,39 @@ def test_falling_bank_is_refused():
 
 def test_window_charge_adds_its_share():
     parameters = ideal()
-    capacitance = parameters.banks["c2"][0][12]
+    capacitance = parameters.banks[model.REPLICA_BANK][0][12]
     charge = 0.1e-12
     shifted = dataclasses.replace(parameters, window_charge=charge)
     for mode in (0, 1):
         gain = model.Replica(shifted, mode).vcomp(12) - model.Replica(parameters, mode).vcomp(12)
         assert gain == pytest.approx(charge / capacitance, rel=1e-6)
+
+
+def test_half_unit_replica_rounds_to_the_nearest_code(monkeypatch):
+    parameters = ideal()
+    # REFM at the ideal replica's VCOMP for the capacitance that gives the nominal cutoff
+    target = parameters.banks["c2"][0][12]
+    monkeypatch.setattr(model, "REFM", model.VREF * model.CLOCK_PERIOD / (R * target))
+    misses = []
+    for rc_scale in np.linspace(0.75, 1.32, 58):
+        scaled = parameters.scaled(rc_scale, 1.0)
+        replica = model.Replica(scaled, 0)
+        kept = model.exhaustive_code(replica)
+        errors = [abs(model.cutoff(scaled, 0, code) / 2.1e6 - 1) for code in range(max(kept - 1, 0), min(kept + 2, 32))]
+        nearest = max(kept - 1, 0) + int(np.argmin(errors))
+        if kept != nearest:
+            misses.append((round(rc_scale, 3), kept, nearest))
+    assert not misses
+
+
+def test_replica_bank_without_the_half_unit_truncates(monkeypatch):
+    parameters = ideal()
+    banks = dict(parameters.banks)
+    banks[model.REPLICA_BANK] = banks["c2"]
+    truncating = dataclasses.replace(parameters, banks=banks)
+    target = parameters.banks["c2"][0][12]
+    monkeypatch.setattr(model, "REFM", model.VREF * model.CLOCK_PERIOD / (R * target))
+    # Just above the capacitance of code 12, code 12 is nearer, but the search keeps 11
+    scaled = truncating.scaled(1.003, 1.0)
+    assert model.exhaustive_code(model.Replica(scaled, 0)) == 11
+    assert model.exhaustive_code(model.Replica(parameters.scaled(1.003, 1.0), 0)) == 12

@@ -18,15 +18,15 @@ C {ipin.sym} -400 -30 0 0 {name=p10 lab=B2N}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=B3N}
 C {ipin.sym} -400 30 0 0 {name=p12 lab=B4N}
 C {iopin.sym} -400 60 0 0 {name=p13 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R0 w=4e-6 l=2.154e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R0 w=4e-6 l=2.228e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=OUT}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=NF}
-T {157.103 Ohm, 100 MHz zero} 60 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0 model=cap_cmim w=82.128e-6 l=82.128e-6 m=1 spiceprefix=X}
+T {161.917 Ohm, 100 MHz zero} 60 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0 model=cap_cmim w=80.897e-6 l=80.897e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=VG}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=NF}
-T {fixed 0.74 C} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CP0 model=cparasitic C=50.653f spiceprefix=X}
+T {fixed 0.718 C, so that R and C at +-15% stay in range in both modes} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CP0 model=cparasitic C=49.147f spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l5 lab=NF}
 C {lab_pin.sym} 0 230 0 0 {name=l6 lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R1 w=0.5e-6 l=9.382e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
