@@ -22,6 +22,24 @@ XB2N B2N CODE2 VDD VSS sg13g2_inv_2
 XB3N B3N CODE3 VDD VSS sg13g2_inv_2
 XB4N B4N CODE4 VDD VSS sg13g2_inv_4
 
+* Code bus and mode line wire loads
+* The bias, replica and comparators stand at the left end of the filter's row
+* of integrators (pitch about 250 um), and the bus runs the length of the row
+* with a drop to each of the twelve banks, about 2.1 mm of Metal3 at 0.1 fF/um.
+* The mode line reaches the thirty string switches along the same row.
+XWB0 B0 VSS cparasitic C=210f
+XWB1 B1 VSS cparasitic C=210f
+XWB2 B2 VSS cparasitic C=210f
+XWB3 B3 VSS cparasitic C=210f
+XWB4 B4 VSS cparasitic C=210f
+XWB0N B0N VSS cparasitic C=210f
+XWB1N B1N VSS cparasitic C=210f
+XWB2N B2N VSS cparasitic C=210f
+XWB3N B3N VSS cparasitic C=210f
+XWB4N B4N VSS cparasitic C=210f
+XWEN EN VSS cparasitic C=190f
+XWENG ENG VSS cparasitic C=10f
+
 * Replica phases
 * PHRN is taken from the buffered PHR, so the output plates reconnect only
 * after the reset switches have opened.
@@ -33,6 +51,16 @@ XRBOFF RBOFFB RBOFF VDD VSS sg13g2_buf_1
 
 * Bias
 XBIAS VDD VSS RBOFFB IB1 IB2 IB3 IB4 IB5 IBR IBC bias
+
+* Bias line wire loads, 200 um into the row and 250 um more for each integrator
+XWIB1 IB1 VSS cparasitic C=45f
+XWIB2 IB2 VSS cparasitic C=70f
+XWIB3 IB3 VSS cparasitic C=95f
+XWIB4 IB4 VSS cparasitic C=120f
+XWIB5 IB5 VSS cparasitic C=145f
+XWIBR IBR VSS cparasitic C=10f
+XWIBC IBC VSS cparasitic C=15f
+XWVCM VCM VSS cparasitic C=150f
 
 * Filter
 XFILT VDD VSS INP INN OUTP OUTN VCM EN B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
@@ -46,6 +74,11 @@ XREP VDD VSS VREFP VREFN VOUTP VOUTN VCM B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
 XCMPL VDD VSS VOUTP VOUTN REFLP REFLN STRBB IBC LP LN cmp
 XCMPH VDD VSS VOUTP VOUTN REFHP REFHN STRBB IBC HP HN cmp
 XCMPM VDD VSS VOUTP VOUTN REFMP REFMN STRBB IBC MP MN cmp
+
+* Replica output and strobe wire loads, 200 um and 150 um to the three comparators
+XWVOP VOUTP VSS cparasitic C=20f
+XWVON VOUTN VSS cparasitic C=20f
+XWSTRB STRBB VSS cparasitic C=15f
 
 * Operating point guesses for the comparator bias
 * Newton from zero fails once the preamplifier tails are on, and gmin
