@@ -73,7 +73,7 @@ def resistor_deck(environment):
             f"XSN{name} {reference} sin_{name} hi 0 rstring",
             f"XG{name} {ground} gsp_{name} hi 0 rstring",
             f"XGN{name} {ground} gsn_{name} hi 0 rstring",
-            f"XW{name} 0 lo hi hi hi sip_{name} sin_{name} vgp_{name} vgn_{name} cm cm cm cm gsp_{name} gsn_{name} cm "
+            f"XW{name} 0 lo hi hi lo hi sip_{name} sin_{name} vgp_{name} vgn_{name} cm cm cm cm gsp_{name} gsn_{name} cm "
             "tuneswitch",
             f"V{name} vgp_{name} cm 0",
             f"VN{name} vgn_{name} cm 0",
@@ -116,13 +116,14 @@ XTIE enr vdd 0 sg13g2_tiehi
 * Input phase through the core's buffer, with the logic's 100 ps edges
 VPHI phi_src 0 PWL(0 0 {start} 0 {start + edge} {{vdd}} {stop} {{vdd}} {stop + edge} 0)
 XPHI phi phi_src vdd 0 sg13g2_buf_4
+XPHIN phin phi_src phi vdd 0 sg13g2_nor2_2
 
 * Reference and second strings, switches in INTEGRATE and HOLD
 XRSP refp sip enr 0 rstring
 XRSN refn sin enr 0 rstring
 XRGP cm gsp enr 0 rstring
 XRGN cm gsn enr 0 rstring
-XSW 0 lo vdd phi vdd sip sin vgp vgn cm cm cm cm gsp gsn cm tuneswitch
+XSW 0 lo vdd phi phin vdd sip sin vgp vgn cm cm cm cm gsp gsn cm tuneswitch
 VGP vgp cm 0
 VGN vgn cm 0
 
@@ -166,8 +167,9 @@ VPHI phi_src 0 PWL({phases["phi"]})
 XPHR phrb phr_src vdd 0 sg13g2_buf_4
 XPHRN phrn phrb vdd 0 sg13g2_inv_4
 XPHI phib phi_src vdd 0 sg13g2_buf_4
+XPHIN phin phi_src phib vdd 0 sg13g2_nor2_2
 
-XREP vdd 0 refp refn outp outn cm {bits(16)} {inverse_bits(16)} phrb phrn phib hi ibr replica
+XREP vdd 0 refp refn outp outn cm {bits(16)} {inverse_bits(16)} phrb phrn phib phin hi ibr replica
 
 .control
 set filetype=ascii

@@ -19,10 +19,8 @@ MAX_STEP = 5e-9
 NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
 NOISE_STOP = 2.2e6
 MODE_NAMES = {0: "2m1", 1: "760k"}
-# VREF is trimmed from 200 mV to 190.5 mV per side. The charge held on the reference side
-# of the replica's input switches adds about 2.6 ns to the 62.5 ns window (the model bench's
-# window_charge_fc), which would tune the filter 4.7% low (measured at tt).
-REFERENCES = {"VREF": 0.1905, "REFL": 0.1169, "REFH": 0.1319, "REFM": 0.12485}
+# Half of each differential reference, about VCM
+REFERENCES = {"VREF": 0.2, "REFL": 0.1169, "REFH": 0.1319, "REFM": 0.12485}
 LOGIC_OUTPUTS = ("code4", "code3", "code2", "code1", "code0", "phr", "phi", "strb", "rboff")
 # Kept in the tuning raw file for the datasheet plot
 TRACES = ("decl", "dech", "decm", "xcore.voutp", "xcore.voutn")

@@ -16,8 +16,8 @@ MODE_NAMES = {0: "2m1", 1: "760k"}
 BANKS = ("c1", "c2", "c3")
 TYPICAL = pathlib.Path(__file__).resolve().parent / "parameters_tt.json"
 
-# Differential references, VREFP - VREFN trimmed from 400 mV
-VREF = 0.381
+# Differential references
+VREF = 0.4
 REFL = 0.2338
 REFH = 0.2638
 REFM = 0.2497
@@ -298,8 +298,7 @@ class Replica:
             gain = self.parameters.opamp_gain
             # Unity gain in RESET, with the capacitors' output plates at VCM
             settled = gain * self.opamp_offset / (1 + gain)
-            # The reference side of the input switch holds VREF while open, and its charge
-            # reaches the capacitors as the switch closes
+            # Charge through the input switches beyond VREF T / R, counted at the start of INTEGRATE
             extra = self.parameters.window_charge / self.parameters.banks["c2"][0][code]
             state = np.array([settled + extra, settled, 1.0])
             state = self._phase(state, CLOCK_PERIOD, True, code)

@@ -28,6 +28,9 @@ XB4N B4N CODE4 VDD VSS sg13g2_inv_4
 XPHR PHRB PHR VDD VSS sg13g2_buf_4
 XPHRN PHRN PHRB VDD VSS sg13g2_inv_4
 XPHI PHIB PHI VDD VSS sg13g2_buf_4
+* PHIN is low while either PHI or PHIB is high, so the reference side is let go
+* before the input switches close and held again only after they have opened.
+XPHIN PHIN PHI PHIB VDD VSS sg13g2_nor2_2
 XSTRB STRBB STRB VDD VSS sg13g2_buf_4
 XRBOFF RBOFFB RBOFF VDD VSS sg13g2_buf_1
 
@@ -40,7 +43,7 @@ XFILT VDD VSS INP INN OUTP OUTN VCM EN B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
 
 * Replica
 XREP VDD VSS VREFP VREFN VOUTP VOUTN VCM B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
-+ PHRB PHRN PHIB ENG IBR replica
++ PHRB PHRN PHIB PHIN ENG IBR replica
 
 * Comparators, biased from IBC while RBOFF is low
 XCMPL VDD VSS VOUTP VOUTN REFLP REFLN STRBB IBC LP LN cmp

@@ -1,7 +1,7 @@
 * Replica integrator
 
 .subckt replica VDD VSS VREFP VREFN OUTP OUTN VCM B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
-+ PHR PHRN PHI ENG IBR
++ PHR PHRN PHI PHIN ENG IBR
 
 * Keep the replica strings in the 2.1 MHz state, so they carry the filter's closed switch
 XTIE ENR VDD VSS sg13g2_tiehi
@@ -16,6 +16,6 @@ XRGN VCM GSN ENR VSS rstring
 XA VDD VSS VGP VGN OUTP OUTN VCM IBR opamp
 XCP VGP CPN B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_c2
 XCN VGN CPP B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N VSS capbank_c2
-XSW VSS PHR PHRN PHI ENG SIP SIN VGP VGN OUTP OUTN CPP CPN GSP GSN VCM tuneswitch
+XSW VSS PHR PHRN PHI PHIN ENG SIP SIN VGP VGN OUTP OUTN CPP CPN GSP GSN VCM tuneswitch
 
 .ends replica

@@ -9,6 +9,7 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=PHR}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=PHRN}
 C {ipin.sym} -400 -310 0 0 {name=p4 lab=PHI}
+C {ipin.sym} -400 -295 0 0 {name=p17 lab=PHIN}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=ENG}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=SIP}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=SIN}
@@ -76,6 +77,17 @@ C {lab_pin.sym} 1620 70 0 0 {name=l37 lab=GSN}
 C {lab_pin.sym} 1580 100 0 0 {name=l38 lab=ENG}
 C {lab_pin.sym} 1620 130 0 0 {name=l39 lab=VGN}
 C {lab_pin.sym} 1620 100 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MRP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l57 lab=SIP}
+C {lab_pin.sym} -20 400 0 0 {name=l58 lab=PHIN}
+C {lab_pin.sym} 20 430 0 0 {name=l59 lab=VCM}
+C {lab_pin.sym} 20 400 0 0 {name=l60 lab=VSS}
+T {holds the reference side at VCM while the input is open, 2.8 mV above it at ss_cold} 60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MRN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l61 lab=SIN}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=PHIN}
+C {lab_pin.sym} 20 630 0 0 {name=l63 lab=VCM}
+C {lab_pin.sym} 20 600 0 0 {name=l64 lab=VSS}
 T {wire loads} 2000 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 -100 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2000 -130 0 0 {name=l41 lab=VGP}
