@@ -271,9 +271,11 @@ foreach {x s} {-22.94 XP 22.94 XN} {
 }
 
 # --- CMFB pair in its own well at CMT ---
-mosrow CMFB sg13_lv_pmos 4 0.5 52 25 {CMT VCMC CMT CMD CMT} {VCMS VCMS VCM VCM} \
-    [dict create CMT 19.0 VCMC 17.8 CMD 16.6] [dict create VCMS 31.0 VCM 32.2]
-ring 49.0 21.6 55.0 28.2 n
+mosrow CMFB sg13_lv_pmos 4 0.5 52 25 {CMT VCMC CMT CMD CMT} {VCMS VCMS VCMX VCMX} \
+    [dict create CMT 19.0 VCMC 17.8 CMD 16.6] [dict create VCMS 31.0 VCMX 32.2]
+mosrow SLOWP sg13_lv_pmos 1 8 66 25 {VCMX CMT CMS} {VCMS VCM} \
+    [dict create VCMX 15.4 CMT 19.0 CMS 14.2] [dict create VCMS 31.0 VCM 33.4]
+ring 49.0 21.6 76.2 28.2 n
 via 1 49.18 21.78
 vwire metal2 49.18 19.0 21.78 0.26
 via 2 49.18 19.0
@@ -283,6 +285,48 @@ via 3 52.88 19.0
 via 3 52.88 52.3
 hwire metal3 17.8 21.62 51.12
 hwire metal3 16.6 26.38 52.88
+
+# --- Reference trim of the CMFB: slow pair beside it, its mirror and integrator above ---
+mosrow SLOWN sg13_lv_nmos 1 24 88 40 {VCMX VSS CMS} {CMS CMS} \
+    [dict create VSS 38.2 VCMX 37.0 CMS 35.8] [dict create CMS 42.6]
+ring 61.9 38.4 114.1 42.0 p
+via 1 62.08 38.58
+vwire metal2 62.08 38.2 38.58 0.26
+via 2 62.08 38.2
+hwire metal3 38.2 62.08 88
+
+# CMT and VCMS from the CMFB pair, VCMX to the pair's reference gates
+hwire metal3 19.0 53.76 66
+hwire metal3 31.0 60 61.81
+hwire metal3 32.2 53.32 57.62
+vwire metal4 57.62 15.4 62
+foreach y {15.4 32.2 37.0 62} {via 3 57.62 $y}
+hwire metal3 37.0 57.62 63.62
+
+# CMS between the pair, the mirror diode and the mirror gates
+vwire metal4 74.38 14.2 42.6
+foreach y {14.2 42.6} {via 3 74.38 $y}
+vwire metal4 112.38 35.8 42.6
+foreach y {35.8 42.6} {via 3 112.38 $y}
+hwire metal3 42.6 74.38 112.38
+
+# Ground from the load row
+hwire metal3 -4.3 43.94 64
+vwire metal4 64 -4.3 71.4
+foreach y {-4.3 38.2 71.4} {via 3 64 $y}
+
+# Integrator, bottom plate on VCMX and top plate on VSS
+place CX cap_cmim {w 16.3 l 16.3} 95 62
+rect metal5 84.8 61.6 86.4 62.4
+via 4 85.2 62
+via 3 85.2 62
+hwire metal3 62 57.62 85.2
+rect metal6 94.15 69.4 95.85 72.2
+rect metal5 94.6 71.0 95.4 71.8
+rect via5 94.69 71.09 95.31 71.71
+via 4 95 71.4
+via 3 95 71.4
+hwire metal3 71.4 64 95
 
 # --- Ground between the rows ---
 vwire metal4 -30 -37.0 -4.3
@@ -395,9 +439,10 @@ foreach {net layer x y} {
     VDD metal3 0 53.5   IBN metal3 0 71.0   INP metal3 0 37.5   INN metal3 0 38.7
     VSS metal3 0 -19.2  TAIL metal3 0 13.5   XP metal3 0 12.3   XN metal3 0 11.1
     VBL metal3 0 4.6    VCMC metal3 0 -10.9  CMD metal3 40 16.6  CMT metal3 52 19.0
-    VCM metal3 52.88 32.2  VCMS metal3 30 -64  DP metal4 -40 0    DN metal4 40 0
+    VCM metal3 70.19 33.4  VCMS metal3 30 -64  DP metal4 -40 0    DN metal4 40 0
     ZP metal4 -94.5 -34  ZN metal4 94.5 -34   QP metal3 -20 -46.49  QN metal3 20 -46.49
     OUTP metal2 -52 -49.99  OUTN metal2 52 -49.99
+    VCMX metal3 55 32.2  CMS metal3 90 42.6
 } {
     lab $net $layer $x $y
 }

@@ -14,7 +14,8 @@ C {ipin.sym} -80 -560 0 0 {name=p3 lab=INP}
 C {ipin.sym} 380 -560 0 1 {name=p4 lab=INN}
 C {opin.sym} 780 -220 1 0 {name=p5 lab=OUTP}
 C {opin.sym} 980 -220 1 0 {name=p6 lab=OUTN}
-C {ipin.sym} 1900 -560 0 1 {name=p7 lab=VCM}
+C {lab_pin.sym} 1900 -560 0 1 {name=l40 lab=VCMX}
+C {ipin.sym} 2400 -560 0 1 {name=p7 lab=VCM}
 C {iopin.sym} -420 -660 0 1 {name=p8 lab=IBN}
 N -420 -800 1860 -800 {lab=VDD}
 N -420 120 1860 120 {lab=VSS}
@@ -236,7 +237,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -560 0 1 {name=M11 l=0.5u w=8u ng=2 m=1 mode
 T {matches M10} 1830 -520 0 0 0.2 0.2 {}
 N 1800 -640 1800 -590 {lab=CMT}
 N 1800 -560 1800 -590 {lab=CMT}
-N 1840 -560 1900 -560 {lab=VCM}
+N 1840 -560 1900 -560 {lab=VCMX}
 N 1620 -530 1620 -140 {lab=VCMC}
 N 1620 -140 1620 -110 {lab=VCMC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M12 l=2u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -265,3 +266,31 @@ C {lab_pin.sym} 1220 -390 0 1 {name=l23 lab=ZN}
 C {lab_pin.sym} 1300 -240 0 0 {name=l24 lab=VCMS}
 C {lab_pin.sym} 1620 -640 0 0 {name=l25 lab=CMT}
 C {lab_pin.sym} 1840 -140 0 1 {name=l26 lab=CMD}
+T {CMFB reference trim, integrates the output common-mode error} 2060 -860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -560 0 0 {name=M10S l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -590 0 1 {name=l41 lab=CMT}
+C {lab_pin.sym} 2120 -560 0 1 {name=l42 lab=CMT}
+C {lab_pin.sym} 2120 -530 0 1 {name=l43 lab=VCMX}
+C {lab_pin.sym} 2080 -560 0 0 {name=l44 lab=VCMS}
+T {1/128 of M10's W/L, for a slow loop} 2060 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 1 {name=M11S l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 -590 0 0 {name=l45 lab=CMT}
+C {lab_pin.sym} 2280 -560 0 0 {name=l46 lab=CMT}
+C {lab_pin.sym} 2280 -530 0 0 {name=l47 lab=CMS}
+C {lab_pin.sym} 2320 -560 0 1 {name=l58 lab=VCM}
+T {matches M10S} 2260 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -80 0 0 {name=M12S l=24u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -110 0 1 {name=l48 lab=VCMX}
+C {lab_pin.sym} 2080 -80 0 0 {name=l49 lab=CMS}
+C {lab_pin.sym} 2120 -80 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 2120 -50 0 1 {name=l51 lab=VSS}
+T {long, so CMS sits near VCMX} 2060 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -80 0 1 {name=M13S l=24u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -110 0 0 {name=l52 lab=CMS}
+C {lab_pin.sym} 2320 -80 0 1 {name=l53 lab=CMS}
+C {lab_pin.sym} 2280 -80 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 2280 -50 0 0 {name=l55 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2500 -300 0 0 {name=CX model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -330 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 2500 -270 0 0 {name=l57 lab=VCMX}
+T {trim integrator, corner near 1 MHz} 2530 -300 0 0 0.2 0.2 {}
