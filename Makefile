@@ -37,10 +37,15 @@ build/layout/opamp.gds: layout/opamp.tcl layout/extblock.py
 	@test -s build/layout/opamp_magic.gds || { cat build/layout/magic.log; echo "layout of opamp failed"; exit 1; }
 	@klayout -zz -r layout/extblock.py -rd source=build/layout/opamp_magic.gds -rd target=$@
 
+# Outline every n-well, since Magic extracts no well junction
+build/layout/wells.txt: build/layout/opamp.gds layout/wells.py
+	@klayout -zz -r layout/wells.py -rd source=build/layout/opamp.gds -rd target=$@
+
 # Merge the extracted fingers into one device each, as the schematic has them, so each
-# device draws its mismatch once, as in the schematic
-build/layout/opamp.spice: build/layout/opamp.gds build/xschem/opamp.spice layout/merge.py
-	@$(PYTHON) layout/merge.py build/layout/opamp_flat.spice build/xschem/opamp.spice $@
+# device draws its mismatch once, as in the schematic, and add the well junctions
+build/layout/opamp.spice: build/layout/opamp.gds build/layout/wells.txt build/xschem/opamp.spice layout/merge.py
+	@$(PYTHON) layout/merge.py build/layout/opamp_flat.spice build/xschem/opamp.spice $@ \
+		--wells build/layout/wells.txt --ext build/layout/opamp_flat.ext
 
 # Compile the tuning logic for d_cosim
 rtl: build/rtl/tune_ctrl.vvp

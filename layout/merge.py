@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of the extracted op-amp"""
+"""Merge the parallel fingers of the extracted op-amp and add its well junctions"""
 
 import argparse
 import collections
@@ -8,6 +8,14 @@ import sys
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUBSTRATE = "VSS"
+
+# N-well to substrate junction, area in um2 and perimeter in um
+# The kit has no diode of its own for a plain n-well. These are the capacitance figures of
+# its isolation box's outer junction (NWell to substrate, ddnwpsub, doutcaparea_mod at a
+# drawn distance of zero), whose side wall is the n-well's own.
+WELL_MODEL = (".model nwell_junction d (is=1e-25 cjo=70.13e-18 m=0.3874 vj=0.3357 "
+              "cjp=471.3e-18 mjsw=0.2843 php=0.6372)")
 
 
 def value(text):
@@ -58,6 +66,78 @@ def merge(lines):
     return merged, canonical(others)
 
 
+def read_wells(path):
+    """Area, perimeter and outline of every n-well, as layout/wells.py writes them."""
+    wells = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            try:
+                if fields[0] != "nwell" or len(fields) < 6:
+                    raise ValueError
+                area, perimeter = float(fields[1]), float(fields[2])
+                outline = [tuple(float(value) for value in point.split(",")) for point in fields[3:]]
+                if not (area > 0 and perimeter > 0) or any(len(point) != 2 for point in outline):
+                    raise ValueError
+            except (ValueError, IndexError):
+                raise ValueError(f"{path}:{number}: not an n-well line: {line.strip()}") from None
+            wells.append((area, perimeter, outline))
+    if not wells:
+        raise ValueError(f"{path}: no n-well")
+    return wells
+
+
+def read_pmos(path):
+    """Location in um and bulk net of every pMOS in Magic's extraction file."""
+    scale = None
+    devices = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:1] == ["scale"]:
+                # The third figure is the length unit in centimicrons
+                scale = float(fields[3]) / 100
+            elif fields[:3] == ["device", "msubckt", "sg13_lv_pmos"]:
+                if scale is None:
+                    raise ValueError(f"{path}: device before the scale line")
+                bulk = re.search(r'"([^"]+)"', line)
+                if not bulk:
+                    raise ValueError(f"{path}: no bulk net in: {line.strip()}")
+                devices.append((float(fields[3]) * scale, float(fields[4]) * scale, bulk.group(1)))
+    if not devices:
+        raise ValueError(f"{path}: no sg13_lv_pmos device")
+    return devices
+
+
+def inside(point, outline):
+    """Whether a point lies inside a polygon, by counting crossings of a ray to the right."""
+    x, y = point
+    crossings = 0
+    for (x1, y1), (x2, y2) in zip(outline, outline[1:] + outline[:1]):
+        if (y1 > y) != (y2 > y) and x < x1 + (y - y1) * (x2 - x1) / (y2 - y1):
+            crossings += 1
+    return crossings % 2 == 1
+
+
+def junctions(wells, devices):
+    """One junction diode from the substrate to the net of each n-well.
+
+    A well takes the bulk net of the pMOS devices inside it. A well with none, or with
+    two bulk nets, cannot be named and fails, and so does a pMOS outside every well.
+    """
+    for x, y, net in devices:
+        if not any(inside((x, y), outline) for _, _, outline in wells):
+            raise ValueError(f"pMOS at ({x:g}, {y:g}) on {net} lies in no n-well")
+    lines = []
+    for index, (area, perimeter, outline) in enumerate(wells):
+        nets = {net for x, y, net in devices if inside((x, y), outline)}
+        if len(nets) != 1:
+            found = ", ".join(sorted(nets)) or "no pMOS"
+            raise ValueError(f"n-well {index} at {outline[0]} holds {found}, so its net is unknown")
+        lines.append(f"Dwell{index} {SUBSTRATE} {nets.pop()} nwell_junction area={area:.6g} pj={perimeter:.6g}")
+    return lines
+
+
 def canonical(lines):
     """The other elements in an order and with names of their own.
 
@@ -84,6 +164,8 @@ def main():
     parser.add_argument("flat", help="flat netlist from Magic")
     parser.add_argument("schematic", help="schematic netlist, for the port order")
     parser.add_argument("output")
+    parser.add_argument("--wells", required=True, help="n-well outlines from layout/wells.py")
+    parser.add_argument("--ext", required=True, help="Magic's extraction file, for the pMOS bulk nets")
     args = parser.parse_args()
 
     ports = None
@@ -103,6 +185,15 @@ def main():
 
     merged, others = merge(lines)
 
+    # Add the junction of every n-well
+    try:
+        wells = junctions(read_wells(args.wells), read_pmos(args.ext))
+    except (OSError, ValueError) as error:
+        sys.exit(f"merge: {error}")
+    unknown = sorted({line.split()[2] for line in wells} - nets)
+    if unknown:
+        sys.exit(f"merge: n-well nets that the netlist lacks: {' '.join(unknown)}")
+
     # Tie nets that only capacitors reach, such as resistor wells, to ground through 1e15 Ohm
     # A floating node makes every operating point start with gmin stepping.
     connected = set(ports)
@@ -115,9 +206,11 @@ def main():
     with open(args.output, "w") as handle:
         handle.write("* opamp, extracted by Magic with capacitance, parallel fingers merged\n")
         handle.write(f".subckt opamp {' '.join(ports)}\n")
-        handle.write("\n".join(merged + others) + "\n")
+        handle.write("\n".join(merged + others + wells) + "\n")
+        handle.write(WELL_MODEL + "\n")
         handle.write(".ends opamp\n")
-    print(f"merge: {len(merged)} devices from the fingers, {len(others)} other elements, in {args.output}")
+    print(f"merge: {len(merged)} devices from the fingers, {len(others)} other elements, "
+          f"{len(wells)} n-well junctions, in {args.output}")
 
 
 if __name__ == "__main__":

@@ -11,10 +11,11 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "layout" / "merge.py"
 
 
-def run_merge(flat, tmp_path):
+def run_merge(flat, tmp_path, wells="merge_wells.txt", ext="merge_flat.ext"):
     output = tmp_path / "opamp.spice"
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / flat),
-                             str(CASES / "merge_schematic.spice"), str(output)],
+                             str(CASES / "merge_schematic.spice"), str(output),
+                             "--wells", str(CASES / wells), "--ext", str(CASES / ext)],
                             capture_output=True, text=True)
     return result, output
 
@@ -106,8 +107,67 @@ def test_output_does_not_follow_the_input_order(tmp_path):
     shuffled.write_text("\n".join(body[::-1]) + "\n")
     output = tmp_path / "reversed.spice"
     result = subprocess.run([sys.executable, str(SCRIPT), str(shuffled), str(CASES / "merge_schematic.spice"),
-                             str(output)], capture_output=True, text=True)
+                             str(output), "--wells", str(CASES / "merge_wells.txt"),
+                             "--ext", str(CASES / "merge_flat.ext")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     straight, straight_output = run_merge("merge_flat.spice", tmp_path)
     assert straight.returncode == 0, straight.stderr
     assert output.read_text() == straight_output.read_text()
+
+
+def junction_lines(output):
+    return {fields[2]: params(fields) for fields in (line.split() for line in output.read_text().splitlines())
+            if fields[0].startswith("Dwell")}
+
+
+def test_each_well_gets_its_junction_on_its_own_net(tmp_path):
+    result, output = run_merge("merge_flat.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    wells = junction_lines(output)
+    # A 10 by 20 um well, an L of 500 um2, and a 16 um square in the notch of the L
+    assert sorted(wells) == ["OUTP", "TAIL", "VDD"]
+    assert float(wells["TAIL"]["area"]) == pytest.approx(200.0)
+    assert float(wells["TAIL"]["pj"]) == pytest.approx(60.0)
+    assert float(wells["VDD"]["area"]) == pytest.approx(500.0)
+    assert float(wells["VDD"]["pj"]) == pytest.approx(120.0)
+    assert float(wells["OUTP"]["area"]) == pytest.approx(256.0)
+    assert all(line.split()[1] == "VSS" for line in output.read_text().splitlines() if line.startswith("Dwell"))
+
+
+def test_junction_capacitance_from_the_kit_figures(tmp_path):
+    result, output = run_merge("merge_flat.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    model = next(line for line in output.read_text().splitlines() if line.startswith(".model nwell_junction"))
+    figures = dict(field.split("=") for field in model.strip(")").split("(")[1].split())
+    # Zero-bias capacitance of the 10 by 20 um well: 200 um2 at 70.13 aF/um2 and 60 um at 471.3 aF/um
+    wells = junction_lines(output)
+    capacitance = (float(wells["TAIL"]["area"]) * float(figures["cjo"])
+                   + float(wells["TAIL"]["pj"]) * float(figures["cjp"]))
+    assert capacitance == pytest.approx(42.30e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("wells, message", [
+    ("merge_wells_garbled.txt", "not an n-well line"),
+    ("merge_wells_empty_well.txt", "holds no pMOS"),
+    ("merge_wells_two_nets.txt", "holds OUTP, VDD"),
+    ("no_such_wells.txt", "No such file"),
+])
+def test_bad_well_input_fails(tmp_path, wells, message):
+    result, output = run_merge("merge_flat.spice", tmp_path, wells=wells)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_pmos_outside_every_well_fails(tmp_path):
+    wells = tmp_path / "one_well.txt"
+    wells.write_text((CASES / "merge_wells.txt").read_text().splitlines()[0] + "\n")
+    result, output = run_merge("merge_flat.spice", tmp_path, wells=str(wells))
+    assert result.returncode != 0
+    assert "lies in no n-well" in result.stderr
+
+
+def test_missing_extraction_file_fails(tmp_path):
+    result, output = run_merge("merge_flat.spice", tmp_path, ext="no_such_file.ext")
+    assert result.returncode != 0
+    assert not output.exists()
