@@ -10,12 +10,27 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUBSTRATE = "VSS"
 
-# N-well to substrate junction, area in um2 and perimeter in um
-# The kit has no diode of its own for a plain n-well. These are the capacitance figures of
-# its isolation box's outer junction (NWell to substrate, ddnwpsub, doutcaparea_mod at a
-# drawn distance of zero), whose side wall is the n-well's own.
-WELL_MODEL = (".model nwell_junction d (is=1e-25 cjo=70.13e-18 m=0.3874 vj=0.3357 "
-              "cjp=471.3e-18 mjsw=0.2843 php=0.6372)")
+# N-well to substrate junction
+# The kit has no device for a plain n-well, and the sign-off takes no diode in an
+# extraction. The figures are those of the kit's isolation box's outer junction (NWell to
+# substrate, ddnwpsub at a drawn distance of zero), whose side wall is the n-well's own:
+# area, side wall and corner capacitance with their grading, the corner term once a well.
+# They are taken at a reverse bias of 0.75 V, near the input pair's tail (0.70 to 0.83 V)
+# and the CMFB tail (0.81 to 0.88 V); a well on VDD sits at 1.08 to 1.32 V.
+WELL_BIAS = 0.75
+WELL_AREA = (70.13e-18, 0.3357, 0.3874)        # F/um2, built-in potential V, grading
+WELL_SIDE = (471.3e-18, 0.6372, 0.2843)        # F/um
+WELL_CORNER = (14.4 * 389.8e-18, 0.51, 0.3029)  # F
+
+
+def graded(figure, bias=WELL_BIAS):
+    zero_bias, potential, grading = figure
+    return zero_bias / (1 + bias / potential) ** grading
+
+
+def well_capacitance(area, perimeter):
+    """Junction capacitance of a well of the given area in um2 and perimeter in um."""
+    return area * graded(WELL_AREA) + perimeter * graded(WELL_SIDE) + graded(WELL_CORNER)
 
 
 def value(text):
@@ -120,7 +135,7 @@ def inside(point, outline):
 
 
 def junctions(wells, devices):
-    """One junction diode from the substrate to the net of each n-well.
+    """One junction capacitor from the net of each n-well to the substrate.
 
     A well takes the bulk net of the pMOS devices inside it. A well with none, or with
     two bulk nets, cannot be named and fails, and so does a pMOS outside every well.
@@ -134,7 +149,8 @@ def junctions(wells, devices):
         if len(nets) != 1:
             found = ", ".join(sorted(nets)) or "no pMOS"
             raise ValueError(f"n-well {index} at {outline[0]} holds {found}, so its net is unknown")
-        lines.append(f"Dwell{index} {SUBSTRATE} {nets.pop()} nwell_junction area={area:.6g} pj={perimeter:.6g}")
+        capacitance = well_capacitance(area, perimeter)
+        lines.append(f"Cwell{index} {nets.pop()} {SUBSTRATE} {1e15 * capacitance:.6g}f")
     return lines
 
 
@@ -190,7 +206,7 @@ def main():
         wells = junctions(read_wells(args.wells), read_pmos(args.ext))
     except (OSError, ValueError) as error:
         sys.exit(f"merge: {error}")
-    unknown = sorted({line.split()[2] for line in wells} - nets)
+    unknown = sorted({line.split()[1] for line in wells} - nets)
     if unknown:
         sys.exit(f"merge: n-well nets that the netlist lacks: {' '.join(unknown)}")
 
@@ -207,7 +223,6 @@ def main():
         handle.write("* opamp, extracted by Magic with capacitance, parallel fingers merged\n")
         handle.write(f".subckt opamp {' '.join(ports)}\n")
         handle.write("\n".join(merged + others + wells) + "\n")
-        handle.write(WELL_MODEL + "\n")
         handle.write(".ends opamp\n")
     print(f"merge: {len(merged)} devices from the fingers, {len(others)} other elements, "
           f"{len(wells)} n-well junctions, in {args.output}")

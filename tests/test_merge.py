@@ -116,8 +116,13 @@ def test_output_does_not_follow_the_input_order(tmp_path):
 
 
 def junction_lines(output):
-    return {fields[2]: params(fields) for fields in (line.split() for line in output.read_text().splitlines())
-            if fields[0].startswith("Dwell")}
+    return {fields[1]: fields for fields in (line.split() for line in output.read_text().splitlines())
+            if fields[0].startswith("Cwell")}
+
+
+def farad(fields):
+    assert fields[3].endswith("f")
+    return float(fields[3][:-1]) * 1e-15
 
 
 def test_each_well_gets_its_junction_on_its_own_net(tmp_path):
@@ -126,24 +131,23 @@ def test_each_well_gets_its_junction_on_its_own_net(tmp_path):
     wells = junction_lines(output)
     # A 10 by 20 um well, an L of 500 um2, and a 16 um square in the notch of the L
     assert sorted(wells) == ["OUTP", "TAIL", "VDD"]
-    assert float(wells["TAIL"]["area"]) == pytest.approx(200.0)
-    assert float(wells["TAIL"]["pj"]) == pytest.approx(60.0)
-    assert float(wells["VDD"]["area"]) == pytest.approx(500.0)
-    assert float(wells["VDD"]["pj"]) == pytest.approx(120.0)
-    assert float(wells["OUTP"]["area"]) == pytest.approx(256.0)
-    assert all(line.split()[1] == "VSS" for line in output.read_text().splitlines() if line.startswith("Dwell"))
+    assert all(fields[2] == "VSS" for fields in wells.values())
+    assert farad(wells["VDD"]) > farad(wells["OUTP"]) > farad(wells["TAIL"])
 
 
 def test_junction_capacitance_from_the_kit_figures(tmp_path):
     result, output = run_merge("merge_flat.spice", tmp_path)
     assert result.returncode == 0, result.stderr
-    model = next(line for line in output.read_text().splitlines() if line.startswith(".model nwell_junction"))
-    figures = dict(field.split("=") for field in model.strip(")").split("(")[1].split())
-    # Zero-bias capacitance of the 10 by 20 um well: 200 um2 at 70.13 aF/um2 and 60 um at 471.3 aF/um
     wells = junction_lines(output)
-    capacitance = (float(wells["TAIL"]["area"]) * float(figures["cjo"])
-                   + float(wells["TAIL"]["pj"]) * float(figures["cjp"]))
-    assert capacitance == pytest.approx(42.30e-15, rel=1e-3)
+    # At 0.75 V reverse: 200 um2 at 70.13 aF/um2, 60 um at 471.3 aF/um and the corner term,
+    # each graded by the kit's coefficients
+    area = 200 * 70.13e-18 / (1 + 0.75 / 0.3357) ** 0.3874
+    side = 60 * 471.3e-18 / (1 + 0.75 / 0.6372) ** 0.2843
+    corner = 14.4 * 389.8e-18 / (1 + 0.75 / 0.51) ** 0.3029
+    assert farad(wells["TAIL"]) == pytest.approx(area + side + corner, rel=1e-4)
+    assert farad(wells["TAIL"]) == pytest.approx(35.84e-15, rel=1e-3)
+    # The L: 500 um2 and 120 um
+    assert farad(wells["VDD"]) == pytest.approx(500 / 200 * area + 2 * side + corner, rel=1e-4)
 
 
 @pytest.mark.parametrize("wells, message", [
