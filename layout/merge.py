@@ -13,10 +13,10 @@ SUBSTRATE = "VSS"
 # N-well to substrate junction
 # The kit has no device for a plain n-well, and the sign-off takes no diode in an
 # extraction. The figures are those of the kit's isolation box's outer junction (NWell to
-# substrate, ddnwpsub at a drawn distance of zero), whose side wall is the n-well's own:
-# area, side wall and corner capacitance with their grading, the corner term once a well.
+# substrate, ddnwpsub at a drawn distance of zero), whose side wall is the n-well's own.
+# Each well gets the area and side-wall terms with their grading, and one corner term.
 # They are taken at a reverse bias of 0.75 V, near the input pair's tail (0.70 to 0.83 V)
-# and the CMFB tail (0.81 to 0.88 V); a well on VDD sits at 1.08 to 1.32 V.
+# and the CMFB tail (0.81 to 0.88 V). A well on VDD sits at 1.08 to 1.32 V.
 WELL_BIAS = 0.75
 WELL_AREA = (70.13e-18, 0.3357, 0.3874)        # F/um2, built-in potential V, grading
 WELL_SIDE = (471.3e-18, 0.6372, 0.2843)        # F/um
