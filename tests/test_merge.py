@@ -11,10 +11,11 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "layout" / "merge.py"
 
 
-def run_merge(flat, tmp_path):
+def run_merge(flat, tmp_path, wells="merge_wells.txt", ext="merge_flat.ext"):
     output = tmp_path / "opamp.spice"
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / flat),
-                             str(CASES / "merge_schematic.spice"), str(output)],
+                             str(CASES / "merge_schematic.spice"), str(output),
+                             "--wells", str(CASES / wells), "--ext", str(CASES / ext)],
                             capture_output=True, text=True)
     return result, output
 
@@ -106,8 +107,71 @@ def test_output_does_not_follow_the_input_order(tmp_path):
     shuffled.write_text("\n".join(body[::-1]) + "\n")
     output = tmp_path / "reversed.spice"
     result = subprocess.run([sys.executable, str(SCRIPT), str(shuffled), str(CASES / "merge_schematic.spice"),
-                             str(output)], capture_output=True, text=True)
+                             str(output), "--wells", str(CASES / "merge_wells.txt"),
+                             "--ext", str(CASES / "merge_flat.ext")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     straight, straight_output = run_merge("merge_flat.spice", tmp_path)
     assert straight.returncode == 0, straight.stderr
     assert output.read_text() == straight_output.read_text()
+
+
+def junction_lines(output):
+    return {fields[1]: fields for fields in (line.split() for line in output.read_text().splitlines())
+            if fields[0].startswith("Cwell")}
+
+
+def farad(fields):
+    assert fields[3].endswith("f")
+    return float(fields[3][:-1]) * 1e-15
+
+
+def test_each_well_gets_its_junction_on_its_own_net(tmp_path):
+    result, output = run_merge("merge_flat.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    wells = junction_lines(output)
+    # A 10 by 20 um well, an L of 500 um2, and a 16 um square in the notch of the L
+    assert sorted(wells) == ["OUTP", "TAIL", "VDD"]
+    assert all(fields[2] == "VSS" for fields in wells.values())
+    assert farad(wells["VDD"]) > farad(wells["OUTP"]) > farad(wells["TAIL"])
+
+
+def test_junction_capacitance_from_the_kit_figures(tmp_path):
+    result, output = run_merge("merge_flat.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    wells = junction_lines(output)
+    # At 0.75 V reverse: 200 um2 at 70.13 aF/um2, 60 um at 471.3 aF/um and the corner term,
+    # each graded by the kit's coefficients
+    area = 200 * 70.13e-18 / (1 + 0.75 / 0.3357) ** 0.3874
+    side = 60 * 471.3e-18 / (1 + 0.75 / 0.6372) ** 0.2843
+    corner = 14.4 * 389.8e-18 / (1 + 0.75 / 0.51) ** 0.3029
+    assert farad(wells["TAIL"]) == pytest.approx(area + side + corner, rel=1e-4)
+    assert farad(wells["TAIL"]) == pytest.approx(35.84e-15, rel=1e-3)
+    # The L: 500 um2 and 120 um
+    assert farad(wells["VDD"]) == pytest.approx(500 / 200 * area + 2 * side + corner, rel=1e-4)
+
+
+@pytest.mark.parametrize("wells, message", [
+    ("merge_wells_garbled.txt", "not an n-well line"),
+    ("merge_wells_empty_well.txt", "holds no pMOS"),
+    ("merge_wells_two_nets.txt", "holds OUTP, VDD"),
+    ("no_such_wells.txt", "No such file"),
+])
+def test_bad_well_input_fails(tmp_path, wells, message):
+    result, output = run_merge("merge_flat.spice", tmp_path, wells=wells)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_pmos_outside_every_well_fails(tmp_path):
+    wells = tmp_path / "one_well.txt"
+    wells.write_text((CASES / "merge_wells.txt").read_text().splitlines()[0] + "\n")
+    result, output = run_merge("merge_flat.spice", tmp_path, wells=str(wells))
+    assert result.returncode != 0
+    assert "lies in no n-well" in result.stderr
+
+
+def test_missing_extraction_file_fails(tmp_path):
+    result, output = run_merge("merge_flat.spice", tmp_path, ext="no_such_file.ext")
+    assert result.returncode != 0
+    assert not output.exists()
