@@ -24,6 +24,8 @@ MODE_NAMES = {0: "2m1", 1: "760k"}
 # window_charge_fc), which would tune the filter 4.7% low (measured at tt).
 REFERENCES = {"VREF": 0.1905, "REFL": 0.1169, "REFH": 0.1319, "REFM": 0.12485}
 LOGIC_OUTPUTS = ("code4", "code3", "code2", "code1", "code0", "phr", "phi", "strb", "rboff")
+# Levels of tune_ctrl while RST_N is low: code 12, replica in RESET, replica bias on
+RESET_LEVELS = {"code4": 0, "code3": 1, "code2": 1, "code1": 0, "code0": 0, "phr": 1, "phi": 0, "strb": 0, "rboff": 0}
 # Kept in the tuning raw file for the datasheet plot
 TRACES = ("decl", "dech", "decm", "xcore.voutp", "xcore.voutn")
 SUPPLY_NAME = "vdd_supply"
@@ -56,6 +58,40 @@ def sources(mode):
         "ROUT OUTP OUTN 50k",
     ]
     return "\n".join(lines)
+
+
+def start(mode, levels, vdd):
+    """Nodesets of the core's logic nets for one mode and one set of logic levels.
+
+    At ss_cold the core's own nodesets were not enough without these, and the operating point
+    needed the transient fallback. With every net that the logic drives held at its level,
+    both modes solve directly.
+    """
+    nets = {f"b{bit}": levels[f"code{bit}"] for bit in range(5)}
+    nets.update({f"b{bit}n": 1 - levels[f"code{bit}"] for bit in range(5)})
+    nets.update({"en": 1 - mode, "eng": 1 - mode, "phrb": levels["phr"], "phrn": 1 - levels["phr"],
+                 "phib": levels["phi"], "strbb": levels["strb"], "rboffb": levels["rboff"]})
+    lines = [".nodeset " + " ".join(f"v(xcore.{net})={level * vdd:g}" for net, level in nets.items())]
+    if levels["rboff"]:
+        lines.append(unbiased(vdd))
+    return "\n".join(lines)
+
+
+def unbiased(vdd):
+    """Nodesets of the replica op-amp and the comparators with their bias off after LOCK.
+
+    Their nets then hang on leakage, and from the biased values in the core the operating point
+    needed source stepping or the transient fallback at ff. The values are those of the locked
+    state at ff_hot and ss_hot, within 40 mV of each other.
+    """
+    values = {"ibr": vdd - 0.04, "ibc": vdd - 0.04}
+    values.update({f"xrep.xa.{net}": 0.01 for net in ("xp", "xn", "zp", "zn", "vbl", "vcmc", "cmd")})
+    values.update({"xrep.xa.tail": 0.36, "xrep.xa.cmt": 0.41})
+    for comparator in ("xcmpl", "xcmph", "xcmpm"):
+        values.update({f"{comparator}.t1": 0.34, f"{comparator}.t2": 0.22, f"{comparator}.t3": 0.21,
+                       f"{comparator}.lt": 0.2})
+        values.update({f"{comparator}.{net}": 0 for net in ("s1n", "s1p", "s2n", "s2p")})
+    return ".nodeset " + " ".join(f"v(xcore.{net})={value:g}" for net, value in values.items())
 
 
 def core_instance():
@@ -99,6 +135,7 @@ RRST rst_src rst_pin 50
 XRSTBUF rst_n rst_pin vdd_bench VSS sg13g2_buf_2
 
 {core_instance()}
+{start(mode, RESET_LEVELS, vdd)}
 XLOGIC vdd_bench VSS clk rst_n decl dech decm code4 code3 code2 code1 code0 phr phi strb rboff lock_int tune_ctrl_cosim
 XLOCKBUF lock lock_int vdd_bench VSS sg13g2_buf_2
 CLOCK lock 0 50f
@@ -149,6 +186,7 @@ RINN inn_src INN 50 noisy=0
 
 {static_logic(levels, environment.vdd)}
 {core_instance()}
+{start(mode, levels, environment.vdd)}
 
 .control
 set filetype=ascii
@@ -205,6 +243,7 @@ def prepare():
     environment = Environment()
     environment.write_spiceinit()
     environment.link("build/rtl/tune_ctrl.vvp", "tune_ctrl.vvp")
+    environment.link("benches/tune_ctrl_start.txt", "tune_ctrl_start.txt")
     return environment
 
 

@@ -98,4 +98,31 @@ XLH2 HQN HP DECH VDD VSS sg13g2_nor2_1
 XLM1 DECM MQN MN VDD VSS sg13g2_nor2_1
 XLM2 MQN MP DECM VDD VSS sg13g2_nor2_1
 
+* Operating point guesses for the signal path, the op-amps and the decision latches
+* From 0 V, Newton drove the rppd segments past the model's vmax, and at ss_cold every stage
+* up to the transient fallback was needed. Every net that sits near VCM in both modes starts
+* there. The op-amp internals and the bias cell's NMOS side start halfway between their
+* values in RESET at ss_cold and at ff with -40 C, because those of ss_cold alone needed
+* source stepping at ff. The bias cell's PMOS side starts below VDD, because at 1.32 V a
+* fixed guess needed source stepping. The benches add the logic nets of their own mode. The
+* NOR latches hold their state while the strobe is low and start cleared.
+.nodeset v(XFILT.XA1.DP)=0.355 v(XFILT.XA1.DN)=0.355 v(XFILT.XA1.QP)=0.355 v(XFILT.XA1.QN)=0.355 v(XFILT.XA1.VCMS)=0.355
++ v(XFILT.XA1.TAIL)=0.78 v(XFILT.XA1.XP)=0.43 v(XFILT.XA1.XN)=0.43 v(XFILT.XA1.ZP)=0.43 v(XFILT.XA1.ZN)=0.43 v(XFILT.XA1.VCMC)=0.41 v(XFILT.XA1.CMT)=0.84 v(XFILT.XA1.VBL)=0.38 v(XFILT.XA1.CMD)=0.41
+.nodeset v(XFILT.XA2.DP)=0.355 v(XFILT.XA2.DN)=0.355 v(XFILT.XA2.QP)=0.355 v(XFILT.XA2.QN)=0.355 v(XFILT.XA2.VCMS)=0.355
++ v(XFILT.XA2.TAIL)=0.78 v(XFILT.XA2.XP)=0.43 v(XFILT.XA2.XN)=0.43 v(XFILT.XA2.ZP)=0.43 v(XFILT.XA2.ZN)=0.43 v(XFILT.XA2.VCMC)=0.41 v(XFILT.XA2.CMT)=0.84 v(XFILT.XA2.VBL)=0.38 v(XFILT.XA2.CMD)=0.41
+.nodeset v(XFILT.XA3.DP)=0.355 v(XFILT.XA3.DN)=0.355 v(XFILT.XA3.QP)=0.355 v(XFILT.XA3.QN)=0.355 v(XFILT.XA3.VCMS)=0.355
++ v(XFILT.XA3.TAIL)=0.78 v(XFILT.XA3.XP)=0.43 v(XFILT.XA3.XN)=0.43 v(XFILT.XA3.ZP)=0.43 v(XFILT.XA3.ZN)=0.43 v(XFILT.XA3.VCMC)=0.41 v(XFILT.XA3.CMT)=0.84 v(XFILT.XA3.VBL)=0.38 v(XFILT.XA3.CMD)=0.41
+.nodeset v(XFILT.XA4.DP)=0.355 v(XFILT.XA4.DN)=0.355 v(XFILT.XA4.QP)=0.355 v(XFILT.XA4.QN)=0.355 v(XFILT.XA4.VCMS)=0.355
++ v(XFILT.XA4.TAIL)=0.78 v(XFILT.XA4.XP)=0.43 v(XFILT.XA4.XN)=0.43 v(XFILT.XA4.ZP)=0.43 v(XFILT.XA4.ZN)=0.43 v(XFILT.XA4.VCMC)=0.41 v(XFILT.XA4.CMT)=0.84 v(XFILT.XA4.VBL)=0.38 v(XFILT.XA4.CMD)=0.41
+.nodeset v(XFILT.XA5.DP)=0.355 v(XFILT.XA5.DN)=0.355 v(XFILT.XA5.QP)=0.355 v(XFILT.XA5.QN)=0.355 v(XFILT.XA5.VCMS)=0.355
++ v(XFILT.XA5.TAIL)=0.78 v(XFILT.XA5.XP)=0.43 v(XFILT.XA5.XN)=0.43 v(XFILT.XA5.ZP)=0.43 v(XFILT.XA5.ZN)=0.43 v(XFILT.XA5.VCMC)=0.41 v(XFILT.XA5.CMT)=0.84 v(XFILT.XA5.VBL)=0.38 v(XFILT.XA5.CMD)=0.41
+.nodeset v(XREP.XA.DP)=0.355 v(XREP.XA.DN)=0.355 v(XREP.XA.QP)=0.355 v(XREP.XA.QN)=0.355 v(XREP.XA.VCMS)=0.355
++ v(XREP.XA.TAIL)=0.78 v(XREP.XA.XP)=0.43 v(XREP.XA.XN)=0.43 v(XREP.XA.ZP)=0.43 v(XREP.XA.ZN)=0.43 v(XREP.XA.VCMC)=0.41 v(XREP.XA.CMT)=0.84 v(XREP.XA.VBL)=0.38 v(XREP.XA.CMD)=0.41
+.nodeset v(XFILT.OP1)=0.355 v(XFILT.ON1)=0.355 v(XFILT.OP2)=0.355 v(XFILT.ON2)=0.355 v(XFILT.OP3)=0.355 v(XFILT.ON3)=0.355 v(XFILT.OP4)=0.355 v(XFILT.ON4)=0.355 v(OUTP)=0.355 v(OUTN)=0.355
+.nodeset v(XFILT.VP1)=0.355 v(XFILT.VN1)=0.355 v(XFILT.VP2)=0.355 v(XFILT.VN2)=0.355 v(XFILT.VP3)=0.355 v(XFILT.VN3)=0.355 v(XFILT.VP4)=0.355 v(XFILT.VN4)=0.355 v(XFILT.VP5)=0.355 v(XFILT.VN5)=0.355
+.nodeset v(VOUTP)=0.355 v(VOUTN)=0.355 v(XREP.VGP)=0.355 v(XREP.VGN)=0.355
++ v(XREP.CPP)=0.35 v(XREP.CPN)=0.35 v(XREP.GSP)=0.355 v(XREP.GSN)=0.355
+.nodeset v(XBIAS.VN)=0.335 v(XBIAS.VP)={vdd-0.42} v(XBIAS.VR)={vdd-0.05}
+.nodeset v(DECL)=0 v(LQN)={vdd} v(DECH)=0 v(HQN)={vdd} v(DECM)=0 v(MQN)={vdd}
+
 .ends puktune_core
