@@ -8,6 +8,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ERROR_MARKS = ("error:", "unable to open", "simulation(s) aborted", "timestep too small", "could not find", "unknown subckt",
                "unknown model", "fatal")
+# How ngspice reached an operating point, best first
+STARTS = ("direct", "gmin", "source", "fallback", "failed")
+ACCEPTED_STARTS = ("direct", "gmin")
+# Log lines that open a stage of the search, and those that end it
+STAGE_MARKS = (
+    ("starting dynamic gmin stepping", "gmin"),
+    ("starting true gmin stepping", "gmin"),
+    ("starting spice3 gmin stepping", "gmin"),
+    ("starting source stepping", "source"),
+    ("transient op started", "fallback"),
+)
+END_MARKS = (
+    ("gmin stepping completed", "gmin"),
+    ("source stepping completed", "source"),
+    ("transient op finished successfully", "fallback"),
+    ("transient op failed", "failed"),
+)
 
 
 class SimulationError(RuntimeError):
@@ -57,7 +74,42 @@ class Environment:
         target.symlink_to(source)
 
 
-def run(folder, name, deck, outputs=()):
+def start_kind(log_text):
+    """The worst way in which the operating points of one ngspice log were reached.
+
+    A direct solution prints nothing. A search that starts a stage and never reports its end
+    counts as failed.
+    """
+    worst = 0
+    stage = None
+    for line in log_text.lower().splitlines():
+        for mark, kind in END_MARKS:
+            if mark in line:
+                if stage is None and kind != "failed":
+                    raise SimulationError(f"'{line.strip()}' without the start of its stage")
+                worst = max(worst, STARTS.index(kind))
+                stage = None
+                break
+        else:
+            for mark, kind in STAGE_MARKS:
+                if mark in line:
+                    stage = kind
+                    break
+    if stage is not None:
+        worst = max(worst, STARTS.index("failed"))
+    return STARTS[worst]
+
+
+def check_start(name, log_path, accepted=ACCEPTED_STARTS):
+    """Fail a run whose operating point needed more than gmin stepping."""
+    kind = start_kind(pathlib.Path(log_path).read_text(errors="replace"))
+    if kind not in accepted:
+        raise SimulationError(f"{name}: operating point reached by {kind} ({', '.join(accepted)} accepted), "
+                              f"see {log_path}")
+    return kind
+
+
+def run(folder, name, deck, outputs=(), accepted=ACCEPTED_STARTS):
     """Run one deck in batch mode and fail on any sign of a broken run."""
     folder = pathlib.Path(folder)
     deck_path = folder / f"{name}.sp"
@@ -71,6 +123,7 @@ def run(folder, name, deck, outputs=()):
     lowered = (result.stdout + result.stderr).lower()
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    check_start(name, log_path, accepted)
     for mark in ERROR_MARKS:
         if mark in lowered:
             raise SimulationError(f"{name}: ngspice reported '{mark}', see {log_path}")
