@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/tune_ctrl.sv rtl/tune_ctrl_cosim.sv
 
-.PHONY: all netlists rtl layout tune check test signoff pending clean swing crossings parameters sweep retune FORCE
+.PHONY: all netlists rtl layout tune check test signoff pending clean swing crossings parameters sweep retune opgrid FORCE
 
 all: netlists rtl layout
 
@@ -104,6 +104,30 @@ $(CROSSINGS_OUT)/%: FORCE
 	@mkdir -p $(dir $@)
 	@signoff sim signoff/puktune.toml $(notdir $*) $(CROSSING_$(patsubst %/,%,$(dir $*))) --samples 0 \
 		--out $@ > $@.log 2>&1; echo "crossing $* finished with exit status $$?"
+
+# Operating point of the core after reset over the process, temperature, supply, R and C
+# grid, both modes in each run, two runs at a time, recorded with the commit
+OPGRID_OUT ?= build/opgrid
+OPGRID_CORNER_ss := ss_cold
+OPGRID_CORNER_ff := ff_hot
+OPGRID_POINTS := $(foreach process,ss ff,$(foreach temp,-40 85,$(foreach vdd,1.08 1.32,\
+	$(foreach sheet,221.0 260.0 299.0,$(foreach area,1.275e-15 1.5e-15 1.725e-15,\
+	$(OPGRID_OUT)/points/$(process)_$(temp)_$(vdd)_$(sheet)_$(area))))))
+
+opgrid: all
+	@rm -rf $(OPGRID_OUT) && mkdir -p $(OPGRID_OUT)/points
+	@git describe --always --dirty > $(OPGRID_OUT)/source.txt || echo unknown > $(OPGRID_OUT)/source.txt
+	@$(MAKE) --no-print-directory -j $(JOBS) $(OPGRID_POINTS)
+	$(PYTHON) benches/opgrid.py --grid $(OPGRID_OUT) --source "commit $$(cat $(OPGRID_OUT)/source.txt)"
+
+# One grid point, named process_temp_vdd_sheet_area
+# signoff sim exits non-zero where a start failed, so the table tells the runs apart.
+$(OPGRID_OUT)/points/%: FORCE
+	@echo "op point $*"
+	@signoff sim signoff/puktune.toml op --corner $(OPGRID_CORNER_$(word 1,$(subst _, ,$*))) \
+		--at temp=$(word 2,$(subst _, ,$*)) --at vdd=$(word 3,$(subst _, ,$*)) \
+		--at rsh_rppd=$(word 4,$(subst _, ,$*)) --at cap_carea=$(word 5,$(subst _, ,$*)) --samples 0 \
+		--out $@ > $@.log 2>&1; echo "op point $* finished with exit status $$?"
 
 FORCE:
 
