@@ -43,6 +43,7 @@ RINN inn_src INN 50
 
 {tune.static_logic(levels, environment.vdd)}
 {tune.core_instance()}
+{tune.start(mode, levels, environment.vdd)}
 """
 
 
