@@ -7,8 +7,12 @@
 + REFMP REFMN MODE CODE4 CODE3 CODE2 CODE1 CODE0 PHR PHI STRB RBOFF DECL DECH DECM
 
 * Mode gates
+* ENG is the inverse of MODE while the replica tunes and stays high once RBOFF has turned it
+* off. In the 760 kHz mode the idle replica's virtual grounds and outputs otherwise have no DC
+* path but the leakage of its unbiased op-amp, and at ff and -40 C the operating point after
+* LOCK needed source stepping.
 XMODE EN MODE VDD VSS sg13g2_inv_8
-XMODEG ENG MODE VDD VSS sg13g2_inv_1
+XMODEG ENG RBOFFB MODE VDD VSS sg13g2_nand2b_1
 
 * Code drivers, sized for the switch gates of all twelve banks
 XB0 B0 CODE0 VDD VSS sg13g2_buf_2
