@@ -69,8 +69,8 @@ def start(mode, levels, vdd):
     """
     nets = {f"b{bit}": levels[f"code{bit}"] for bit in range(5)}
     nets.update({f"b{bit}n": 1 - levels[f"code{bit}"] for bit in range(5)})
-    nets.update({"en": 1 - mode, "eng": 1 - mode, "phrb": levels["phr"], "phrn": 1 - levels["phr"],
-                 "phib": levels["phi"], "strbb": levels["strb"], "rboffb": levels["rboff"]})
+    nets.update({"en": 1 - mode, "eng": max(1 - mode, levels["rboff"]), "phrb": levels["phr"],
+                 "phrn": 1 - levels["phr"], "phib": levels["phi"], "strbb": levels["strb"], "rboffb": levels["rboff"]})
     lines = [".nodeset " + " ".join(f"v(xcore.{net})={level * vdd:g}" for net, level in nets.items())]
     if levels["rboff"]:
         lines.append(unbiased(vdd))
