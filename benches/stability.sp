@@ -142,7 +142,7 @@ in31_6 0 xc31.xrep.xa.qn dc 0 ac 0
 + v(xc0.xrep.cpp)=0.35 v(xc0.xrep.cpn)=0.35 v(xc0.xrep.gsp)=0.35 v(xc0.xrep.gsn)=0.35
 .nodeset v(xc0.b0)=0 v(xc0.b1)=0 v(xc0.b2)=0 v(xc0.b3)=0 v(xc0.b4)=0
 + v(xc0.b0n)={vdd} v(xc0.b1n)={vdd} v(xc0.b2n)={vdd} v(xc0.b3n)={vdd} v(xc0.b4n)={vdd}
-.nodeset v(xc0.en)={vdd} v(xc0.eng)=0 v(xc0.phrb)={vdd} v(xc0.phrn)=0 v(xc0.phib)=0
+.nodeset v(xc0.en)={vdd} v(xc0.eng)={vdd} v(xc0.phrb)={vdd} v(xc0.phrn)=0 v(xc0.phib)=0
 + v(xc0.strbb)=0 v(xc0.rboffb)=0 v(xc0.xrep.enr)={vdd}
 .nodeset v(q0l)=0 v(q0h)=0 v(q0m)=0 v(xc0.lqn)={vdd} v(xc0.hqn)={vdd} v(xc0.mqn)={vdd}
 .nodeset v(xc31.xfilt.xa1.dp)=0.35 v(xc31.xfilt.xa1.dn)=0.35 v(xc31.xfilt.xa1.qp)=0.35 v(xc31.xfilt.xa1.qn)=0.35 v(xc31.xfilt.xa1.vcms)=0.35
@@ -164,7 +164,7 @@ in31_6 0 xc31.xrep.xa.qn dc 0 ac 0
 + v(xc31.xrep.cpp)=0.35 v(xc31.xrep.cpn)=0.35 v(xc31.xrep.gsp)=0.35 v(xc31.xrep.gsn)=0.35
 .nodeset v(xc31.b0)={vdd} v(xc31.b1)={vdd} v(xc31.b2)={vdd} v(xc31.b3)={vdd} v(xc31.b4)={vdd}
 + v(xc31.b0n)=0 v(xc31.b1n)=0 v(xc31.b2n)=0 v(xc31.b3n)=0 v(xc31.b4n)=0
-.nodeset v(xc31.en)={vdd} v(xc31.eng)=0 v(xc31.phrb)={vdd} v(xc31.phrn)=0 v(xc31.phib)=0
+.nodeset v(xc31.en)={vdd} v(xc31.eng)={vdd} v(xc31.phrb)={vdd} v(xc31.phrn)=0 v(xc31.phib)=0
 + v(xc31.strbb)=0 v(xc31.rboffb)=0 v(xc31.xrep.enr)={vdd}
 .nodeset v(q31l)=0 v(q31h)=0 v(q31m)=0 v(xc31.lqn)={vdd} v(xc31.hqn)={vdd} v(xc31.mqn)={vdd}
 
