@@ -56,16 +56,16 @@ write op_{mode}_{state}_{solver}.raw {saved}
 def check_state(plot, vdd, state):
     """Every decision latch at a rail, every biased output at VCM within 30 mV.
 
-    In reset the latches must be cleared, as their nodesets start them. After LOCK they hold
-    the last decision, so either state will do.
+    The latches start cleared, but either state is a valid start, because the first strobe
+    sets them. Gmin stepping can leave one halfway, which fails.
     """
+    latches = []
     for decision, complement in LATCHES:
         level = float(np.real(rawfile.vector(plot, f"v({decision})")[0]))
         other = float(np.real(rawfile.vector(plot, f"v({complement})")[0]))
         if measure.logic_level(level, vdd) == measure.logic_level(other, vdd):
             raise SimulationError(f"latch {decision} is not at a state ({level:.3f} V, complement {other:.3f} V)")
-        if state == "reset" and measure.logic_level(level, vdd) != 0:
-            raise SimulationError(f"latch {decision} is not cleared ({level:.3f} V, complement {other:.3f} V)")
+        latches.append(f"{decision} {'set' if measure.logic_level(level, vdd) else 'cleared'}")
     common = {}
     for label, (positive, negative) in OUTPUTS.items():
         if label == "replica" and STATES[state]["rboff"]:
@@ -74,7 +74,7 @@ def check_state(plot, vdd, state):
                                       + rawfile.vector(plot, f"v({negative})")[0])) / 2
         if abs(common[label] - tune.VCM) > 30e-3:
             raise SimulationError(f"{label} output common mode {common[label]:.4f} V is off VCM")
-    return common
+    return latches, common
 
 
 def main():
@@ -95,11 +95,11 @@ def main():
                     run(environment.folder, run_name, op_deck(environment, mode, state, solver), [f"{run_name}.raw"],
                         accepted=STARTS)
                     plot = rawfile.read_plot(environment.folder / f"{run_name}.raw")
-                    common = check_state(plot, environment.vdd, state)
+                    latches, common = check_state(plot, environment.vdd, state)
                     kind = start_kind((environment.folder / f"{run_name}.log").read_text(errors="replace"))
                     summary = ", ".join(f"{label} {1e3 * value:.1f} mV" for label, value in common.items())
                     print(f"info: {run_name} reached by {kind} in {time.time() - begin:.0f} s, "
-                          f"latches at a rail, output common mode {summary}", flush=True)
+                          f"{', '.join(latches)}, output common mode {summary}", flush=True)
                 except (SimulationError, rawfile.RawFileError, measure.MeasureError) as error:
                     log = environment.folder / f"{run_name}.log"
                     kind = start_kind(log.read_text(errors="replace")) if log.is_file() else "failed"

@@ -85,7 +85,7 @@ def main():
                       "The core is held at code 12 with the logic at its levels while RST_N is low (reset) or "
                       "after LOCK with the replica bias off (locked). Each entry is how ngspice reached the point "
                       "with KLU and with Sparse: directly, by gmin stepping, by source stepping, by its transient "
-                      "fallback, or not at all (failed, which includes a decision latch left uncleared or a "
+                      "fallback, or not at all (failed, which includes a decision latch left halfway or a "
                       "biased output off VCM).", ""] + lines) + "\n"
     (args.grid / "opgrid.md").write_text(text)
     print(text)
