@@ -111,7 +111,7 @@ def main():
         print(f"op_start_{suffix} = {worst}")
     print(f"op_seconds = {time.time() - started:.0f}")
     if failures:
-        raise SimulationError("operating point not reached directly or by gmin stepping: " + ", ".join(failures))
+        raise SimulationError("operating point needed the transient fallback or was not found: " + ", ".join(failures))
 
 
 if __name__ == "__main__":

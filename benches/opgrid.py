@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from puktune.simulate import ACCEPTED_STARTS, STARTS  # noqa: E402
+from puktune.simulate import GRID_STARTS, STARTS  # noqa: E402
 
 COLUMNS = (("0", "reset", "2.1 MHz, reset"), ("0", "locked", "2.1 MHz, locked"), ("1", "reset", "760 kHz, reset"),
            ("1", "locked", "760 kHz, locked"))
@@ -67,7 +67,7 @@ def table(grid):
         cells = []
         for mode, state, _ in COLUMNS:
             cells.append(cell(found, mode, state))
-            misses += sum(kind not in ACCEPTED_STARTS for kind in kinds(found, mode, state))
+            misses += sum(kind not in GRID_STARTS for kind in kinds(found, mode, state))
         lines.append(f"| {process} | {temperature:g} °C | {supply:.2f} V | {sheet:g} Ω/sq | {area * 1e15:g} fF/µm² | "
                      + " | ".join(cells) + " |")
     return lines, misses

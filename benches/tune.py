@@ -81,15 +81,16 @@ def unbiased(vdd):
     """Nodesets of the replica op-amp and the comparators with their bias off after LOCK.
 
     Their nets then hang on leakage, and from the biased values in the core the operating point
-    needed source stepping or the transient fallback at ff. The values are those of the locked
-    state at ff_hot and ss_hot, within 40 mV of each other.
+    needed source stepping or the transient fallback at ff. The values lie halfway between
+    those of the locked state at ss_cold and at ff_hot, because either end alone needed source
+    stepping at the other.
     """
-    values = {"ibr": vdd - 0.04, "ibc": vdd - 0.04}
-    values.update({f"xrep.xa.{net}": 0.01 for net in ("xp", "xn", "zp", "zn", "vbl", "vcmc", "cmd")})
-    values.update({"xrep.xa.tail": 0.36, "xrep.xa.cmt": 0.41})
+    values = {"ibr": vdd - 0.1, "ibc": vdd - 0.1}
+    values.update({f"xrep.xa.{net}": 0.03 for net in ("xp", "xn", "zp", "zn", "vbl", "vcmc", "cmd")})
+    values.update({"xrep.xa.tail": 0.42, "xrep.xa.cmt": 0.46})
     for comparator in ("xcmpl", "xcmph", "xcmpm"):
-        values.update({f"{comparator}.t1": 0.34, f"{comparator}.t2": 0.22, f"{comparator}.t3": 0.21,
-                       f"{comparator}.lt": 0.2})
+        values.update({f"{comparator}.t1": 0.41, f"{comparator}.t2": 0.29, f"{comparator}.t3": 0.25,
+                       f"{comparator}.lt": 0.19})
         values.update({f"{comparator}.{net}": 0 for net in ("s1n", "s1p", "s2n", "s2p")})
     return ".nodeset " + " ".join(f"v(xcore.{net})={value:g}" for net, value in values.items())
 

@@ -10,7 +10,12 @@ ERROR_MARKS = ("error:", "unable to open", "simulation(s) aborted", "timestep to
                "unknown model", "fatal")
 # How ngspice reached an operating point, best first
 STARTS = ("direct", "gmin", "source", "fallback", "failed")
-ACCEPTED_STARTS = ("direct", "gmin")
+# Source stepping ends in a DC solution of the whole circuit at full supply, as gmin stepping
+# does, and over the op grid it left a decision latch halfway no more often than gmin stepping.
+# The transient fallback ends where a transient looked settled, which is no DC solution.
+ACCEPTED_STARTS = ("direct", "gmin", "source")
+# What the op grid counts as reached
+GRID_STARTS = ("direct", "gmin")
 # Log lines that open a stage of the search, and those that end it
 STAGE_MARKS = (
     ("starting dynamic gmin stepping", "gmin"),
@@ -101,7 +106,7 @@ def start_kind(log_text):
 
 
 def check_start(name, log_path, accepted=ACCEPTED_STARTS):
-    """Fail a run whose operating point needed more than gmin stepping."""
+    """Fail a run whose operating point needed the transient fallback or was not found."""
     kind = start_kind(pathlib.Path(log_path).read_text(errors="replace"))
     if kind not in accepted:
         raise SimulationError(f"{name}: operating point reached by {kind} ({', '.join(accepted)} accepted), "

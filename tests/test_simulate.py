@@ -43,7 +43,7 @@ def test_each_stage_of_a_real_run(tmp_path, kind):
     assert simulate.start_kind(deck_log(tmp_path, kind)) == kind
 
 
-def test_check_start_fails_source_and_fallback(tmp_path):
+def test_check_start_fails_the_fallback(tmp_path):
     for kind in OPTIONS:
         log = tmp_path / f"{kind}.log"
         log.write_text(deck_log(tmp_path, kind))
