@@ -9,9 +9,9 @@ module logic_reset;
     localparam int POWER_UP_CYCLES = 3;
     localparam int LOCK_TIMEOUT = 200;
     localparam int SEARCHES = 4;
-    localparam real REFL = 0.2338;
-    localparam real REFH = 0.2637;
-    localparam real REFM = 0.2497;
+    localparam real REFL = 0.2364;
+    localparam real REFH = 0.2666;
+    localparam real REFM = 0.2524;
 
     // No initial values, so every register and rst_n start unknown
     logic clk;
@@ -49,7 +49,7 @@ module logic_reset;
 
     // Latch the decisions at the strobe from a simple replica
     function automatic real vcomp(input logic [4:0] at_code, input real scale);
-        return 0.2533 / (scale * (0.74 + 0.0213 * at_code));
+        return 0.2533 / (scale * (0.7074 + 0.0213 * at_code));
     endfunction
 
     initial begin

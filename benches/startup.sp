@@ -36,17 +36,17 @@ vrefp srefp 0 0.55
 rrefp srefp vrefp 10
 vrefn srefn 0 0.15
 rrefn srefn vrefn 10
-vreflp sreflp 0 0.4669
+vreflp sreflp 0 0.4682
 rreflp sreflp reflp 100
-vrefln srefln 0 0.2331
+vrefln srefln 0 0.2318
 rrefln srefln refln 100
-vrefhp srefhp 0 0.4819
+vrefhp srefhp 0 0.4833
 rrefhp srefhp refhp 100
-vrefhn srefhn 0 0.2181
+vrefhn srefhn 0 0.2167
 rrefhn srefhn refhn 100
-vrefmp srefmp 0 0.47485
+vrefmp srefmp 0 0.4762
 rrefmp srefmp refmp 100
-vrefmn srefmn 0 0.22515
+vrefmn srefmn 0 0.2238
 rrefmn srefmn refmn 100
 
 * Core with the output pin load

@@ -20,7 +20,7 @@ NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
 NOISE_STOP = 2.2e6
 MODE_NAMES = {0: "2m1", 1: "760k"}
 # Half of each differential reference, about VCM
-REFERENCES = {"VREF": 0.2, "REFL": 0.1169, "REFH": 0.1319, "REFM": 0.12485}
+REFERENCES = {"VREF": 0.2, "REFL": 0.1182, "REFH": 0.1333, "REFM": 0.1262}
 LOGIC_OUTPUTS = ("code4", "code3", "code2", "code1", "code0", "phr", "phi", "strb", "rboff")
 # Levels of tune_ctrl while RST_N is low: code 12, replica in RESET, replica bias on
 RESET_LEVELS = {"code4": 0, "code3": 1, "code2": 1, "code1": 0, "code0": 0, "phr": 1, "phi": 0, "strb": 0, "rboff": 0}

@@ -20,9 +20,11 @@ TYPICAL = pathlib.Path(__file__).resolve().parent / "parameters_tt.json"
 
 # Differential references
 VREF = 0.4
-REFL = 0.2338
-REFH = 0.2638
-REFM = 0.2497
+# REFM is placed so that the search against the replica's half-unit-smaller bank rounds to
+# the nearest code over R and C at +-15% in both modes, and REFL and REFH move with it
+REFL = 0.2364
+REFH = 0.2666
+REFM = 0.2524
 CLOCK_PERIOD = 62.5e-9
 
 # Search of tune_ctrl

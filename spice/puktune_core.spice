@@ -98,11 +98,14 @@ XWSTRB STRBB VSS cparasitic C=15f
 .nodeset v(XCMPM.T1)=0.78 v(XCMPM.T2)=0.65 v(XCMPM.T3)=0.65
 
 * Decision latches, set by the comparator's OUTP and reset by its OUTN
-XLL1 DECL LQN LN VDD VSS sg13g2_nor2_1
+* PHR clears them, so they hold a defined state in RESET and after LOCK, where the
+* comparators' outputs are both low and the plain latch would keep either state. The
+* logic reads the decisions at the clock edge that raises PHR, before PHR reaches them.
+XLL1 DECL LQN LN PHRB VDD VSS sg13g2_nor3_1
 XLL2 LQN LP DECL VDD VSS sg13g2_nor2_1
-XLH1 DECH HQN HN VDD VSS sg13g2_nor2_1
+XLH1 DECH HQN HN PHRB VDD VSS sg13g2_nor3_1
 XLH2 HQN HP DECH VDD VSS sg13g2_nor2_1
-XLM1 DECM MQN MN VDD VSS sg13g2_nor2_1
+XLM1 DECM MQN MN PHRB VDD VSS sg13g2_nor3_1
 XLM2 MQN MP DECM VDD VSS sg13g2_nor2_1
 
 * Operating point guesses for the signal path, the op-amps and the decision latches
