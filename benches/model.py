@@ -29,15 +29,21 @@ GBW_FREQUENCY = 2e6
 LOAD_CAPACITANCE = 9.87e-12
 LOAD_SERIES = 161.0
 LOAD_STRING = 10e3
-# Comparator levels, each series around its own reference
+# Comparator threshold search about each comparator's own reference
 COMPARATOR_SPAN = 8e-3
-COMPARATOR_STEP = 0.2e-3
-COMPARATOR_LEVELS = 81
-COMPARATOR_FIRST = 100e-9
-CYCLES = 3
+COMPARATOR_HALVINGS = 8
+COMPARATOR_RESET = 5e-9
+DECISION_WAIT = 6e-9
+# Gear integration damps the latch's regeneration, which is far faster than the step limit, and
+# can hold it balanced for the whole strobe. Timepoints every 50 ps for 3 ns after the strobe
+# resolve it.
+REGENERATION_STEP = 50e-12
+REGENERATION_TIME = 3e-9
+KICK_WINDOW = 6e-9
 EDGE = 100e-12
 WINDOW_START = 20e-9
 REPLICA_RESET = 250e-9
+REPLICA_CODE = 16
 COMPARATORS = (("l", model.REFL), ("h", model.REFH), ("m", model.REFM))
 
 
@@ -135,8 +141,8 @@ write window.raw i(vgp) i(vgn)
 """
 
 
-def replica_deck(environment):
-    """The replica through one measurement at code 16, for its output common mode at the strobe."""
+def replica_deck(environment, code=REPLICA_CODE):
+    """The replica through one measurement, for its offset at the end of RESET and its output common mode at the strobe."""
     period = model.CLOCK_PERIOD
     reset_end = REPLICA_RESET
     edge = 100e-12
@@ -167,7 +173,7 @@ XPHR phrb phr_src vdd 0 sg13g2_buf_4
 XPHRN phrn phrb vdd 0 sg13g2_inv_4
 XPHI phib phi_src vdd 0 sg13g2_buf_4
 
-XREP vdd 0 refp refn outp outn cm {bits(16)} {inverse_bits(16)} phrb phrn phib hi ibr replica
+XREP vdd 0 refp refn outp outn cm {bits(code)} {inverse_bits(code)} phrb phrn phib hi ibr replica
 
 .control
 set filetype=ascii
@@ -240,34 +246,64 @@ write opamp_noise.raw inoise_spectrum
 """
 
 
-def comparator_waveform(reference, side, common_mode):
-    """One side of VCOMP as the replica gives it, one measurement per level.
+class ComparatorSearch:
+    """A threshold search of all three comparators at one signal common mode.
 
-    Each measurement is at VCM for a RESET period, ramps to its level over INTEGRATE and holds
-    it through HOLD at the replica's common mode, so the comparator meets each level as it
-    does while tuning.
+    The first two measurements lie the span below and above the reference, or with centred above
+    the threshold that the first search found, and must give a low and a high decision. Each
+    halving then measures the middle of the interval that is left. With checks, two more
+    measurements lie a check step either side of the threshold found.
     """
-    period = model.CLOCK_PERIOD
-    points = [(0.0, VCM)]
-    for index in range(COMPARATOR_LEVELS):
-        level = reference - COMPARATOR_SPAN + index * COMPARATOR_STEP
-        begin = COMPARATOR_FIRST + index * CYCLES * period
-        held = common_mode + side * level / 2
-        points += [(begin + period, VCM), (begin + 2 * period, held), (begin + 3 * period - EDGE, held),
-                   (begin + 3 * period, VCM)]
-    return " ".join(f"{time:.6g} {value:.7g}" for time, value in points)
+
+    def __init__(self, common_mode, span=COMPARATOR_SPAN, halvings=COMPARATOR_HALVINGS, check=0.0, centred=False):
+        if not (span > 0 and halvings >= 1 and check >= 0):
+            raise ValueError("a search needs a positive span, one halving or more and a check step of zero or more")
+        self.common_mode = common_mode
+        self.span = span
+        self.halvings = halvings
+        self.check = check
+        self.centred = centred
+
+    @property
+    def measurements(self):
+        return 2 + self.halvings + (2 if self.check else 0)
 
 
-def comparator_deck(environment, common_mode):
-    """Each comparator meets a rising series of VCOMP levels around its reference."""
-    period = model.CLOCK_PERIOD
-    stop = COMPARATOR_FIRST + COMPARATOR_LEVELS * CYCLES * period
-    lines = []
+def strobe_time():
+    """The strobe's rising edge at the source, in the middle of HOLD."""
+    return COMPARATOR_RESET + 1.5 * model.CLOCK_PERIOD
+
+
+def decision_time():
+    return strobe_time() + DECISION_WAIT
+
+
+def regeneration_ticks():
+    """A square wave whose corners set a timepoint every regeneration step after the strobe."""
+    count = int(round(REGENERATION_TIME / REGENERATION_STEP))
+    start = strobe_time() + EDGE
+    points = [(0.0, 0)] + [(start + index * REGENERATION_STEP, index % 2) for index in range(count + 1)]
+    return " ".join(f"{time:.6g} {value}" for time, value in points)
+
+
+def comparator_circuit(signal_lines):
+    """Bias, strobe buffer, the three comparators with their references and their decision latches.
+
+    The bias comes first so that it draws its mismatch as it does in the replica deck.
+    signal_lines(name) gives the sources that drive sip{name} and sin{name}.
+    """
+    lines = [
+        "VDD vdd 0 {vdd}",
+        "XBIAS vdd 0 0 vdd vdd vdd vdd vdd vdd ibc bias",
+        ".nodeset v(ibc)=0.65 v(xbias.cg)=0.21 v(xbias.cr)=0.67 v(xbias.cd)=0.4",
+        f"VSTROBE strobe_src 0 PWL(0 0 {strobe_time()} 0 {strobe_time() + EDGE} {{vdd}})",
+        "XSTROBE strobe strobe_src vdd 0 sg13g2_buf_4",
+        f"VTICK tick 0 PWL({regeneration_ticks()})",
+        "RTICK tick 0 1k",
+    ]
     for name, reference in COMPARATORS:
         half = reference / 2
-        lines += [
-            f"VIP{name} sip{name} 0 PWL({comparator_waveform(reference, 1, common_mode)})",
-            f"VIN{name} sin{name} 0 PWL({comparator_waveform(reference, -1, common_mode)})",
+        lines += signal_lines(name) + [
             # The replica output in HOLD is about 200 ohm near 100 MHz
             f"RIP{name} sip{name} ip{name} 200",
             f"RIN{name} sin{name} in{name} 200",
@@ -276,30 +312,118 @@ def comparator_deck(environment, common_mode):
             f"RRP{name} srp{name} rp{name} 100",
             f"RRN{name} srn{name} rn{name} 100",
             f"X{name} vdd 0 ip{name} in{name} rp{name} rn{name} strobe ibc p{name} n{name} cmp",
-            f".nodeset v(x{name}.t1)=0.8 v(x{name}.t2)=0.6 v(x{name}.t3)=0.8",
+            # RESET: inputs at VCM, each preamplifier stage steered to one side, latch cleared
+            f".nodeset v(x{name}.t1)=0.78 v(x{name}.t2)=0.67 v(x{name}.t3)=0.75",
+            f".nodeset v(p{name})=0 v(n{name})=0 v(x{name}.lp)=0 v(x{name}.ln)=0 v(x{name}.xp)=0 v(x{name}.xn)=0",
+            f".nodeset v(x{name}.lpb)={{vdd}} v(x{name}.lnb)={{vdd}} v(x{name}.strbn)={{vdd}} v(x{name}.strbd)=0 "
+            f"v(x{name}.tailn)={{vdd}}",
             # Decision latch as in the core, started low
             f"XL{name}1 dec{name} q{name} n{name} vdd 0 sg13g2_nor2_1",
             f"XL{name}2 q{name} p{name} dec{name} vdd 0 sg13g2_nor2_1",
             f".nodeset v(dec{name})=0 v(q{name})={{vdd}}",
         ]
-    # Strobe from the falling clock edge in HOLD for one period, as tune_ctrl drives it
-    strobe_start = COMPARATOR_FIRST + 2.5 * period
+    return lines
+
+
+def search_signals(name):
+    """VCOMP as the replica gives it: VCM in RESET, a ramp over INTEGRATE to the level, held in HOLD.
+
+    The level source sets VOUTP - VOUTN and the offset source the common mode's distance from VCM.
+    """
+    return [
+        f"VLEV{name} lev{name} 0 0",
+        f"BIP{name} sip{name} 0 V = {VCM} + v(shape)*(v(cmoffset) + v(lev{name})/2)",
+        f"BIN{name} sin{name} 0 V = {VCM} - v(shape)*(v(lev{name})/2 - v(cmoffset))",
+    ]
+
+
+def search_file(search, measurement):
+    return f"search_{search}_{measurement}.raw"
+
+
+def search_saved():
+    saved = ["strobe", "cmoffset"]
+    for name, _ in COMPARATORS:
+        saved += [f"lev{name}", f"p{name}", f"n{name}", f"ip{name}", f"in{name}"]
+    return " ".join(f"v({node})" for node in saved)
+
+
+def search_control(searches):
+    """Control lines that run every search, one transient for each measurement."""
+    stop = decision_time() + 1e-9
+    saved = search_saved()
+    lines = []
+
+    def measure_all(search, measurement):
+        # Set every level, simulate one measurement and keep its waveforms
+        step = []
+        for name, reference in COMPARATORS:
+            step += [f"let level = {reference} + $x_{name}", f"alter vlev{name} dc = $&level"]
+        step += [f"tran 0.1n {stop} 0 1n", f"write {search_file(search, measurement)} {saved}"]
+        for name, _ in COMPARATORS:
+            step += [f"meas tran high_{name} find v(p{name}) at={decision_time()}"]
+        return step
+
+    for index, search in enumerate(searches):
+        lines += [f"* Search {index} at a common mode of {search.common_mode:.5f} V",
+                  f"alter vcmoffset dc = {search.common_mode - VCM}"]
+        measurement = 0
+        if search.centred and index == 0:
+            raise ValueError("the first search has no threshold to be centred on")
+        for name, _ in COMPARATORS:
+            centre = f"$centre_{name}" if search.centred else "0"
+            lines += [f"let edge = {centre} - {search.span}", f'set low_{name} = "$&edge"',
+                      f"let edge = {centre} + {search.span}", f'set high_{name} = "$&edge"']
+
+        # Both ends of the span
+        for end in ("low", "high"):
+            for name, _ in COMPARATORS:
+                lines.append(f"set x_{name} = ${end}_{name}")
+            lines += measure_all(index, measurement) + ["destroy all"]
+            measurement += 1
+
+        # Halve the interval
+        for _ in range(search.halvings):
+            for name, _ in COMPARATORS:
+                lines += [f"let middle = ($low_{name} + $high_{name})/2", f'set x_{name} = "$&middle"']
+            lines += measure_all(index, measurement)
+            for name, _ in COMPARATORS:
+                lines += [f"if high_{name} gt half_supply", f"  set high_{name} = $x_{name}", "else",
+                          f"  set low_{name} = $x_{name}", "end"]
+            lines.append("destroy all")
+            measurement += 1
+        if index == 0:
+            for name, _ in COMPARATORS:
+                lines += [f"let middle = ($low_{name} + $high_{name})/2", f'set centre_{name} = "$&middle"']
+
+        # Check each side of the threshold found
+        if search.check:
+            for sign in (-1, 1):
+                for name, _ in COMPARATORS:
+                    lines += [f"let middle = ($low_{name} + $high_{name})/2 + {sign * search.check}",
+                              f'set x_{name} = "$&middle"']
+                lines += measure_all(index, measurement) + ["destroy all"]
+                measurement += 1
+    return lines
+
+
+def comparator_deck(environment, searches):
+    """Each comparator's threshold at every search's common mode, from one transient for each measurement."""
+    period = model.CLOCK_PERIOD
+    envelope = f"0 0 {COMPARATOR_RESET} 0 {COMPARATOR_RESET + period} 1"
+    circuit = comparator_circuit(search_signals)
     return f"""* puktune model: comparator thresholds
 {includes(environment)}
 .option method=gear
-VDD vdd 0 {{vdd}}
-XBIAS vdd 0 0 vdd vdd vdd vdd vdd vdd ibc bias
-.nodeset v(ibc)=0.7
-VSTROBE strobe_src 0 PULSE(0 {{vdd}} {strobe_start} {EDGE} {EDGE} {period - EDGE} {CYCLES * period})
-XSTROBE strobe strobe_src vdd 0 sg13g2_buf_4
-{chr(10).join(lines)}
+.csparam half_supply={{vdd/2}}
+VSHAPE shape 0 PWL({envelope})
+VCMOFFSET cmoffset 0 0
+{chr(10).join(circuit)}
 
 .control
 set filetype=ascii
-save strobe decl dech decm
-* A longer step let the latch flip back and forth near the threshold
-tran 1n {stop} 0 0.5n
-write comparators.raw strobe decl dech decm
+* A step limit of 2 ns moved the thresholds by 25 uV at ss_cold, and 1 ns by less than 8 uV
+{chr(10).join(search_control(searches))}
 .endc
 .end
 """
@@ -328,13 +452,17 @@ def read_window(folder, replica_input):
 
 
 def read_replica(folder):
-    """VCOMP and the output common mode at the strobe."""
+    """VCOMP and the output common mode at the strobe, and the offset at the end of RESET."""
     plot = rawfile.read_plot(folder / "replica.raw")
     time_axis = np.real(rawfile.vector(plot, "time"))
+    positive = np.real(rawfile.vector(plot, "v(outp)"))
+    negative = np.real(rawfile.vector(plot, "v(outn)"))
     strobe = REPLICA_RESET + 1.5 * model.CLOCK_PERIOD
-    positive = measure.value_at(time_axis, np.real(rawfile.vector(plot, "v(outp)")), strobe)
-    negative = measure.value_at(time_axis, np.real(rawfile.vector(plot, "v(outn)")), strobe)
-    return positive - negative, (positive + negative) / 2
+    reset_end = REPLICA_RESET - 1e-9
+    held_p = measure.value_at(time_axis, positive, strobe)
+    held_n = measure.value_at(time_axis, negative, strobe)
+    offset = measure.value_at(time_axis, positive, reset_end) - measure.value_at(time_axis, negative, reset_end)
+    return held_p - held_n, (held_p + held_n) / 2, offset
 
 
 def read_banks(folder):
@@ -357,17 +485,45 @@ def read_opamp(folder):
     return dc_gain, gbw, {"frequency": list(np.real(noise["frequency"])), "density": list(density)}
 
 
-def read_comparators(folder, vdd):
-    plot = rawfile.read_plot(folder / "comparators.raw")
-    time_axis = np.real(rawfile.vector(plot, "time"))
-    offsets = []
-    for name, _ in COMPARATORS:
-        signal = np.real(rawfile.vector(plot, f"v(dec{name})"))
-        # Read each decision in RESET of the next measurement
-        read_times = COMPARATOR_FIRST + (np.arange(COMPARATOR_LEVELS) + 1) * CYCLES * model.CLOCK_PERIOD - 5e-9
-        levels = [measure.logic_level(np.interp(t, time_axis, signal), vdd) for t in read_times]
-        offsets.append(measure.ramp_threshold(levels, -COMPARATOR_SPAN, COMPARATOR_STEP))
-    return tuple(offsets)
+class ComparatorMeasurement:
+    """One strobe of the three comparators: levels, decisions, kicks on the inputs and delays."""
+
+    def __init__(self, path, vdd):
+        plot = rawfile.read_plot(path)
+        time_axis = np.real(rawfile.vector(plot, "time"))
+        strobe = strobe_time() + EDGE / 2
+        self.levels, self.decisions, self.delays, self.kick = {}, {}, {}, np.zeros(time_axis.size)
+        for name, reference in COMPARATORS:
+            level = np.real(rawfile.vector(plot, f"v(lev{name})"))
+            self.levels[name] = measure.value_at(time_axis, level, strobe) - reference
+            positive = np.real(rawfile.vector(plot, f"v(p{name})"))
+            negative = np.real(rawfile.vector(plot, f"v(n{name})"))
+            self.decisions[name] = measure.decision(measure.value_at(time_axis, positive, decision_time()),
+                                                    measure.value_at(time_axis, negative, decision_time()), vdd)
+            output = positive if self.decisions[name] else negative
+            self.delays[name] = measure.first_rise(time_axis, output, vdd / 2, strobe) - strobe
+            differential = np.real(rawfile.vector(plot, f"v(ip{name})") - rawfile.vector(plot, f"v(in{name})"))
+            self.kick = self.kick + differential - measure.value_at(time_axis, differential, strobe - EDGE)
+        # The three comparators share the replica output in the core, so their kicks add there
+        self.kick = measure.peak(time_axis, self.kick, strobe, strobe + KICK_WINDOW)
+
+
+def read_searches(folder, vdd, searches):
+    """Every strobe of every search, in order."""
+    return [[ComparatorMeasurement(folder / search_file(index, measurement), vdd)
+             for measurement in range(search.measurements)] for index, search in enumerate(searches)]
+
+
+def search_thresholds(measurements):
+    """Threshold less reference of the REFL, REFH and REFM comparators from one search's strobes."""
+    return tuple(measure.bracket_threshold([strobe.levels[name] for strobe in measurements],
+                                           [strobe.decisions[name] for strobe in measurements])
+                 for name, _ in COMPARATORS)
+
+
+def comparator_outputs(searches):
+    return [search_file(index, measurement) for index, search in enumerate(searches)
+            for measurement in range(search.measurements)]
 
 
 def block_parameters(environment):
@@ -382,8 +538,9 @@ def block_parameters(environment):
     run(folder, "banks", bank_deck(environment), ["banks.raw"])
     run(folder, "opamp", opamp_deck(environment), ["opamp_ac.raw", "opamp_noise.raw"])
     run(folder, "replica", replica_deck(environment), ["replica.raw"])
-    vcomp, common_mode = read_replica(folder)
-    run(folder, "comparators", comparator_deck(environment, common_mode), ["comparators.raw"])
+    vcomp, common_mode, _ = read_replica(folder)
+    searches = [ComparatorSearch(common_mode)]
+    run(folder, "comparators", comparator_deck(environment, searches), comparator_outputs(searches))
     resistors = read_resistors(folder)
     dc_gain, gbw, noise = read_opamp(folder)
     parameters = model.Parameters(
@@ -398,7 +555,7 @@ def block_parameters(environment):
         opamp_gain=dc_gain,
         opamp_gbw=gbw,
         opamp_noise=noise,
-        cmp_offsets=read_comparators(folder, environment.vdd),
+        cmp_offsets=search_thresholds(read_searches(folder, environment.vdd, searches)[0]),
         source=f"benches/model.py at {environment.corner}, commit {describe()}, schematic cells with the extracted op-amp",
     )
     return parameters, vcomp, common_mode

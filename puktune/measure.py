@@ -242,21 +242,6 @@ def single_pole(frequency, gain, low_hz, high_hz):
     return 1 / abs(low), high_hz / high.imag
 
 
-def ramp_threshold(levels, start, step):
-    """Input halfway between the last low and the first high decision of a rising ramp."""
-    levels = list(levels)
-    if len(levels) < 2 or any(level not in (0, 1) for level in levels):
-        raise MeasureError("decisions must be two or more levels of 0 or 1")
-    if step <= 0:
-        raise MeasureError("the ramp must rise")
-    if levels[0] == 1:
-        raise MeasureError("the decision is high at the start of the ramp")
-    for index in range(1, len(levels)):
-        if levels[index] == 1 and levels[index - 1] == 0:
-            return start + (index - 0.5) * step
-    raise MeasureError("the decision never rises along the ramp")
-
-
 def charge(time, current, start, stop):
     """Charge of a current over a window, by the trapezoid rule."""
     time, current = _window(time, current, start, stop)
@@ -269,3 +254,56 @@ def value_at(time, signal, at):
     """A signal's value at one instant of the run, interpolated."""
     time, signal = _window(time, signal, at, at + 1e-9 * (np.ptp(time) or 1.0))
     return float(np.interp(at, time, signal))
+
+
+def first_rise(time, signal, threshold, after):
+    """Time at which a signal first rises through a threshold after a given instant."""
+    if not np.all(np.isfinite(np.asarray(signal, dtype=float))):
+        raise MeasureError("data holds values that are not finite")
+    edges = _rising_edges(time, signal, threshold)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasureError(f"the signal never rises through {threshold:g} after {after:g} s")
+    return float(edges[0])
+
+
+def common_mode_shift(centre, others):
+    """Largest threshold move, in magnitude, from the thresholds at the centre to those of any other set."""
+    centre = np.asarray(centre, dtype=float)
+    others = np.asarray(others, dtype=float)
+    if centre.ndim != 1 or centre.size == 0 or others.ndim != 2 or others.shape[1] != centre.size \
+            or others.shape[0] == 0:
+        raise MeasureError("need one threshold per comparator at the centre and in every other set")
+    if not np.all(np.isfinite(centre)) or not np.all(np.isfinite(others)):
+        raise MeasureError("thresholds hold values that are not finite")
+    return float(np.max(np.abs(others - centre)))
+
+
+def decision(positive, negative, supply):
+    """A latched comparator's decision from its two outputs, 1 where the positive one is high."""
+    levels = (logic_level(positive, supply), logic_level(negative, supply))
+    if levels == (1, 0):
+        return 1
+    if levels == (0, 1):
+        return 0
+    raise MeasureError(f"the outputs read {levels[0]} and {levels[1]}, so the comparator made no decision")
+
+
+def bracket_threshold(levels, decisions):
+    """Input halfway between the highest low and the lowest high decision of a search.
+
+    Every low decision must lie below every high one.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = list(decisions)
+    if levels.ndim != 1 or levels.size != len(decisions) or not np.all(np.isfinite(levels)):
+        raise MeasureError("need one finite level for each decision")
+    if any(value not in (0, 1) for value in decisions):
+        raise MeasureError("decisions must be 0 or 1")
+    high = np.array(decisions) == 1
+    if high.all() or not high.any():
+        raise MeasureError("the search holds no low or no high decision, so the threshold lies outside it")
+    below, above = levels[~high].max(), levels[high].min()
+    if not below < above:
+        raise MeasureError(f"a low decision at {below:g} lies at or above a high one at {above:g}")
+    return float((below + above) / 2)

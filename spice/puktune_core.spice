@@ -50,12 +50,16 @@ XCMPM VDD VSS VOUTP VOUTN REFMP REFMN STRBB IBC MP MN cmp
 * Operating point guesses for the comparator bias
 * Newton from zero fails once the preamplifier tails are on, and gmin
 * stepping then costs most of a minute in every analysis of the core. The
-* values are those of RESET, with VOUTP = VOUTN and every preamplifier
-* overdriven, between tt and ss_cold.
-.nodeset v(IBC)=0.65
-.nodeset v(XCMPL.T1)=0.78 v(XCMPL.T2)=0.65 v(XCMPL.T3)=0.65
-.nodeset v(XCMPH.T1)=0.78 v(XCMPH.T2)=0.65 v(XCMPH.T3)=0.65
-.nodeset v(XCMPM.T1)=0.78 v(XCMPM.T2)=0.65 v(XCMPM.T3)=0.65
+* values are those of RESET, with VOUTP = VOUTN, every preamplifier stage
+* overdriven to one side and every latch cleared, near ss_cold, where the
+* bias's sense node CG sits lowest.
+.nodeset v(IBC)=0.65 v(XBIAS.CG)=0.21 v(XBIAS.CR)=0.67 v(XBIAS.CD)=0.4
+.nodeset v(XCMPL.T1)=0.78 v(XCMPL.T2)=0.67 v(XCMPL.T3)=0.75
+.nodeset v(XCMPH.T1)=0.78 v(XCMPH.T2)=0.67 v(XCMPH.T3)=0.75
+.nodeset v(XCMPM.T1)=0.78 v(XCMPM.T2)=0.67 v(XCMPM.T3)=0.75
+.nodeset v(LP)=0 v(LN)=0 v(XCMPL.LP)=0 v(XCMPL.LN)=0 v(XCMPL.XP)=0 v(XCMPL.XN)=0
+.nodeset v(HP)=0 v(HN)=0 v(XCMPH.LP)=0 v(XCMPH.LN)=0 v(XCMPH.XP)=0 v(XCMPH.XN)=0
+.nodeset v(MP)=0 v(MN)=0 v(XCMPM.LP)=0 v(XCMPM.LN)=0 v(XCMPM.XP)=0 v(XCMPM.XN)=0
 
 * Decision latches, set by the comparator's OUTP and reset by its OUTN
 XLL1 DECL LQN LN VDD VSS sg13g2_nor2_1

@@ -128,14 +128,61 @@ C {lab_pin.sym} 640 70 0 0 {name=l71 lab=VR}
 C {lab_pin.sym} 640 130 0 0 {name=l72 lab=VSS}
 T {wire} 600 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M17 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 70 0 0 {name=l73 lab=CD}
+C {lab_pin.sym} 820 70 0 0 {name=l73 lab=CS}
 C {lab_pin.sym} 780 100 0 0 {name=l74 lab=VN}
 C {lab_pin.sym} 820 130 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 820 100 0 0 {name=l76 lab=VSS}
-T {1:1, comparator preamplifiers} 760 145 0 0 0.2 0.2 {}
+T {1:1, sense current} 760 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 0 {name=l77 lab=IBC}
+C {lab_pin.sym} 1020 70 0 0 {name=l77 lab=CG}
 C {lab_pin.sym} 980 100 0 0 {name=l78 lab=RON}
-C {lab_pin.sym} 1020 130 0 0 {name=l79 lab=CD}
+C {lab_pin.sym} 1020 130 0 0 {name=l79 lab=CS}
 C {lab_pin.sym} 1020 100 0 0 {name=l80 lab=VSS}
 T {comparators off} 960 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M19 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 1180 100 0 0 {name=l82 lab=CR}
+C {lab_pin.sym} 1220 130 0 0 {name=l83 lab=CG}
+C {lab_pin.sym} 1220 100 0 0 {name=l84 lab=VDD}
+T {current density of the comparator input pairs} 1160 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=M20 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 0 {name=l85 lab=CR}
+C {lab_pin.sym} 1380 100 0 0 {name=l86 lab=CG}
+C {lab_pin.sym} 1420 130 0 0 {name=l87 lab=CD}
+C {lab_pin.sym} 1420 100 0 0 {name=l88 lab=CR}
+T {own well for headroom at CG} 1360 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M21 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l89 lab=CD}
+C {lab_pin.sym} -20 300 0 0 {name=l90 lab=CD}
+C {lab_pin.sym} 20 330 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 20 300 0 0 {name=l92 lab=VSS}
+T {long for ratio} -40 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M22 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 0 {name=l93 lab=IBC}
+C {lab_pin.sym} 180 300 0 0 {name=l94 lab=CD}
+C {lab_pin.sym} 220 330 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 220 300 0 0 {name=l96 lab=VSS}
+T {1:1, comparator preamplifiers} 160 345 0 0 0.2 0.2 {}
+T {Comparator bias: the load drop of each preamplifier stage follows the input pairs' VSG} 0 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 380 300 0 0 {name=l98 lab=RON}
+C {lab_pin.sym} 420 330 0 0 {name=l99 lab=CG}
+C {lab_pin.sym} 420 300 0 0 {name=l100 lab=VDD}
+T {holds the loop off} 360 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R2 w=1e-6 l=135e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 270 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 600 330 0 0 {name=l102 lab=CR}
+T {VSG of M19 across it, 10 uA at tt} 560 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 800 270 0 0 {name=l103 lab=CG}
+C {lab_pin.sym} 800 330 0 0 {name=l104 lab=VSS}
+T {wire} 760 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 270 0 0 {name=l105 lab=CR}
+C {lab_pin.sym} 1000 330 0 0 {name=l106 lab=VSS}
+T {wire} 960 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l107 lab=CD}
+C {lab_pin.sym} 1200 330 0 0 {name=l108 lab=VSS}
+T {wire} 1160 345 0 0 0.2 0.2 {}

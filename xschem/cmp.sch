@@ -6,27 +6,28 @@ S {}
 E {}
 T {Comparator: two-pair preamplifier, gain stage and dynamic latch} -1800 -960 0 0 0.5 0.5 {}
 T {a third of IBC} -1510 -540 0 0 0.2 0.2 {}
-T {1:12, 40 uA} -1080 -540 0 0 0.2 0.2 {}
+T {1:12, 40 uA, wide for headroom} -1080 -540 0 0 0.2 0.2 {}
 T {1:12, 40 uA} -590 -540 0 0 0.2 0.2 {}
 T {1:12, 40 uA} -60 -540 0 0 0.2 0.2 {}
 T {wire} -1685 -645 0 0 0.2 0.2 {}
 T {wire} -1155 -525 0 0 0.2 0.2 {}
 T {wire} -665 -525 0 0 0.2 0.2 {}
-T {M1 to M4: 80 um2 each for 0.25 mV of Vt sigma,} -1250 -385 0 0 0.2 0.2 {}
-T {wide and short for weak inversion, each pair} -1250 -370 0 0 0.2 0.2 {}
-T {in its own n-well for headroom at 0.475 V} -1250 -355 0 0 0.2 0.2 {}
-T {R1, R2: 10 k for 0.4 V at 40 uA and a gain of 4,} -1760 -245 0 0 0.2 0.2 {}
-T {154 um2 each to match within 0.12%} -1760 -230 0 0 0.2 0.2 {}
+T {M1 to M4: 120 um2 each for 0.2 mV of Vt sigma, wide and short} -1250 -385 0 0 0.2 0.2 {}
+T {for weak inversion and a low VSG, each pair in its own n-well,} -1250 -370 0 0 0.2 0.2 {}
+T {so that MT1 stays saturated with its gates at 0.5 V at ss_cold} -1250 -355 0 0 0.2 0.2 {}
+T {R1, R2: 26 squares, so the tail current (VSG/R2 of bias) drops about} -1760 -260 0 0 0.2 0.2 {}
+T {0.85 VSG and M3, M4 keep 200 mV of VDS, gain 2.4 to 5.5,} -1760 -245 0 0 0.2 0.2 {}
+T {104 um2 each to match within 0.15%} -1760 -230 0 0 0.2 0.2 {}
 T {wire} -1315 -275 0 0 0.2 0.2 {}
 T {wire} -585 -225 0 0 0.2 0.2 {}
-T {M5, M6: 40 um2, their offset is divided by 4} -230 -385 0 0 0.2 0.2 {}
+T {M5, M6: 40 um2, short for a low VSG, offset divided by 2.4 to 5.5} -230 -385 0 0 0.2 0.2 {}
 T {wire} -135 -525 0 0 0.2 0.2 {}
-T {R3, R4: 20 k, gain 6} -250 60 0 0 0.2 0.2 {}
+T {R3, R4: 61 squares, about 0.9 VSG at the latch gates, gain 5 to 10} -250 60 0 0 0.2 0.2 {}
 T {wire} 255 -145 0 0 0.2 0.2 {}
 T {wire} 255 135 0 0 0.2 0.2 {}
 T {switch} 560 -540 0 0 0.2 0.2 {}
 T {ML2, ML3: small, their offset is divided} 720 -420 0 0 0.2 0.2 {}
-T {by the preamplifier gain of 14 to 43} 720 -405 0 0 0.2 0.2 {}
+T {by the preamplifier gain of 12 to 54} 720 -405 0 0 0.2 0.2 {}
 T {wire} 615 -525 0 0 0.2 0.2 {}
 T {ML4 to ML7: regeneration} 720 -300 0 0 0.2 0.2 {}
 T {MR1 to MR4: reset} 880 -50 0 0 0.2 0.2 {}
@@ -315,26 +316,26 @@ C {lab_wire.sym} 1190 -205 0 0 {name=l65 lab=LPB}
 C {lab_wire.sym} 1190 200 0 0 {name=l66 lab=LNB}
 C {lab_wire.sym} -1000 480 0 0 {name=l67 lab=STRBD}
 C {lab_wire.sym} -1260 480 0 0 {name=l68 lab=STRBN}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -620 0 0 {name=MB l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1110 -620 0 0 {name=MT1 l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -620 0 0 {name=MT2 l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -90 -620 0 0 {name=MT3 l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -620 0 0 {name=MB l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1110 -620 0 0 {name=MT1 l=1u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -620 0 0 {name=MT2 l=1u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -90 -620 0 0 {name=MT3 l=1u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -1700 -670 0 0 {name=C15 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1250 -440 0 0 {name=M1 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -930 -440 0 1 {name=M2 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -440 0 0 {name=M3 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 -440 0 1 {name=M4 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1250 -440 0 0 {name=M1 l=0.5u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -930 -440 0 1 {name=M2 l=0.5u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -440 0 0 {name=M3 l=0.5u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 -440 0 1 {name=M4 l=0.5u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -1170 -550 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -680 -550 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -1400 -250 0 0 {name=R1 w=2e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -340 -230 0 0 {name=R2 w=2e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1400 -250 0 0 {name=R1 w=2e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -340 -230 0 0 {name=R2 w=2e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} -1330 -300 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -600 -250 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -220 -440 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -440 0 1 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -440 0 0 {name=M5 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -440 0 1 {name=M6 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -150 -550 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 -110 0 0 {name=R3 w=1e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 60 0 0 0 {name=R4 w=1e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -110 0 0 {name=R3 w=1e-6 l=61e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 0 0 0 {name=R4 w=1e-6 l=61e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 240 -170 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 240 110 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 530 -620 0 0 {name=ML1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
