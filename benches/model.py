@@ -33,13 +33,13 @@ LOAD_STRING = 10e3
 COMPARATOR_SPAN = 8e-3
 COMPARATOR_HALVINGS = 8
 COMPARATOR_RESET = 5e-9
-DECISION_WAIT = 6e-9
+DECISION_WAIT = 10e-9
 # Gear integration damps the latch's regeneration, which is far faster than the step limit, and
 # can hold it balanced for the whole strobe. Timepoints every 50 ps for 3 ns after the strobe
 # resolve it.
 REGENERATION_STEP = 50e-12
 REGENERATION_TIME = 3e-9
-KICK_WINDOW = 6e-9
+KICK_WINDOW = 10e-9
 EDGE = 100e-12
 WINDOW_START = 20e-9
 REPLICA_RESET = 250e-9
@@ -154,7 +154,11 @@ def replica_deck(environment, code=REPLICA_CODE):
     return f"""* puktune model: replica output at the strobe
 {includes(environment)}
 .include spice/replica.spice
-.option method=gear klu
+* A mismatch sample at ss_cold found no operating point without the 1 TOhm shunt and the
+* nodesets at VCM, as in tune, where the CMFB's rppd met a singular matrix
+.option method=gear klu rshunt=1e12
+.nodeset v(outp)={VCM} v(outn)={VCM} v(xrep.vgp)={VCM} v(xrep.vgn)={VCM}
+.nodeset v(xrep.xa.dp)={VCM} v(xrep.xa.dn)={VCM} v(xrep.xa.qp)={VCM} v(xrep.xa.qn)={VCM} v(xrep.xa.vcms)={VCM}
 VDD vdd 0 {{vdd}}
 VLO lo 0 0
 VHI hi 0 {{vdd}}
@@ -249,10 +253,10 @@ write opamp_noise.raw inoise_spectrum
 class ComparatorSearch:
     """A threshold search of all three comparators at one signal common mode.
 
-    The first two measurements lie the span below and above the reference, or with centred above
-    the threshold that the first search found, and must give a low and a high decision. Each
-    halving then measures the middle of the interval that is left. With checks, two more
-    measurements lie a check step either side of the threshold found.
+    The first two measurements lie the span below and above the reference, or for a centred
+    search about the threshold that the first search found, and must give a low and a high
+    decision. Each halving then measures the middle of the interval that is left. With checks,
+    two more measurements lie a check step either side of the threshold found.
     """
 
     def __init__(self, common_mode, span=COMPARATOR_SPAN, halvings=COMPARATOR_HALVINGS, check=0.0, centred=False):

@@ -15,22 +15,25 @@ T {wire} -665 -525 0 0 0.2 0.2 {}
 T {M1 to M4: 120 um2 each for 0.2 mV of Vt sigma, wide and short} -1250 -385 0 0 0.2 0.2 {}
 T {for weak inversion and a low VSG, each pair in its own n-well,} -1250 -370 0 0 0.2 0.2 {}
 T {so that MT1 stays saturated with its gates at 0.5 V at ss_cold} -1250 -355 0 0 0.2 0.2 {}
-T {R1, R2: 26 squares, so the tail current (VSG/R2 of bias) drops about} -1760 -260 0 0 0.2 0.2 {}
-T {0.85 VSG and M3, M4 keep 200 mV of VDS, gain 2.4 to 5.5,} -1760 -245 0 0 0.2 0.2 {}
-T {104 um2 each to match within 0.15%} -1760 -230 0 0 0.2 0.2 {}
+T {R1, R2: 30 squares, so that the tail current, 4 VSG/R2 of bias, drops} -1760 -260 0 0 0.2 0.2 {}
+T {about the input pairs' VSG, M3 and M4 keep 175 mV of VDS, gain 2.7 to 6.2,} -1760 -245 0 0 0.2 0.2 {}
+T {120 um2 each for matching} -1760 -230 0 0 0.2 0.2 {}
 T {wire} -1315 -275 0 0 0.2 0.2 {}
 T {wire} -585 -225 0 0 0.2 0.2 {}
-T {M5, M6: 40 um2, short for a low VSG, offset divided by 2.4 to 5.5} -230 -385 0 0 0.2 0.2 {}
+T {M5, M6: 40 um2, short for a low VSG, offset divided by 2.7 to 6.2.} -230 -400 0 0 0.2 0.2 {}
+T {Wider ones slow S1 by their Miller capacitance, and the preamplifier} -230 -385 0 0 0.2 0.2 {}
+T {then settles too late in HOLD at ss_cold} -230 -370 0 0 0.2 0.2 {}
 T {wire} -135 -525 0 0 0.2 0.2 {}
-T {R3, R4: 61 squares, about 0.9 VSG at the latch gates, gain 5 to 10} -250 60 0 0 0.2 0.2 {}
+T {R3, R4: 61 squares, about 0.9 VSG at the latch gates, gain 4.8 to 9.9} -250 60 0 0 0.2 0.2 {}
 T {wire} 255 -145 0 0 0.2 0.2 {}
 T {wire} 255 135 0 0 0.2 0.2 {}
 T {switch} 560 -540 0 0 0.2 0.2 {}
 T {ML2, ML3: small, their offset is divided} 720 -420 0 0 0.2 0.2 {}
-T {by the preamplifier gain of 12 to 54} 720 -405 0 0 0.2 0.2 {}
+T {by the preamplifier gain of 13 to 62} 720 -405 0 0 0.2 0.2 {}
 T {wire} 615 -525 0 0 0.2 0.2 {}
-T {ML4 to ML7: regeneration} 720 -300 0 0 0.2 0.2 {}
-T {MR1 to MR4: reset} 880 -50 0 0 0.2 0.2 {}
+T {ML4 to ML7: regeneration, 1 to 2 um2, because their mismatch} 720 -300 0 0 0.2 0.2 {}
+T {sets most of the latch's offset} 720 -285 0 0 0.2 0.2 {}
+T {MR1 to MR4: reset, sized for the wider latch} 880 -50 0 0 0.2 0.2 {}
 T {wire} 955 -150 0 0 0.2 0.2 {}
 T {wire} 515 255 0 0 0.2 0.2 {}
 T {wire} 1455 -150 0 0 0.2 0.2 {}
@@ -327,8 +330,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -760 -440 0 0 {name=M3 l=0.5u w=240u ng=24 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} -440 -440 0 1 {name=M4 l=0.5u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -1170 -550 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -680 -550 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -1400 -250 0 0 {name=R1 w=2e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -340 -230 0 0 {name=R2 w=2e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1400 -250 0 0 {name=R1 w=2e-6 l=60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -340 -230 0 0 {name=R2 w=2e-6 l=60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} -1330 -300 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -600 -250 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -440 0 0 {name=M5 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -342,14 +345,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 530 -620 0 0 {name=ML1 l=0.13u w=4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -440 0 0 {name=ML2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -440 0 1 {name=ML3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 600 -550 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=ML4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -300 0 1 {name=ML5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -130 0 0 {name=ML6 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -130 0 1 {name=ML7 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -350 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -350 0 1 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -130 0 1 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=ML4 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -300 0 1 {name=ML5 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -130 0 0 {name=ML6 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -130 0 1 {name=ML7 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -350 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -350 0 1 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -130 0 1 {name=MR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -255 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -155 0 0 {name=MB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -255 0 0 {name=MB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
