@@ -27,7 +27,8 @@ T {wire} -135 -525 0 0 0.2 0.2 {}
 T {R3, R4: 61 squares, about 0.9 VSG at the latch gates, gain 4.8 to 9.9} -250 60 0 0 0.2 0.2 {}
 T {wire} 255 -145 0 0 0.2 0.2 {}
 T {wire} 255 135 0 0 0.2 0.2 {}
-T {switch} 560 -540 0 0 0.2 0.2 {}
+T {weak tail: ML2, ML3 start at a low overdrive, for} 560 -570 0 0 0.2 0.2 {}
+T {less latch offset and kick, 5 ns to decide at ss_cold} 560 -555 0 0 0.2 0.2 {}
 T {ML2, ML3: small, their offset is divided} 720 -420 0 0 0.2 0.2 {}
 T {by the preamplifier gain of 13 to 62} 720 -405 0 0 0.2 0.2 {}
 T {wire} 615 -525 0 0 0.2 0.2 {}
@@ -341,7 +342,7 @@ C {sg13g2_pr/rppd.sym} -200 -110 0 0 {name=R3 w=1e-6 l=61e-6 model=rppd body=VSS
 C {sg13g2_pr/rppd.sym} 60 0 0 0 {name=R4 w=1e-6 l=61e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 240 -170 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 240 110 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 530 -620 0 0 {name=ML1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 530 -620 0 0 {name=ML1 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -440 0 0 {name=ML2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -440 0 1 {name=ML3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 600 -550 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
