@@ -81,7 +81,7 @@ check: all
 SWING_OUT ?= build/swing
 CROSSINGS_OUT ?= build/crossings
 JOBS ?= 2
-CROSSING_BENCHES := tune stability startup offset
+CROSSING_BENCHES := tune stability startup offset common_mode
 CROSSINGS := ff_low_supply ss_low_rc ff_high_rc tt_high_r
 CROSSING_ff_low_supply := --corner ff_hot --at vdd=1.08 --at temp=85
 CROSSING_ss_low_rc := --corner ss_cold --at rsh_rppd=221.0 --at cap_carea=1.275e-15
@@ -93,14 +93,14 @@ CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENC
 swing: all
 	signoff sim signoff/puktune.toml swing --corner tt,ss_cold -j $(JOBS) --out $(SWING_OUT); \
 	git describe --always --dirty > $(SWING_OUT)/source.txt || echo unknown > $(SWING_OUT)/source.txt; \
-	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --check swing
+	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --opgrid $(OPGRID_OUT) --check swing
 
 # Run every bench at every crossing, then write the document, failures too
 crossings: all
 	@rm -rf $(CROSSINGS_OUT) && mkdir -p $(CROSSINGS_OUT)
 	@git describe --always --dirty > $(CROSSINGS_OUT)/source.txt || echo unknown > $(CROSSINGS_OUT)/source.txt
 	@$(MAKE) --no-print-directory -j $(JOBS) $(CROSSING_RUNS)
-	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --check crossings
+	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --opgrid $(OPGRID_OUT) --check crossings
 
 # One bench at one crossing, its output kept beside the folder that signoff empties
 # signoff sim exits non-zero on a missed row as well, so the document tells the two apart.
@@ -123,7 +123,10 @@ opgrid: all
 	@rm -rf $(OPGRID_OUT) && mkdir -p $(OPGRID_OUT)/points
 	@git describe --always --dirty > $(OPGRID_OUT)/source.txt || echo unknown > $(OPGRID_OUT)/source.txt
 	@$(MAKE) --no-print-directory -j $(JOBS) $(OPGRID_POINTS)
-	$(PYTHON) benches/opgrid.py --grid $(OPGRID_OUT) --source "commit $$(cat $(OPGRID_OUT)/source.txt)"
+	$(PYTHON) benches/opgrid.py --grid $(OPGRID_OUT) --source "commit $$(cat $(OPGRID_OUT)/source.txt)"; \
+	status=$$?; \
+	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --opgrid $(OPGRID_OUT) || exit 1; \
+	exit $$status
 
 # One grid point, named process_temp_vdd_sheet_area
 # signoff sim exits non-zero where a start failed, so the table tells the runs apart.
