@@ -9,9 +9,9 @@ module logic_reset;
     localparam int POWER_UP_CYCLES = 3;
     localparam int LOCK_TIMEOUT = 200;
     localparam int SEARCHES = 4;
-    localparam real REFL = 0.2364;
-    localparam real REFH = 0.2666;
-    localparam real REFM = 0.2524;
+    localparam real REFL = 0.2362;
+    localparam real REFH = 0.2664;
+    localparam real REFM = 0.2522;
 
     // No initial values, so every register and rst_n start unknown
     logic clk;

@@ -11,17 +11,17 @@ v0rp s0rp 0 0.55
 r0rp s0rp x0rp 10
 v0rn s0rn 0 0.15
 r0rn s0rn x0rn 10
-v0lp s0lp 0 0.4682
+v0lp s0lp 0 0.4681
 r0lp s0lp x0lp 100
-v0ln s0ln 0 0.2318
+v0ln s0ln 0 0.2319
 r0ln s0ln x0ln 100
-v0hp s0hp 0 0.4833
+v0hp s0hp 0 0.4832
 r0hp s0hp x0hp 100
-v0hn s0hn 0 0.2167
+v0hn s0hn 0 0.2168
 r0hn s0hn x0hn 100
-v0mp s0mp 0 0.4762
+v0mp s0mp 0 0.4761
 r0mp s0mp x0mp 100
-v0mn s0mn 0 0.2238
+v0mn s0mn 0 0.2239
 r0mn s0mn x0mn 100
 c0op o0p 0 2p
 c0on o0n 0 2p
@@ -39,17 +39,17 @@ v31rp s31rp 0 0.55
 r31rp s31rp x31rp 10
 v31rn s31rn 0 0.15
 r31rn s31rn x31rn 10
-v31lp s31lp 0 0.4682
+v31lp s31lp 0 0.4681
 r31lp s31lp x31lp 100
-v31ln s31ln 0 0.2318
+v31ln s31ln 0 0.2319
 r31ln s31ln x31ln 100
-v31hp s31hp 0 0.4833
+v31hp s31hp 0 0.4832
 r31hp s31hp x31hp 100
-v31hn s31hn 0 0.2167
+v31hn s31hn 0 0.2168
 r31hn s31hn x31hn 100
-v31mp s31mp 0 0.4762
+v31mp s31mp 0 0.4761
 r31mp s31mp x31mp 100
-v31mn s31mn 0 0.2238
+v31mn s31mn 0 0.2239
 r31mn s31mn x31mn 100
 c31op o31p 0 2p
 c31on o31n 0 2p

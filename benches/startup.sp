@@ -36,17 +36,17 @@ vrefp srefp 0 0.55
 rrefp srefp vrefp 10
 vrefn srefn 0 0.15
 rrefn srefn vrefn 10
-vreflp sreflp 0 0.4682
+vreflp sreflp 0 0.4681
 rreflp sreflp reflp 100
-vrefln srefln 0 0.2318
+vrefln srefln 0 0.2319
 rrefln srefln refln 100
-vrefhp srefhp 0 0.4833
+vrefhp srefhp 0 0.4832
 rrefhp srefhp refhp 100
-vrefhn srefhn 0 0.2167
+vrefhn srefhn 0 0.2168
 rrefhn srefhn refhn 100
-vrefmp srefmp 0 0.4762
+vrefmp srefmp 0 0.4761
 rrefmp srefmp refmp 100
-vrefmn srefmn 0 0.2238
+vrefmn srefmn 0 0.2239
 rrefmn srefmn refmn 100
 
 * Core with the output pin load

@@ -15,12 +15,14 @@ CLOCK_PERIOD = 62.5e-9
 RESET_RELEASE = 20e-9
 AFTER_LOCK = 0.5e-6
 STOP_TIME = 5e-6
-MAX_STEP = 5e-9
+# With a 5 ns limit two mismatch samples stopped with "timestep too small" 2 ns after a strobe,
+# while the comparator's latch regenerated, and 1 ns gave the same VCOMP to 0.05 mV
+MAX_STEP = 1e-9
 NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
 NOISE_STOP = 2.2e6
 MODE_NAMES = {0: "2m1", 1: "760k"}
 # Half of each differential reference, about VCM
-REFERENCES = {"VREF": 0.2, "REFL": 0.1182, "REFH": 0.1333, "REFM": 0.1262}
+REFERENCES = {"VREF": 0.2, "REFL": 0.1181, "REFH": 0.1332, "REFM": 0.1261}
 LOGIC_OUTPUTS = ("code4", "code3", "code2", "code1", "code0", "phr", "phi", "strb", "rboff")
 # Levels of tune_ctrl while RST_N is low: code 12, replica in RESET, replica bias on
 RESET_LEVELS = {"code4": 0, "code3": 1, "code2": 1, "code1": 0, "code0": 0, "phr": 1, "phi": 0, "strb": 0, "rboff": 0}

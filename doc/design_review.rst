@@ -144,3 +144,53 @@ These findings were read from the tt tuning transient of the first circuit and f
      - ``startup`` and ``stability`` with the extracted op-amp.
      - run at every corner and at the four crossings
 
+
+Third review
+------------
+
+These findings were read from the netlists, the layout script, the benches and the tuning waveforms at three corners, from a sweep of the comparator at three corners, and from tuning runs at R, C, supply and temperature points inside the specification's ranges but off the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 30 24 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - At ff_hot the comparator's low input pair has 27 mV across it, so the preamplifier's gain falls from 25 to 3.2, a signal common mode 12 mV below VCM moves the threshold by 5.3 mV, and the REFM comparator decides low with VCOMP 3 to 6 mV above REFM. The 760 kHz mode keeps code 26 and lands at 794.3 kHz against 798 kHz.
+     - serious
+     - The comparator's tail current is set by a transistor's source-gate voltage across an rppd resistor, so the load drop follows the input pairs' VSG. Every input device keeps at least 176 mV, and the preamplifier's gain is 13 to 62 over ss and ff at -40 and 85 °C and 1.08 and 1.32 V.
+     - The project's row ``cmp_cm_shift`` (threshold shift for VCM ± 20 mV at most 1 mV, every corner); the bench ``headroom`` outside CI; the cutoff rows.
+     - run, met: at most 0.625 mV (ss_cold); the 760 kHz mode at ff_hot now locks code 30 at 754.9 kHz
+   * - The comparator's offset is measured at tt alone, with both inputs at VCM. With a preamplifier gain of 3.2 at ff_hot the latch's offset is hardly divided, and the estimate there is 1.2 mV σ or more.
+     - serious
+     - The new preamplifier, wider latch regeneration devices and a weak latch tail. The ``offset`` bench runs the replica and the comparators alone and measures the comparators at the replica's own HOLD common mode at that corner.
+     - The row ``cmp_offset`` (at most 1 mV σ over 16 samples) at tt, ss_cold and ff_hot.
+     - run, met: 0.43 to 0.73 mV σ, worst at ff_hot
+   * - The replica's input switches bring the charge of their reference side into the window, 100 fC at tt and 66.5 fC at ff_hot, about 1.4% of cutoff between them, and the trim of VREFP - VREFN to 381 mV cancels it at tt alone.
+     - serious
+     - Two small nMOS switches hold the reference side at VCM while the input switches are open, driven break-before-make from PHI, and VREFP - VREFN is back to 400 mV. The model bench measures what remains (window_charge_fc), and the model carries it.
+     - The cutoff rows in both modes; the model bench's window charge at every corner; ``model_fc``.
+     - run: -0.4 fC at tt, 2.0 fC at ss_cold; at ff_hot -40 fC, which is the reference string's voltage coefficient and not charge
+   * - The CMFB controls 6.5 IB of each side's 15.5 IB load, so the replica's output common mode in HOLD is 356.1 mV at ss_cold and 334.8 mV at ff_hot.
+     - serious
+     - A slow loop integrates the common-mode error onto the CMFB pair's reference gate. The drawn op-amp follows the schematic and signs off again.
+     - The project's row ``output_cm`` (every integrator at codes 0 and 31 and the replica in HOLD within 5 mV of VCM, every corner); ``signoff run signoff/opamp.toml``.
+     - run, met: at most 1.09 mV (ss_cold); the op-amp signs off with 38 815 µm²
+   * - The search truncates more often than it rounds: the final code is one below the code with the nearest cutoff at 285 of 961 grid points in the 2.1 MHz mode and 356 in the 760 kHz mode, the error over the grid runs from -2.2% to +2.3%, and the logic testbench's nearest-code check allows one code either way.
+     - serious
+     - The replica integrates onto its own bank, capbank_c2 less half a unit (``capbank_rep``), so the search against REFM rounds at every code step. The banks' fixed part is 0.718 C, which moves the range to where the filter needs it, REFM is 252.2 mV with REFL and REFH moved with it, and the 760 kHz segment is 0.35% longer. The logic testbench's nearest-code check is exact, and a miss is listed without failing.
+     - ``make sweep`` on the model; the row ``logic_bench`` with its exact check against the code that REFM keeps and its listed nearest-code misses; the cutoff rows at the corners and ``make crossings``.
+     - run; see the datasheet's sweep table and the record "Crossings and peak swing"
+   * - At ss_cold the 760 kHz tuning starts from ngspice's transient fallback, and at -40 °C with R and C at two other points the 760 kHz tuning finds no operating point.
+     - serious
+     - The tuning deck holds the logic at its reset levels at the operating point, every deck starts from nodesets of its mode and state, PHR clears the decision latches, and the idle replica keeps its second string after LOCK. Every bench fails a run that needed the fallback.
+     - ``benches/start_check.py`` after every deck bench and the log check of every command bench; ``make opgrid`` outside CI.
+     - run; the grid is in the record "Crossings and peak swing"
+   * - The assembly has no wire loads on the nets between cells, and the op-amp's extraction has no well-to-substrate junction, so about 150 to 200 fF is missing on the input pair's tail.
+     - minor
+     - Wire loads on every net between cells, from a floorplan estimate written beside them in ``spice/``. Each n-well of the op-amp gets its junction capacitance from the drawn area and perimeter and the kit's junction figures.
+     - Every transistor bench.
+     - run: 93 fF on the tail, 40 fF on the CMFB tail and 170 fF on VDD

@@ -22,9 +22,9 @@ TYPICAL = pathlib.Path(__file__).resolve().parent / "parameters_tt.json"
 VREF = 0.4
 # REFM is placed so that the search against the replica's half-unit-smaller bank rounds to
 # the nearest code over R and C at +-15% in both modes, and REFL and REFH move with it
-REFL = 0.2364
-REFH = 0.2666
-REFM = 0.2524
+REFL = 0.2362
+REFH = 0.2664
+REFM = 0.2522
 CLOCK_PERIOD = 62.5e-9
 
 # Search of tune_ctrl

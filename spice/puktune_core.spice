@@ -56,6 +56,12 @@ XPHIN PHIN PHI PHIB VDD VSS sg13g2_nor2_2
 XSTRB STRBB STRB VDD VSS sg13g2_buf_4
 XRBOFF RBOFFB RBOFF VDD VSS sg13g2_buf_1
 
+* Phase line wire loads, 100 um from the drivers to the replica's switches
+XWPHR PHRB VSS cparasitic C=10f
+XWPHRN PHRN VSS cparasitic C=10f
+XWPHI PHIB VSS cparasitic C=10f
+XWPHIN PHIN VSS cparasitic C=10f
+
 * Bias
 XBIAS VDD VSS RBOFFB IB1 IB2 IB3 IB4 IB5 IBR IBC bias
 
@@ -111,6 +117,11 @@ XLH1 DECH HQN HN PHRB VDD VSS sg13g2_nor3_1
 XLH2 HQN HP DECH VDD VSS sg13g2_nor2_1
 XLM1 DECM MQN MN PHRB VDD VSS sg13g2_nor3_1
 XLM2 MQN MP DECM VDD VSS sg13g2_nor2_1
+
+* Decision line wire loads, 100 um to the logic
+XWDECL DECL VSS cparasitic C=10f
+XWDECH DECH VSS cparasitic C=10f
+XWDECM DECM VSS cparasitic C=10f
 
 * Operating point guesses for the signal path, the op-amps and the decision latches
 * From 0 V, Newton drove the rppd segments past the model's vmax, and at ss_cold every stage

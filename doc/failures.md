@@ -117,3 +117,41 @@ The `.ci/run` of commit 8d597f2 failed: four of the 16 mismatch samples of `tune
 Cause: Magic writes the extracted capacitors and passive devices of the op-amp in an order that changes from one extraction to the next, and the finger merge kept that order. ngspice numbers the nodes and draws each device's mismatch in the order of the netlist, so every build simulated other samples with another matrix ordering. Two extractions of the same layout held the same 217 elements in different orders.
 
 Fix: the merge sorts the devices and the other elements and names them by their place in that order, so that every build writes the same netlist. A test reverses the input netlist and compares the two outputs. With the one order, samples 3 and 9 of `tune` found no operating point in the new .ac deck under KLU, which had no shunt. It now carries the same 1 TΩ shunt as the tuning deck, and all 16 samples of `tune` and `offset` ran.
+
+## Comparator preamplifier in triode at ff_hot
+
+A review of the tuning at ff_hot found the REFM comparator deciding "below" with VCOMP 3 to 6 mV above REFM. The preamplifier's tails followed the constant-gm bias (23, 40 and 61 µA at ss_cold, tt and ff_hot) into fixed 10 kΩ loads, so the load drop grew with the current while the low input pair's source sat at only 0.55 V at ff_hot. That pair had 27 mV across it, the preamplifier's gain fell from 25 to 3.2, and a signal common mode 12 mV below VCM moved the threshold by 5.3 mV. The comments of the cell gave a headroom and a gain that the circuit did not have.
+
+Fix: the comparator's tail current is now a transistor's source-gate voltage across an rppd resistor (M19, M20 and R2 in `bias`), so the load drop follows the input pairs' own VSG. Every input device keeps at least 176 mV of drain-source voltage over ss and ff at -40 and 85 °C and 1.08 and 1.32 V (bench `headroom`), and the preamplifier's gain is 14.7 at ff_hot and 13 to 62 over that grid. Three steps on the way failed. Wider second-stage devices (160 µm) slowed the first stage through their Miller capacitance and left a +2.6 mV threshold at ss_cold, so they went back to 80 µm. With the new preamplifier the offset at ff_hot was 1.02 mV σ, most of it the latch's own, and wider regeneration devices with a weak latch tail brought it to 0.76 mV σ. At ff_hot, gear integration with 0.5 ns steps damped the latch's regeneration and gave wrong decisions near the threshold, so the offset bench forces 50 ps steps for 3 ns after each strobe.
+
+## Window charge that did not track
+
+The charge of the replica's input switches reached the capacitors at the start of every window: 100 fC at tt and 66.5 fC at ff_hot, about 1.4% of cutoff between those corners, which the trim of VREFP - VREFN to 381 mV cancelled at tt alone.
+
+Fix: two 20 µm nMOS switches hold the reference side of the input switches at VCM while they are open, driven by the NOR of PHI and its buffered copy, so the hold opens before the input switches close and closes after they open. VREFP - VREFN is back to 400 mV. The window charge is now -0.4 fC at tt and 2.0 fC at ss_cold. At ff_hot -40 fC remain, and they are no charge: the replica's reference string, with 190 mV across it, passes a current as if it were 8630 Ω, against the 8495 Ω that the model bench measures with 10 mV across. The model bench takes that current as a window charge, so the model carries it.
+
+## Output common mode off VCM
+
+In HOLD the replica's outputs sat at 356.1 mV at ss_cold and 334.8 mV at ff_hot. The CMFB controlled 6.5 IB of each side's 15.5 IB load, and the fixed 6:1 mirror from VBL and the 4:1 CMFB mirror lost their ratios as XP moved against VBL and VCMC from corner to corner.
+
+Putting more of the load under the CMFB, or a wider CMFB pair, lowered the pole at VCMC, and the CMFB margin fell to 28 to 47° before the error came under 5 mV. Integrating the error onto VBL still left 7 to 17 mV, from the slow mirror's own drain-source mismatch. Fix: a slow loop integrates the common-mode error onto the reference gate of the CMFB pair (VCMX), through a pair at 1/128 of the main pair's W/L, a long 1/24 µm mirror and 0.4 pF, which puts its corner near 1 MHz. The fast CMFB path is unchanged. The worst error over the four corners is 1.03 mV (row `output_cm`), and 1.28 mV over ss and ff at -40, 27 and 85 °C and 1.08 to 1.32 V on the op-amp alone. Start-up at ss_hot grew from 0.74 to 1.66 µs, because the slow loop settles last.
+
+## Well junctions refused in the extraction
+
+The op-amp's extraction had no well-to-substrate junction, so the input pair's tail missed about 100 fF. A kit diode (`ddnwpsub`) or a plain `D` element in the extracted netlist was refused by the sign-off's extraction check, which takes kit devices, resistors and capacitors only. Fix: `layout/wells.py` reads each merged n-well's area and perimeter from the GDS, the merge names each well by the bulk net of the pMOS devices inside it, and each well gets a capacitor from the kit's junction figures at 0.75 V of reverse bias (93 fF on TAIL, 40 fF on CMT, 170 fF on VDD).
+
+## Search that truncated, and a bank that ran out of range
+
+The fine search kept the largest code whose VCOMP lay above REFM, with REFM 1.44% below the target. One code step is 2.9% of the capacitance at code 0 and 1.5% at code 31, so no single offset rounds at every code, and the model put the final code one below the nearest at 285 of 961 grid points in the 2.1 MHz mode. The same model showed that the 2.1 MHz mode ran out of range with R and C both at +15%: at a given code the filter's cutoff lies about 3% above the ideal, so code 0 could not reach 2.1 MHz there and the error was -2.2% at that corner of the grid.
+
+Fix: the fixed part of every bank is 0.718 C instead of 0.74 C, which moves the range to where the filter needs it, and the replica integrates onto a bank of its own (`capbank_rep`), capbank_c2 with half a unit less fixed capacitance. The search then compares the capacitance of code k less half a step with the target, which rounds to the nearest code at every code step. REFM moves to 252.2 mV, and REFL and REFH with it, so that the model's error over R and C from -15% to +15% lies within ±1.5% in both modes, with room for the 0.5% by which the transistors' cutoff lies above the model's. At 252.4 mV the transistors at ss_cold kept code 1 with VCOMP only 0.09 mV above REFM, where the model kept code 0, and the row `model_fc` read 2.04% there. The first runs on transistors then put the 760 kHz mode 0.35% higher against the replica than the 2.1 MHz mode, and its resistor segment Rb is 0.35% longer for it (1.773 Ra).
+
+## Operating point from the wrong state
+
+At ss_cold the 760 kHz tuning failed gmin and source stepping and ran from ngspice's transient fallback, and at tt every tuning and .ac deck needed source stepping. d_cosim gives 0 on every output at the operating point, so the tuning transient solved the core in HOLD at code 0, where the replica op-amp has no DC feedback and, in the 760 kHz mode, its virtual grounds have no DC path at all. The NOR decision latches also hold either state while both comparator outputs are low, and source stepping, gmin stepping and the fallback left them set, cleared or halfway. After LOCK, the unbiased replica's virtual grounds and outputs floated in the 760 kHz mode.
+
+Fix: the tuning deck holds the logic outputs at their reset levels (code 12, PHR high) until 1 ns, through a digital source inside RST_N low, and every deck starts from nodesets of its mode and state. PHR clears the decision latches (NOR3 with PHRB), so they have one state in RESET and after LOCK. ENG now stays high after LOCK (`RBOFFB | !MODE`), so the idle replica keeps its second string to VCM. Every command bench fails a run whose log shows the transient fallback or an unfinished stage, and every deck bench runs `benches/start_check.py` on its own log after it. The replica's new hold switches had tipped the 760 kHz tuning at ss_hot into the fallback before these starts went in.
+
+## Tuning transient stopped in a latch decision
+
+With the new comparator, samples 7 and 9 of the 16 mismatch samples of `tune` stopped with "timestep too small" 1.5 and 2.3 ns after a strobe, while the latch regenerated. The transient ran with a 5 ns step limit, which let the solver step through the regeneration, and the weaker latch tail of the new comparator regenerates over 3 to 5 ns. Fix: a 1 ns step limit. The failing sample then ran to LOCK with every VCOMP within 0.05 mV of the runs that had used `reltol=1e-4` or the XSPICE trtol of 1 instead, which also passed but took longer.
