@@ -74,8 +74,9 @@ def tone_deck(environment, mode, levels, name, tone, start, step):
     stop = start + PERIODS / tone
     return f"""* puktune swing at {tone:.6g} Hz in mode {mode}
 {circuit(environment, mode, levels, inputs)}
-* KLU, as in tune, where Sparse 1.3 took six times longer with the extracted op-amps
-.option reltol=1e-4 klu
+* KLU, as in tune, where Sparse 1.3 took six times longer with the extracted op-amps, and the
+* same 1 TOhm shunt, without which the operating point at ss_cold needed the transient fallback
+.option reltol=1e-4 klu rshunt=1e12
 
 .control
 set filetype=ascii
