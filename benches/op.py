@@ -15,7 +15,7 @@ from puktune import measure, rawfile  # noqa: E402
 from puktune.simulate import ACCEPTED_STARTS, STARTS, SimulationError, run, start_kind  # noqa: E402
 
 # The tuning transient and the .ac deck solve with KLU and the shunt, the .noise deck with Sparse
-SOLVERS = {"klu": ".option klu rshunt=1e12", "sparse": ""}
+SOLVERS = {"klu": ".option klu rshunt=1e12", "sparse": ".option rshunt=1e12"}
 # Logic levels while RST_N is low, and after LOCK with the replica bias off, at code 12
 STATES = {"reset": tune.RESET_LEVELS, "locked": {**tune.RESET_LEVELS, "rboff": 1}}
 LATCHES = (("decl", "xcore.lqn"), ("dech", "xcore.hqn"), ("decm", "xcore.mqn"))

@@ -78,16 +78,16 @@ def start(mode, levels, vdd):
 
 
 def unbiased(vdd):
-    """Nodesets of the replica op-amp and the comparators with their bias off after LOCK.
+    """Nodesets of the bias lines and the comparators with their bias off after LOCK.
 
     Their nets then hang on leakage, and from the biased values in the core the operating point
     needed source stepping or the transient fallback at ff. The values lie halfway between
     those of the locked state at ss_cold and at ff_hot, because either end alone needed source
-    stepping at the other.
+    stepping at the other. The idle replica op-amp gets none: with its second string to VCM
+    its nets settle by themselves, and fixed guesses for them needed source stepping at ff,
+    -40 C and 1.08 V in the 760 kHz mode.
     """
     values = {"ibr": vdd - 0.1, "ibc": vdd - 0.1}
-    values.update({f"xrep.xa.{net}": 0.03 for net in ("xp", "xn", "zp", "zn", "vbl", "vcmc", "cmd")})
-    values.update({"xrep.xa.tail": 0.42, "xrep.xa.cmt": 0.46})
     for comparator in ("xcmpl", "xcmph", "xcmpm"):
         values.update({f"{comparator}.t1": 0.41, f"{comparator}.t2": 0.29, f"{comparator}.t3": 0.25,
                        f"{comparator}.lt": 0.19})
@@ -164,8 +164,9 @@ def static_logic(levels, vdd):
 def small_signal_deck(environment, mode, levels, noise):
     """Frequency response, or input noise, with the locked code held on the core."""
     if noise:
-        # KLU has no noise analysis, so this deck keeps Sparse
-        options = ""
+        # KLU has no noise analysis, so this deck keeps Sparse, with the shunt that at ss, -40 C
+        # and 1.08 V with R at -15% it needed to find the locked operating point at all
+        options = ".option rshunt=1e12\n"
         analysis = f"""noise v(OUTP,OUTN) VIN dec 40 10k {NOISE_STOP}
 setplot noise1
 write noise_{mode}.raw inoise_spectrum"""
