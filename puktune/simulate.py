@@ -10,12 +10,12 @@ ERROR_MARKS = ("error:", "unable to open", "simulation(s) aborted", "timestep to
                "unknown model", "fatal")
 # How ngspice reached an operating point, best first
 STARTS = ("direct", "gmin", "source", "fallback", "failed")
-# Source stepping ends in a DC solution of the whole circuit at full supply, as gmin stepping
-# does, and over the op grid it left a decision latch halfway no more often than gmin stepping.
-# The transient fallback ends where a transient looked settled, which is no DC solution.
-ACCEPTED_STARTS = ("direct", "gmin", "source")
+# Every bench must reach its operating point directly or by gmin stepping. Source stepping
+# left decision latches set or halfway, and the transient fallback ends where a transient
+# looked settled, which is no DC solution.
+ACCEPTED_STARTS = ("direct", "gmin")
 # What the op grid counts as reached
-GRID_STARTS = ("direct", "gmin")
+GRID_STARTS = ACCEPTED_STARTS
 # Log lines that open a stage of the search, and those that end it
 STAGE_MARKS = (
     ("starting dynamic gmin stepping", "gmin"),
