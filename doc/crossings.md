@@ -27,7 +27,111 @@ The figures come from `signoff sim signoff/puktune.toml swing --corner tt,ss_col
 
 Each block's shortest bench runs once at every crossing below, with `signoff sim --at` on top of a corner and no mismatch samples. The crossings lie inside the specification's ranges of supply, temperature and R and C spread but outside the four corners of the sign-off.
 
-`make crossings` has not been run.
+The figures come from `make crossings` on commit d531451, with the op-amp's extracted netlist and the other cells as schematics (signoff's status reads "on the schematic" in these runs, which hold schematic cells beside the extracted op-amp). At a crossing, signoff judges every row of a bench, so the rows that the specification gives at one corner only (Tuned cutoff, 2.1 MHz mode, typical corner; Supply current in 2.1 MHz mode after lock) are printed as figures there and bind nothing.
+
+### ff_low_supply
+
+Fast devices at low supply (ff_hot temp=85.0 vdd=1.08).
+
+| Bench | Row | Limit | Value | Status |
+|---|---|---|---|---|
+| tune | Tuned cutoff, 2.1 MHz mode, typical corner | at least 1995000, at most 2205000 | 2.0914e+06 Hz | met on the schematic |
+| tune | Tuned cutoff, 2.1 MHz mode | at least 1995000, at most 2205000 | 2.0914e+06 Hz | met on the schematic |
+| tune | Tuned cutoff, 760 kHz mode | at least 722000, at most 798000 | 7.6689e+05 Hz | met on the schematic |
+| tune | Passband ripple after tuning, 2.1 MHz mode | at most 1 | 0.5461 dB | met on the schematic |
+| tune | Passband ripple after tuning, 760 kHz mode | at most 1 | 0.5225 dB | met on the schematic |
+| tune | Attenuation at three times cutoff, 2.1 MHz mode | at least 50 | 63.781 dB | met on the schematic |
+| tune | Attenuation at three times cutoff, 760 kHz mode | at least 50 | 63.445 dB | met on the schematic |
+| tune | Average input-referred noise in the passband, 2.1 MHz mode, extracted op-amp | at most 60 | 45.376 nV/rtHz | met on the schematic |
+| tune | Tuning lock time | at most 64 | 34 cycles | met on the schematic |
+| tune | Supply current in 2.1 MHz mode after lock | at most 6 | 6.3371 mA | missed on the schematic |
+| tune | Tuned cutoff within 3%, 2.1 MHz mode | at least 2037000, at most 2163000 | 2.0914e+06 Hz | met on the schematic (stretch) |
+| tune | Passband ripple at most 0.7 dB, 2.1 MHz mode | at most 0.7 | 0.5461 dB | met on the schematic (stretch) |
+| tune | Tuned code, 2.1 / 760 kHz mode | | 29 / 29 | printed |
+| tune | Tuned cutoff against nominal, 2.1 / 760 kHz mode | | -0.41% / +0.91% | printed |
+| stability | Op-amp differential loop phase margin in its integrator | at least 60 | 67.833 deg | met on the schematic |
+| stability | Op-amp CMFB loop phase margin | at least 45 | 53.291 deg | met on the schematic |
+| startup | Start-up of every op-amp and its CMFB after the supply ramp | at most 10 | 1.0533 us | met on the schematic |
+| offset | Comparator threshold shift for a signal common mode of VCM +- 20 mV, worst of the three comparators | at most 1 | 0.125 mV | met on the schematic |
+| common_mode | Output common mode of every op-amp against VCM, integrators at their operating point and the replica in HOLD, codes 0 and 31 | at most 5 | 0.72094 mV | met on the schematic |
+
+### ss_low_rc
+
+Slow devices with R and C at their low end (ss_cold cap_carea=1.275e-15 rsh_rppd=221.0).
+
+| Bench | Row | Limit | Value | Status |
+|---|---|---|---|---|
+| tune | Tuned cutoff, 2.1 MHz mode, typical corner | at least 1995000, at most 2205000 | 2.0994e+06 Hz | met on the schematic |
+| tune | Tuned cutoff, 2.1 MHz mode | at least 1995000, at most 2205000 | 2.0994e+06 Hz | met on the schematic |
+| tune | Tuned cutoff, 760 kHz mode | at least 722000, at most 798000 | 7.7162e+05 Hz | met on the schematic |
+| tune | Passband ripple after tuning, 2.1 MHz mode | at most 1 | 0.5307 dB | met on the schematic |
+| tune | Passband ripple after tuning, 760 kHz mode | at most 1 | 0.5261 dB | met on the schematic |
+| tune | Attenuation at three times cutoff, 2.1 MHz mode | at least 50 | 63.662 dB | met on the schematic |
+| tune | Attenuation at three times cutoff, 760 kHz mode | at least 50 | 63.24 dB | met on the schematic |
+| tune | Average input-referred noise in the passband, 2.1 MHz mode, extracted op-amp | at most 60 | 36.613 nV/rtHz | met on the schematic |
+| tune | Tuning lock time | at most 64 | 34 cycles | met on the schematic |
+| tune | Supply current in 2.1 MHz mode after lock | at most 6 | 3.8939 mA | met on the schematic |
+| tune | Tuned cutoff within 3%, 2.1 MHz mode | at least 2037000, at most 2163000 | 2.0994e+06 Hz | met on the schematic (stretch) |
+| tune | Passband ripple at most 0.7 dB, 2.1 MHz mode | at most 0.7 | 0.5307 dB | met on the schematic (stretch) |
+| tune | Tuned code, 2.1 / 760 kHz mode | | 30 / 30 | printed |
+| tune | Tuned cutoff against nominal, 2.1 / 760 kHz mode | | -0.03% / +1.53% | printed |
+| stability | Op-amp differential loop phase margin in its integrator | at least 60 | 65.661 deg | met on the schematic |
+| stability | Op-amp CMFB loop phase margin | at least 45 | 55.449 deg | met on the schematic |
+| startup | Start-up of every op-amp and its CMFB after the supply ramp | at most 10 | 1.0275 us | met on the schematic |
+| offset | Comparator threshold shift for a signal common mode of VCM +- 20 mV, worst of the three comparators | at most 1 | 0.5625 mV | met on the schematic |
+| common_mode | Output common mode of every op-amp against VCM, integrators at their operating point and the replica in HOLD, codes 0 and 31 | at most 5 | 0.64482 mV | met on the schematic |
+
+### ff_high_rc
+
+Fast devices with R and C at their high end (ff_hot cap_carea=1.725e-15 rsh_rppd=299.0).
+
+| Bench | Row | Limit | Value | Status |
+|---|---|---|---|---|
+| tune | Tuned cutoff, 2.1 MHz mode, typical corner | at least 1995000, at most 2205000 | 2.1066e+06 Hz | met on the schematic |
+| tune | Tuned cutoff, 2.1 MHz mode | at least 1995000, at most 2205000 | 2.1066e+06 Hz | met on the schematic |
+| tune | Tuned cutoff, 760 kHz mode | at least 722000, at most 798000 | 7.5571e+05 Hz | met on the schematic |
+| tune | Passband ripple after tuning, 2.1 MHz mode | at most 1 | 0.6484 dB | met on the schematic |
+| tune | Passband ripple after tuning, 760 kHz mode | at most 1 | 0.5357 dB | met on the schematic |
+| tune | Attenuation at three times cutoff, 2.1 MHz mode | at least 50 | 63.362 dB | met on the schematic |
+| tune | Attenuation at three times cutoff, 760 kHz mode | at least 50 | 64.125 dB | met on the schematic |
+| tune | Average input-referred noise in the passband, 2.1 MHz mode, extracted op-amp | at most 60 | 50.821 nV/rtHz | met on the schematic |
+| tune | Tuning lock time | at most 64 | 31 cycles | met on the schematic |
+| tune | Supply current in 2.1 MHz mode after lock | at most 6 | 5.0489 mA | met on the schematic |
+| tune | Tuned cutoff within 3%, 2.1 MHz mode | at least 2037000, at most 2163000 | 2.1066e+06 Hz | met on the schematic (stretch) |
+| tune | Passband ripple at most 0.7 dB, 2.1 MHz mode | at most 0.7 | 0.6484 dB | met on the schematic (stretch) |
+| tune | Tuned code, 2.1 / 760 kHz mode | | 0 / 1 | printed |
+| tune | Tuned cutoff against nominal, 2.1 / 760 kHz mode | | +0.32% / -0.56% | printed |
+| stability | Op-amp differential loop phase margin in its integrator | at least 60 | 78.246 deg | met on the schematic |
+| stability | Op-amp CMFB loop phase margin | at least 45 | 62.232 deg | met on the schematic |
+| startup | Start-up of every op-amp and its CMFB after the supply ramp | at most 10 | 0.69284 us | met on the schematic |
+| offset | Comparator threshold shift for a signal common mode of VCM +- 20 mV, worst of the three comparators | at most 1 | 0.0625 mV | met on the schematic |
+| common_mode | Output common mode of every op-amp against VCM, integrators at their operating point and the replica in HOLD, codes 0 and 31 | at most 5 | 1.062 mV | met on the schematic |
+
+### tt_high_r
+
+Typical devices with R at +7.5% and C typical, where the coarse search reverses (tt rsh_rppd=279.5).
+
+| Bench | Row | Limit | Value | Status |
+|---|---|---|---|---|
+| tune | Tuned cutoff, 2.1 MHz mode, typical corner | at least 1995000, at most 2205000 | 2.0816e+06 Hz | met on the schematic |
+| tune | Tuned cutoff, 2.1 MHz mode | at least 1995000, at most 2205000 | 2.0816e+06 Hz | met on the schematic |
+| tune | Tuned cutoff, 760 kHz mode | at least 722000, at most 798000 | 7.6584e+05 Hz | met on the schematic |
+| tune | Passband ripple after tuning, 2.1 MHz mode | at most 1 | 0.5399 dB | met on the schematic |
+| tune | Passband ripple after tuning, 760 kHz mode | at most 1 | 0.5175 dB | met on the schematic |
+| tune | Attenuation at three times cutoff, 2.1 MHz mode | at least 50 | 64.02 dB | met on the schematic |
+| tune | Attenuation at three times cutoff, 760 kHz mode | at least 50 | 63.581 dB | met on the schematic |
+| tune | Average input-referred noise in the passband, 2.1 MHz mode, extracted op-amp | at most 60 | 45.814 nV/rtHz | met on the schematic |
+| tune | Tuning lock time | at most 64 | 28 cycles | met on the schematic |
+| tune | Supply current in 2.1 MHz mode after lock | at most 6 | 4.2971 mA | met on the schematic |
+| tune | Tuned cutoff within 3%, 2.1 MHz mode | at least 2037000, at most 2163000 | 2.0816e+06 Hz | met on the schematic (stretch) |
+| tune | Passband ripple at most 0.7 dB, 2.1 MHz mode | at most 0.7 | 0.5399 dB | met on the schematic (stretch) |
+| tune | Tuned code, 2.1 / 760 kHz mode | | 9 / 9 | printed |
+| tune | Tuned cutoff against nominal, 2.1 / 760 kHz mode | | -0.87% / +0.77% | printed |
+| stability | Op-amp differential loop phase margin in its integrator | at least 60 | 74.194 deg | met on the schematic |
+| stability | Op-amp CMFB loop phase margin | at least 45 | 58.816 deg | met on the schematic |
+| startup | Start-up of every op-amp and its CMFB after the supply ramp | at most 10 | 0.7468 us | met on the schematic |
+| offset | Comparator threshold shift for a signal common mode of VCM +- 20 mV, worst of the three comparators | at most 1 | 0.125 mV | met on the schematic |
+| common_mode | Output common mode of every op-amp against VCM, integrators at their operating point and the replica in HOLD, codes 0 and 31 | at most 5 | 0.31261 mV | met on the schematic |
 
 ## Operating point over the grid
 
