@@ -14,8 +14,10 @@ import tune  # noqa: E402
 from puktune import measure, rawfile  # noqa: E402
 from puktune.simulate import ACCEPTED_STARTS, STARTS, SimulationError, run, start_kind  # noqa: E402
 
-# The tuning transient and the .ac deck solve with KLU and the shunt, the .noise deck with Sparse
-SOLVERS = {"klu": ".option klu rshunt=1e12", "sparse": ".option rshunt=1e12"}
+# The tuning transient and the .ac deck solve with KLU, the .noise deck with Sparse, each with
+# the shunt of its state
+SOLVERS = {"klu": ".option klu", "sparse": ".option"}
+SHUNTS = {"reset": "rshunt=1e12", "locked": tune.LOCKED_SHUNT}
 # Logic levels while RST_N is low, and after LOCK with the replica bias off, at code 12
 STATES = {"reset": tune.RESET_LEVELS, "locked": {**tune.RESET_LEVELS, "rboff": 1}}
 LATCHES = (("decl", "xcore.lqn"), ("dech", "xcore.hqn"), ("decm", "xcore.mqn"))
@@ -33,7 +35,7 @@ def op_deck(environment, mode, state, solver):
     saved = " ".join(f"v({node})" for pair in LATCHES + tuple(OUTPUTS.values()) for node in pair)
     return f"""* puktune operating point in mode {mode}, {state}
 {tune.includes(environment)}
-{SOLVERS[solver]}
+{SOLVERS[solver]} {SHUNTS[state]}
 {tune.sources(mode)}
 VINP inp_src 0 {tune.VCM}
 RINP inp_src INP 50

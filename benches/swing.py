@@ -75,8 +75,8 @@ def tone_deck(environment, mode, levels, name, tone, start, step):
     return f"""* puktune swing at {tone:.6g} Hz in mode {mode}
 {circuit(environment, mode, levels, inputs)}
 * KLU, as in tune, where Sparse 1.3 took six times longer with the extracted op-amps, and the
-* same 1 TOhm shunt, without which the operating point at ss_cold needed the transient fallback
-.option reltol=1e-4 klu rshunt=1e12
+* shunt of tune's locked decks, without which the operating point at ss_cold needed the fallback
+.option reltol=1e-4 klu {tune.LOCKED_SHUNT}
 
 .control
 set filetype=ascii

@@ -29,6 +29,11 @@ RESET_LEVELS = {"code4": 0, "code3": 1, "code2": 1, "code1": 0, "code0": 0, "phr
 # Kept in the tuning raw file for the datasheet plot
 TRACES = ("decl", "dech", "decm", "xcore.voutp", "xcore.voutn")
 SUPPLY_NAME = "vdd_supply"
+# Shunt at every node of the decks that hold the locked state. After LOCK the idle replica
+# op-amp and the comparators hang on leakage, and with 1 TOhm a mismatch sample at tt needed
+# source stepping and a point at ss, -40 C and 1.08 V found no operating point with Sparse.
+# 10 GOhm holds those nets and sits 6 decades below the strings' conductance.
+LOCKED_SHUNT = "rshunt=1e10"
 
 
 def sources(mode):
@@ -164,16 +169,14 @@ def static_logic(levels, vdd):
 def small_signal_deck(environment, mode, levels, noise):
     """Frequency response, or input noise, with the locked code held on the core."""
     if noise:
-        # KLU has no noise analysis, so this deck keeps Sparse, with the shunt that at ss, -40 C
-        # and 1.08 V with R at -15% it needed to find the locked operating point at all
-        options = ".option rshunt=1e12\n"
+        # KLU has no noise analysis, so this deck keeps Sparse
+        options = f".option {LOCKED_SHUNT}\n"
         analysis = f"""noise v(OUTP,OUTN) VIN dec 40 10k {NOISE_STOP}
 setplot noise1
 write noise_{mode}.raw inoise_spectrum"""
     else:
-        # KLU gave the same response as Sparse in a quarter of the time. As in the tuning
-        # deck, two mismatch samples found no operating point with KLU until the shunt was added.
-        options = ".option klu rshunt=1e12\n"
+        # KLU gave the same response as Sparse in a quarter of the time
+        options = f".option klu {LOCKED_SHUNT}\n"
         analysis = f"""ac dec 200 1k 100Meg
 write ac_{mode}.raw v(OUTP) v(OUTN)"""
     return f"""* puktune {"noise" if noise else "response"} in mode {mode}
