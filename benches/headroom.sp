@@ -10,22 +10,22 @@ xbias vdd 0 rboff vdd vdd vdd vdd vdd vdd ibc bias
 
 * Each comparator at its own threshold, signal pair at VCM + dcm
 vstrb strb 0 0
-vlp lp 0 {0.35 + dcm + 0.1169}
-vln ln 0 {0.35 + dcm - 0.1169}
-vrlp rlp 0 0.4669
-vrln rln 0 0.2331
+vlp lp 0 {0.35 + dcm + 0.1181}
+vln ln 0 {0.35 + dcm - 0.1181}
+vrlp rlp 0 0.4681
+vrln rln 0 0.2319
 vxl lpx lp 0
 xl vdd 0 lpx ln rlp rln strb ibc olp oln cmp
-vhp hp 0 {0.35 + dcm + 0.1319}
-vhn hn 0 {0.35 + dcm - 0.1319}
-vrhp rhp 0 0.4819
-vrhn rhn 0 0.2181
+vhp hp 0 {0.35 + dcm + 0.1332}
+vhn hn 0 {0.35 + dcm - 0.1332}
+vrhp rhp 0 0.4832
+vrhn rhn 0 0.2168
 vxh hpx hp 0
 xh vdd 0 hpx hn rhp rhn strb ibc ohp ohn cmp
-vmp mp 0 {0.35 + dcm + 0.12485}
-vmn mn 0 {0.35 + dcm - 0.12485}
-vrmp rmp 0 0.47485
-vrmn rmn 0 0.22515
+vmp mp 0 {0.35 + dcm + 0.1261}
+vmn mn 0 {0.35 + dcm - 0.1261}
+vrmp rmp 0 0.4761
+vrmn rmn 0 0.2239
 vxm mpx mp 0
 xm vdd 0 mpx mn rmp rmn strb ibc omp omn cmp
 
