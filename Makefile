@@ -86,8 +86,9 @@ CROSSINGS := ff_low_supply ss_low_rc ff_high_rc tt_high_r
 CROSSING_ff_low_supply := --corner ff_hot --at vdd=1.08 --at temp=85
 CROSSING_ss_low_rc := --corner ss_cold --at rsh_rppd=221.0 --at cap_carea=1.275e-15
 CROSSING_ff_high_rc := --corner ff_hot --at rsh_rppd=299.0 --at cap_carea=1.725e-15
-# R at +7.5% against the kit's typical 260 ohm/sq, which makes the coarse search reverse
-CROSSING_tt_high_r := --corner tt --at rsh_rppd=279.5
+# R at +10% against the kit's typical 260 ohm/sq, where the coarse search reverses in both
+# modes. At +7.5% the 2.1 MHz mode's first VCOMP lies 0.1 mV inside REFL on the transistors.
+CROSSING_tt_high_r := --corner tt --at rsh_rppd=286.0
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS_OUT)/$(crossing)/$(bench)))
 
 swing: all

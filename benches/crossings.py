@@ -17,7 +17,7 @@ CROSSINGS = {
     "ff_low_supply": "fast devices at low supply",
     "ss_low_rc": "slow devices with R and C at their low end",
     "ff_high_rc": "fast devices with R and C at their high end",
-    "tt_high_r": "typical devices with R at +7.5% and C typical, where the coarse search reverses",
+    "tt_high_r": "typical devices with R at +10% and C typical, where the coarse search reverses in both modes",
 }
 BENCHES = ("tune", "stability", "startup", "offset", "common_mode")
 NOMINAL = {"2m1": 2.1e6, "760k": 760e3}

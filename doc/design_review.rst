@@ -24,7 +24,7 @@ First review
      - fatal
      - An off unit's switched plate is tied to its own op-amp output.
      - ``stability`` at codes 0 and 31 for every integrator, and ``idd_2m1``.
-     - run, met at every corner (worst 68.7° differential, 52.3° CMFB, both at ff_hot); ``idd_2m1`` met at tt (4.61 mA)
+     - run, met at every corner (worst 68.7° differential, 53.3° CMFB, both at ff_hot); ``idd_2m1`` met at tt (4.64 mA)
    * - The RefL to RefH window is narrower than one coarse step, so with R at +7.5% the coarse search reverses between codes 4 and 12 and either value misses the target by more than 4%.
      - fatal
      - A reversal is settled by one measurement at the lowest code of the upper coarse value against RefM.
@@ -34,12 +34,12 @@ First review
      - serious
      - RefM is set 1.44% below the target, so the search rounds to the nearest code.
      - The cutoff rows; the row ``logic_bench``, which checks each final code against the code that a comparison of every code against RefM keeps, and against the code whose modelled cutoff is nearest the nominal; ``make sweep`` on the model.
-     - cutoff rows run, met at every corner; the logic testbench found every final code equal to the first and within one code of the second (in the CI run of commit 6251189, one code below it at 285 of 961 grid points in the 2.1 MHz mode and 356 in the 760 kHz mode, and one code above at one point); ``make sweep`` put the tuned cutoff within ±2.3% of nominal over the whole grid
+     - cutoff rows run, met at every corner; the logic testbench found every final code equal to the code that REFM keeps, and listed it one code above the nearest at 78 of 961 grid points in the 2.1 MHz mode and 169 in the 760 kHz mode (never below); ``make sweep`` put the tuned cutoff within -1.39% and -1.49% of nominal over the whole grid
    * - Replica op-amp offset enters VCOMP with a gain of 1.63 when the capacitors are simply shorted in reset.
      - serious
      - The replica is auto-zeroed in reset and the op-amp offset is held small by sizing.
      - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, the project's row ``replica_offset``, and the model's offset term in ``make sweep``.
-     - run, met: 16 samples at tt span 2.087 to 2.137 MHz and 769.96 to 771.43 kHz; replica op-amp offset 0.342 mV σ; the sweep's offset draws are in the datasheet
+     - run, met: 16 samples at tt span 2.089 to 2.137 MHz and 751.7 to 769.2 kHz; replica op-amp offset 0.392 mV σ; the sweep's offset draws are in the datasheet
    * - The replica's single virtual-ground resistor stretches its time constant less than the filter's, so the cutoff lands 1.2 to 1.8% high.
      - serious
      - The phase-lead resistance removes most of the error, and a second string to VCM gives the replica INT2's virtual-ground conductance.
@@ -59,7 +59,7 @@ First review
      - serious
      - A settled start, reset released at once and a stop 0.5 µs after LOCK. The 0.5 ns step limit of the plan was too slow, so the transient runs with a 5 ns limit and the XSPICE trtol at 7, which moved VCOMP by less than 0.1 mV.
      - ``tune_seconds``, printed by every run of ``tune``.
-     - run; with the extracted op-amp, KLU in the transients and in the .ac, 93 to 154 s over the four corners while CI ran them side by side, and the whole ``.ci/run`` in 941 s on eight cores; out of reach of the plan's 1.5 minutes after three recorded attempts, listed pending
+     - run; with the extracted op-amp, KLU in the transients and in the .ac and a 1 ns step limit in the tuning transient, 198 to 283 s over the four corners while CI ran them side by side, and the whole ``.ci/run`` in 2165 s on eight cores; the plan's 1.5 minutes is missed, listed pending
 
 Second review
 -------------
@@ -77,12 +77,12 @@ Second review
      - serious
      - RST_N must stay low for at least 10 µs after VDD is valid and at every re-tune. The logic holds the replica bias on while RST_N is low.
      - The pin rule in the user guide; ``startup`` for the settling time; a transistor re-tune from LOCK.
-     - ``startup`` run at every corner (settle_us at most 0.82 µs); ``make retune`` at tt, with RST_N low for 1 µs from about 1.2 µs after LOCK, locked the same code 10 in the same 28 cycles, with every VCOMP within 0.13 mV of the first search; the logic testbench's re-tune and reset-in-search cases
+     - ``startup`` run at every corner (settle_us at most 1.63 µs); ``make retune`` of commit 11d2d74 at tt, with RST_N low for 1 µs from well after LOCK, locked the same code 12 in the same 28 cycles, with every VCOMP within 0.03 mV of the first search; the logic testbench's re-tune and reset-in-search cases
    * - In the 760 kHz mode the filter's virtual-ground conductance is 2.763 times lower than the replica's, so the finite-bandwidth term that tuning removes is too large and the cutoff lands 1.3 to 2.6% high.
      - serious
      - The replica's second string to VCM is switched off when MODE is 1 (ENG is the inverse of MODE), and each mode is tuned on its own, in ``tune`` as well.
      - ``fc_760k`` at every corner.
-     - run, met at all four corners (764.0 to 794.2 kHz; 0.5% inside the upper limit at ff_hot)
+     - run, met at all four corners (754.9 to 773.0 kHz, -0.67% to +1.71% of nominal)
    * - Trimming RefM alone, with RefL and RefH kept, moves the coarse window against the target, so the coarse search can stop one value early and the fine bits cannot reach the code.
      - serious
      - The tracking error is trimmed on VREFP - VREFN, which scales VCOMP against the whole window. The references REFL, REFM and REFH stay as planned.
@@ -92,7 +92,7 @@ Second review
      - serious
      - The gain of 1.58 is carried in the cutoff budget, and the replica op-amp's offset must have σ of at most 0.5 mV.
      - The mismatch rows ``fc_2m1_mismatch`` and ``fc_760k_mismatch``, the ``offset`` bench's row ``replica_offset``, and the model, whose replica gives the gain of 1.58 in the 2.1 MHz mode and 0.63 in the 760 kHz mode (a test with a known answer).
-     - run, met; replica op-amp offset 0.342 mV σ over 16 samples at tt
+     - run, met; replica op-amp offset 0.392 mV σ over 16 samples at tt
    * - The noise row is specified on the extracted op-amp, but ``tune`` would judge it on the schematic and could pass with no layout.
      - serious
      - ``noise_2m1`` stayed pending until the op-amp was drawn. Now the op-amp's layout key in the configuration puts its extraction into every bench, and ``tune`` prints ``noise_2m1_nv`` from it.
@@ -102,7 +102,7 @@ Second review
      - serious
      - The replica in RESET at codes 0 and 31 is part of ``stability``, for both the differential and the CMFB loop.
      - ``opamp_dm_pm`` and ``opamp_cm_pm`` at every corner.
-     - run, met at every corner (worst CMFB margin 52.3° at ff_hot)
+     - run, met at every corner (worst CMFB margin 53.3° at ff_hot)
 
 Review of the first circuit
 ---------------------------
@@ -122,12 +122,12 @@ These findings were read from the tt tuning transient of the first circuit and f
      - fatal
      - ``cmp`` gained a static preamplifier: two PMOS pairs with their own tails, each near balance at the threshold, and a gain stage ahead of the latch.
      - The ``offset`` bench's row ``cmp_offset`` (16 samples, σ at most 1 mV) and its printed kick; ``fc_2m1_mismatch`` and ``fc_760k_mismatch``.
-     - run, met: 0.545 mV σ; kick at most 0.41 mV; latch set 1.2 to 1.4 ns after the strobe source; both mismatch rows met at 16 samples
+     - run, met: 0.51 mV σ at tt with the comparator of the third review (0.545 mV σ with this one); both mismatch rows met at 16 samples
    * - The replica op-amp's own offset, which the cutoff budget holds to σ ≤ 0.5 mV with a gain of 1.58, had never been measured.
      - serious
      - The ``offset`` bench reads the replica output at the end of RESET, in unity gain. The op-amp's first-stage loads were split into a fixed 6:1 mirror and a CMFB share, and its layout draws the pair and loads in common centroid.
      - The ``offset`` bench's row ``replica_offset`` (16 samples, σ at most 0.5 mV).
-     - run, met: 0.342 mV σ with the extracted op-amp, and 0.462 mV σ with the same seeds before the extraction was written in one order
+     - run, met: 0.392 mV σ with the extracted op-amp and the common-mode trim loop of the third review
    * - Every xschem leaf cell was a grid of devices joined by net labels, with no wires, so no schematic showed its topology.
      - minor
      - ``opamp`` and ``cmp`` are drawn again with wires, signal flow from left to right and supplies at top and bottom. Labels remain for supplies, bias lines and long runs.

@@ -15,35 +15,39 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit 6251189 on a clean clone, so each transistor figure is one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
+The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic with estimated wire loads, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit d297728 on a clean clone, which gave SIGNOFF PASS for both configurations. The circuits and the sign-off's benches of that commit are those of this tree. Each transistor figure is therefore one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.137 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz |
-| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 771.2 kHz | 775.0 kHz | 794.3 kHz | 764.0 kHz |
+| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.092 MHz | 2.092 MHz | 2.094 MHz | 2.117 MHz |
+| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 769.2 kHz | 773.0 kHz | 754.9 kHz | 761.9 kHz |
+| Tuned cutoff against nominal, 2.1 / 760 kHz mode | | -0.36% / +1.21% | -0.38% / +1.71% | -0.30% / -0.67% | +0.80% / +0.25% |
 | Passband ripple, 2.1 MHz mode | at most 1 dB | 0.53 dB | 0.64 dB | 0.59 dB | 0.58 dB |
 | Passband ripple, 760 kHz mode | at most 1 dB | 0.52 dB | 0.59 dB | 0.54 dB | 0.56 dB |
-| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 62.9 dB | 63.9 dB | 62.3 dB | 63.3 dB |
-| Attenuation at 3 fc, 760 kHz mode | at least 50 dB | 63.2 dB | 63.1 dB | 61.8 dB | 63.7 dB |
-| Input noise in the passband, 2.1 MHz mode | at most 60 nV/√Hz | 43.4 nV/√Hz | 41.7 nV/√Hz | 43.9 nV/√Hz | 51.6 nV/√Hz |
+| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 63.8 dB | 63.9 dB | 63.7 dB | 63.3 dB |
+| Attenuation at 3 fc, 760 kHz mode | at least 50 dB | 63.4 dB | 63.2 dB | 64.1 dB | 63.8 dB |
+| Input noise in the passband, 2.1 MHz mode | at most 60 nV/√Hz | 44.2 nV/√Hz | 41.7 nV/√Hz | 45.1 nV/√Hz | 51.6 nV/√Hz |
 | Lock, reference cycles | at most 64 | 28 | 31 | 34 | 28 |
-| Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.61 mA | | | |
-| Differential loop phase margin, worst op-amp | at least 60° | 73.9° | 75.9° | 68.7° | 69.8° |
-| CMFB loop phase margin, worst op-amp | at least 45° | 58.0° | 65.8° | 52.4° | 54.8° |
-| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.74 µs |
-| Tuned code, 2.1 / 760 kHz mode | | 10 / 11 | 0 / 0 | 26 / 26 | 11 / 12 |
-| Model's tuned cutoff, 2.1 MHz mode | | 2.126 MHz | 2.073 MHz | 2.162 MHz | 2.101 MHz |
-| Model against transistors, row `model_fc` | at most 3% | 0.51% | 0.79% | 0.09% | 0.66% |
+| Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.64 mA | | | |
+| Differential loop phase margin, worst op-amp | at least 60° | 73.7° | 75.1° | 68.7° | 69.5° |
+| CMFB loop phase margin, worst op-amp | at least 45° | 58.7° | 65.3° | 53.3° | 54.3° |
+| Start-up settling after the supply ramp | at most 10 µs | 0.75 µs | 0.82 µs | 0.69 µs | 1.63 µs |
+| Output common mode against VCM, worst op-amp, row `output_cm` | at most 5 mV | 0.20 mV | 1.09 mV | 0.44 mV | 0.28 mV |
+| Comparator threshold shift for VCM ± 20 mV, row `cmp_cm_shift` | at most 1 mV | 0.13 mV | 0.63 mV | 0.13 mV | 0.25 mV |
+| Comparator offset, 16 samples, row `cmp_offset` | at most 1 mV σ | 0.51 mV | 0.43 mV | 0.73 mV | |
+| Tuned code, 2.1 / 760 kHz mode | | 12 / 12 | 1 / 1 | 29 / 30 | 12 / 13 |
+| Model's tuned cutoff, 2.1 MHz mode | | 2.082 MHz | 2.135 MHz | 2.096 MHz | 2.103 MHz |
+| Model against transistors, row `model_fc` | at most 3% | 0.50% | 2.04% | 0.11% | 0.66% |
 
-With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.96 to 771.43 kHz. The comparator's offset is 0.545 mV σ (row `cmp_offset`, at most 1 mV) and the replica op-amp's 0.342 mV σ (row `replica_offset`, at most 0.5 mV). The same 16 seeds gave 0.462 mV σ before the extraction was written in one order, which drew the devices' mismatch in another order; the margin is not wide. The supply current is specified at tt only.
+With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 11 and 12, from 2.089 to 2.137 MHz (-0.51% to +1.78%), and the 760 kHz mode codes 12 and 13, from 751.7 to 769.2 kHz (-1.10% to +1.22%). The replica op-amp's offset is 0.392 mV σ over the same samples (row `replica_offset`, at most 0.5 mV). The supply current is specified at tt only. The rows `output_cm`, `cmp_cm_shift`, `cmp_offset` and `replica_offset` are the project's own, beside the specification's.
 
 The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 12 360 checks over the whole R and C range in both modes (`logic_bench`), the reset test in Icarus found no unknown output (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.93 ns of setup slack and 0.125 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The four planted faults are caught.
 
-At ff_hot the 760 kHz mode lands 0.5% inside its upper limit. The model bench traced it: in HOLD the replica's outputs sit 15 mV below VCM there, and the comparators' thresholds move by 6 to 7 mV with it, so the 2.1 MHz mode locks one code lower and the 760 kHz mode two. On the model over R and C from -15% to +15% (`make sweep`), the tuned cutoff stays within 2.3% of nominal without offsets and within 3% with 49 000 offset draws.
+The model's tuned cutoff lies 2.04% from the transistors' at ss_cold, against 0.11 to 0.66% at the other corners. There the transistors keep code 1, whose VCOMP lies 0.3 mV above REFM at its strobe, while the model's VCOMP at code 1 lies below REFM and the model keeps code 0. On the model over R and C from -15% to +15% (`make sweep` of commit 11d2d74), the tuned cutoff stays within -1.39% and -1.49% of nominal in the two modes without offsets, and within 2.4% with 49 000 offset draws.
 
-The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.1° to 76.8° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38576 µm².
+The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.0° to 76.9° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38 815 µm².
 
-Outside CI, `make crossings` runs `tune`, `stability`, `startup` and `offset` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +7.5%), and `make swing` drives the tuned filter at tt and ss_cold with the largest input. Both write the document "Crossings and peak swing", which names their commit. Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V, 6.33 mA, which the specification limits at tt only. INT2 swings to at most 390 mV peak differential near the band edge, and the output's THD stays below -89 dB.
+Outside CI, `make crossings` runs `tune`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +7.5%), `make swing` drives the tuned filter at tt and ss_cold with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in both modes. All three write the record "Crossings and peak swing", which names their commit (f60e2cd, whose circuits are those of the results above). Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only, and the tuned cutoff lies within -0.87% to +1.53% of nominal there. INT2 swings to at most 390 mV peak differential near the band edge, the output's THD stays below -90 dB, and every operating point of the grid is reached directly or by gmin stepping.
 
 ## Use
 
@@ -53,8 +57,8 @@ Outside CI, `make crossings` runs `tune`, `stability`, `startup` and `offset` on
 | INP, INN | in | signal at common mode VCM, at most 0.17 V peak differential |
 | OUTP, OUTN | out | for a load of up to 2 pF per side and 50 kΩ differential |
 | VCM | in | 0.35 V |
-| VREFP, VREFN | in | VCM ± 190.5 mV, the integration reference |
-| REFLP/N, REFHP/N, REFMP/N | in | VCM ± 116.9, 131.9 and 124.85 mV |
+| VREFP, VREFN | in | VCM ± 200 mV, the integration reference |
+| REFLP/N, REFHP/N, REFMP/N | in | VCM ± 118.1, 133.2 and 126.1 mV |
 | CLK | in | 16 MHz reference clock |
 | RST_N | in | low starts a new tuning |
 | MODE | in | 0 for 2.1 MHz, 1 for 760 kHz, static |
@@ -63,7 +67,7 @@ Outside CI, `make crossings` runs `tune`, `stability`, `startup` and `offset` on
 
 RST_N must be held low for at least 10 µs after VDD is valid, and for at least 10 µs at every re-tune. The logic keeps the replica biased while RST_N is low, so the bias and every op-amp have settled before the first measurement. A change of MODE needs a re-tune, because each mode is tuned on its own.
 
-VREFP - VREFN is 381 mV instead of the 400 mV of the first plan. While the replica's input switches are open, their reference side charges to VREFP or VREFN, and that charge (about 100 fC at tt) reaches the capacitors as the switches close. It adds about 2.6 ns to the 62.5 ns window, which would tune the filter 4.7% low, and the trim absorbs it. The comparator references stay as planned.
+While the replica's input switches are open, two small switches hold their reference side at VCM, so no charge from it enters the integration window and VREFP - VREFN is the planned 400 mV. The replica integrates onto its own copy of the C2 bank with half a unit less fixed capacitance, so the fine search against REFM keeps the code whose capacitance lies nearest the target. REFM, REFL and REFH are placed for that bank, about 2.5 mV above the first plan's.
 
 ## Build and test
 
@@ -79,24 +83,25 @@ These targets run outside CI and record their results:
 | Target | What it runs | Recorded in |
 |---|---|---|
 | `make sweep` | the model's tuning over a 31 by 31 grid of R and C and over 1000 offset draws at 49 points of it | the datasheet |
-| `make crossings` | `tune`, `stability`, `startup` and `offset` at four crossings inside the specification's ranges | "Crossings and peak swing" |
+| `make crossings` | `tune`, `stability`, `startup`, `offset` and `common_mode` at four crossings inside the specification's ranges | "Crossings and peak swing" |
 | `make swing` | the tuned filter at the largest input, at tt and ss_cold | "Crossings and peak swing" |
+| `make opgrid` | the core's operating point over ss and ff, -40 and 85 °C, 1.08 and 1.32 V, and R and C at -15%, 0 and +15%, in both modes | "Crossings and peak swing" |
 | `make retune` | a transistor re-tune from LOCK at tt | the datasheet |
 | `make datasheet` | `tune` at the four corners and every plot of the datasheet | `doc/plots/` |
 | `make parameters` | the model bench at tt, whose parameters the logic testbench uses | `puktune/parameters_tt.json` |
 | `make flow` | the OpenROAD flow of `tune_ctrl` alone | `build/flow` |
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`; on an eight-core machine it took 941 s on a clean clone of commit 6251189, 916 s of it in `make check`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`. On an eight-core machine it took 2165 s on a clean clone of commit d297728, over the 30 minutes that CI aims at, and 13 111 s of user time. Of that, `signoff run signoff/puktune.toml` took 2096 s: 1512 s for the rows and 558 s for the faults. One `tune` run took 198 to 283 s at the four corners and 224 to 253 s for each mismatch sample, while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open in `signoff/pending`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| `xschem/` | leaf cells: opamp, cmp, capbank_c1, capbank_c2, capbank_c3, rstring, rstring_in, tuneswitch, bias |
+| `xschem/` | leaf cells: opamp, cmp, capbank_c1, capbank_c2, capbank_c3, capbank_rep, rstring, rstring_in, tuneswitch, bias |
 | `spice/` | the assembly: filter, replica, puktune_core |
 | `rtl/` | tune_ctrl and its d_cosim wrapper |
-| `layout/` | the op-amp's Magic script, the EXTBlock step for rppd and the finger merge of its extraction |
-| `benches/` | the tune, model, stability, startup, offset, op-amp loop, logic, reset and flow benches, and the swing, crossing, re-tune and sweep runs |
+| `layout/` | the op-amp's Magic script, the EXTBlock step for rppd, the n-well outlines and the finger merge of its extraction |
+| `benches/` | the tune, model, stability, startup, common-mode, offset, op-amp loop, logic, reset and flow benches, and the swing, crossing, headroom, operating-point grid, re-tune and sweep runs |
 | `flow/` | the OpenROAD flow configuration and constraints of tune_ctrl on ihp-sg13g2 |
 | `puktune/` | the filter and tuning model with its parameters at tt, raw-file reader, measurements, report readers and the ngspice runner |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
@@ -105,4 +110,4 @@ These targets run outside CI and record their results:
 
 ## Follow-on work
 
-The 100 kHz and 13 kHz modes of the specification are follow-on work and are not built.
+The 100 kHz and 13 kHz modes of the specification are follow-on work and are not built. They stand in `signoff/pending` under `low_modes` until they are.

@@ -13,7 +13,7 @@ puktune is a fifth-order 0.5 dB Chebyshev low-pass channel filter for the receiv
  bias (constant gm) -> six op-amps           CLK 16 MHz, RST_N -> tune_ctrl -> CODE, LOCK
 ```
 
-Each resistor is a string of two rppd segments, R and 1.763 R, whose second segment an nMOS switch shorts in the 2.1 MHz mode (R = 10 kΩ). Each capacitor is a MIM bank of a fixed 0.74 C and five binary units of 0.0213 C, with a series resistance that gives every unit the time constant 1/(2π × 100 MHz) and cancels the op-amps' phase lag. The op-amp is a two-stage Miller amplifier with a PMOS input pair and continuous-time CMFB, drawn in Magic and extracted. The comparators are StrongARM latches with a static preamplifier and two PMOS input pairs.
+Each resistor is a string of two rppd segments, R and 1.773 R, whose second segment an nMOS switch shorts in the 2.1 MHz mode (R = 10 kΩ). Each capacitor is a MIM bank of a fixed 0.718 C and five binary units of 0.0213 C, with a series resistance that gives every unit the time constant 1/(2π × 100 MHz) and cancels the op-amps' phase lag. The replica integrates onto a bank of its own, the filter's C2 bank with half a unit less fixed capacitance, so that the search rounds to the nearest code. The op-amp is a two-stage Miller amplifier with a PMOS input pair, continuous-time CMFB and a slow loop that trims the CMFB reference so that every output sits at VCM, drawn in Magic and extracted. The comparators are StrongARM latches with a static preamplifier of two PMOS input pairs, whose tail current tracks the pairs' own source-gate voltage so that every input device keeps its headroom at every corner.
 
 ## Pins
 
@@ -23,8 +23,8 @@ Each resistor is a string of two rppd segments, R and 1.763 R, whose second segm
 | INP, INN | in | signal at common mode VCM, at most 0.17 V peak differential |
 | OUTP, OUTN | out | for a load of up to 2 pF per side and 50 kΩ differential |
 | VCM | in | 0.35 V |
-| VREFP, VREFN | in | VCM ± 190.5 mV, the integration reference |
-| REFLP/N, REFHP/N, REFMP/N | in | VCM ± 116.9, 131.9 and 124.85 mV |
+| VREFP, VREFN | in | VCM ± 200 mV, the integration reference |
+| REFLP/N, REFHP/N, REFMP/N | in | VCM ± 118.1, 133.2 and 126.1 mV |
 | CLK | in | 16 MHz reference clock |
 | RST_N | in | low starts a new tuning |
 | MODE | in | 0 for 2.1 MHz, 1 for 760 kHz, static |
@@ -35,46 +35,58 @@ Each resistor is a string of two rppd segments, R and 1.763 R, whose second segm
 
 ### Reset
 
-RST_N must be held low for at least 10 µs after VDD is valid and at every re-tune. While RST_N is low the logic holds the replica in its reset phase with its bias on, so every op-amp and the bias have settled before the first measurement. `startup` shows every op-amp and its CMFB settled within 0.82 µs of the supply ramp at every corner.
+RST_N must be held low for at least 10 µs after VDD is valid and at every re-tune. While RST_N is low the logic holds the replica in its reset phase with its bias on, so every op-amp and the bias have settled before the first measurement. `startup` shows every op-amp and its CMFB settled within 1.63 µs of the supply ramp at every corner, the longest at ss_hot, where the slow common-mode trim loop settles last.
 
 ### Tuning
 
-After RST_N rises, the logic waits 16 reference cycles and then measures. One measurement takes three cycles. In RESET the replica op-amp is in unity gain and the capacitors store its offset. In INTEGRATE the reference VREFP - VREFN drives the replica's 10 kΩ strings for exactly one clock period. In HOLD the comparators are strobed at the falling clock edge. At the target RC the replica's output VCOMP is about 250 mV.
+After RST_N rises, the logic waits 16 reference cycles and then measures. One measurement takes three cycles. In RESET the replica op-amp is in unity gain and the capacitors store its offset. In INTEGRATE the reference VREFP - VREFN drives the replica's 10 kΩ strings for exactly one clock period. While the input switches are open, two small switches hold their reference side at VCM, so no charge from it enters the window. In HOLD the comparators are strobed at the falling clock edge. At the target RC the replica's output VCOMP is about 250 mV.
 
-The search starts at code 12. The coarse phase steps the two upper bits up while VCOMP is above REFH and down while it is below REFL, and stops inside the window or at either end of the range. A reversal is settled by one measurement at the lowest code of the upper coarse value against REFM. The fine phase is a 3-bit binary search against REFM, which is set 1.44% below the target, so the search keeps the largest code whose VCOMP is above REFM. LOCK rises with the final code after 28 to 37 cycles, and the replica's bias is then switched off. The code holds until the next reset.
+The search starts at code 12. The coarse phase steps the two upper bits up while VCOMP is above REFH and down while it is below REFL, and stops inside the window or at either end of the range. A reversal is settled by one measurement at the lowest code of the upper coarse value against REFM. The fine phase is a 3-bit binary search against REFM (252.2 mV), which keeps the largest code whose VCOMP is above REFM. Because the replica's bank lies half a unit below the filter's, the search rounds to the nearest code instead of truncating. LOCK rises with the final code after 28 to 37 cycles, and the replica's bias is then switched off. The code holds until the next reset.
 
 ![Tuning at tt](plots/tuning.png)
 
-*Tuning transient at tt in the 2.1 MHz mode: VCOMP at each measurement against the three references, the latched decisions and CODE, against reference cycles from the release of RST_N. Generated by `doc/plots/tuning.py` from `make datasheet` of commit 9296ca8; schematic cells with the extracted op-amp.*
+*Tuning transient at tt in the 2.1 MHz mode: VCOMP at each measurement against the three references, the latched decisions and CODE, against reference cycles from the release of RST_N. Generated by `doc/plots/tuning.py` from the `tune` run at tt of the `.ci/run` of commit d297728; schematic cells with the extracted op-amp.*
 
 ### MODE
 
-MODE switches the filter's strings and the replica's second string together, and each mode is tuned on its own. A change of MODE therefore needs a re-tune by RST_N, which the logic testbench covers on the model's replica. `make retune` runs one transistor re-tune at tt in the 2.1 MHz mode, with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In `make retune` of commit 13bf9ff the second search measured the same codes, locked the same code 10 in the same 28 cycles, and every VCOMP was within 0.13 mV of the first search.
+MODE switches the filter's strings and the replica's second string together, and each mode is tuned on its own. A change of MODE therefore needs a re-tune by RST_N, which the logic testbench covers on the model's replica. `make retune` runs one transistor re-tune at tt in the 2.1 MHz mode, with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In `make retune` of commit 11d2d74 (schematic cells with the extracted op-amp) the second search measured the same codes, locked the same code 12 in the same 28 cycles, and every VCOMP was within 0.03 mV of the first search. No transistor run yet changes MODE and re-tunes.
 
 ## Performance
 
-Every row of the specification at every corner of its own, from `signoff run signoff/puktune.toml` in the `.ci/run` of commit 6251189 on a clean clone. The transistor rows are simulated with the drawn op-amp's extraction in all six places and every other cell as a schematic with estimated wire loads (signoff reads such runs as "on the schematic"). The model row compares the model with a transistor tuning, the logic rows run the RTL, and the flow rows the routed layout of `tune_ctrl`. The corners are tt (1.2 V, 27 °C, typical R and C), ss_cold (1.08 V, -40 °C, R and C +15%), ff_hot (1.32 V, 85 °C, R and C -15%) and ss_hot (1.08 V, 85 °C, R +15%, C -15%).
+Every row of the specification at every corner of its own, from `signoff run signoff/puktune.toml` in the `.ci/run` of commit d297728 on a clean clone, which gave SIGNOFF PASS. The transistor rows are simulated with the drawn op-amp's extraction in all six places and every other cell as a schematic with estimated wire loads (signoff reads such runs as "on the schematic"). The model row compares the model with a transistor tuning, the logic rows run the RTL, and the flow rows the routed layout of `tune_ctrl`. The corners are tt (1.2 V, 27 °C, typical R and C), ss_cold (1.08 V, -40 °C, R and C +15%), ff_hot (1.32 V, 85 °C, R and C -15%) and ss_hot (1.08 V, 85 °C, R +15%, C -15%).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|
-| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.137 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz | transistors |
-| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 771.2 kHz | 775.0 kHz | 794.3 kHz | 764.0 kHz | transistors |
-| Tuned code, 2.1 / 760 kHz mode | | 10 / 11 | 0 / 0 | 26 / 26 | 11 / 12 | transistors |
+| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.092 MHz | 2.092 MHz | 2.094 MHz | 2.117 MHz | transistors |
+| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 769.2 kHz | 773.0 kHz | 754.9 kHz | 761.9 kHz | transistors |
+| Tuned cutoff against nominal, 2.1 / 760 kHz mode | | -0.36% / +1.21% | -0.38% / +1.71% | -0.30% / -0.67% | +0.80% / +0.25% | transistors |
+| Tuned code, 2.1 / 760 kHz mode | | 12 / 12 | 1 / 1 | 29 / 30 | 12 / 13 | transistors |
 | Passband ripple after tuning, 2.1 MHz mode | at most 1 dB | 0.53 dB | 0.64 dB | 0.59 dB | 0.58 dB | transistors |
 | Passband ripple after tuning, 760 kHz mode | at most 1 dB | 0.52 dB | 0.59 dB | 0.54 dB | 0.56 dB | transistors |
-| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 62.9 dB | 63.9 dB | 62.3 dB | 63.3 dB | transistors |
-| Attenuation at 3 fc, 760 kHz mode | at least 50 dB | 63.2 dB | 63.1 dB | 61.8 dB | 63.7 dB | transistors |
-| Input noise averaged over the passband, 2.1 MHz mode | at most 60 nV/√Hz | 43.4 nV/√Hz | 41.7 nV/√Hz | 43.9 nV/√Hz | 51.6 nV/√Hz | transistors, extracted op-amp |
+| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 63.8 dB | 63.9 dB | 63.7 dB | 63.3 dB | transistors |
+| Attenuation at 3 fc, 760 kHz mode | at least 50 dB | 63.4 dB | 63.2 dB | 64.1 dB | 63.8 dB | transistors |
+| Input noise averaged over the passband, 2.1 MHz mode | at most 60 nV/√Hz | 44.2 nV/√Hz | 41.7 nV/√Hz | 45.1 nV/√Hz | 51.6 nV/√Hz | transistors, extracted op-amp |
 | Lock | at most 64 cycles | 28 | 31 | 34 | 28 | transistors |
-| Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.61 mA | | | | transistors |
-| Model against transistors on tuned cutoff, 2.1 MHz mode | at most 3% | 0.51% | 0.79% | 0.09% | 0.66% | model and transistors |
-| Differential loop phase margin, worst op-amp at codes 0 and 31 | at least 60° | 73.9° | 75.9° | 68.7° | 69.8° | transistors |
-| CMFB loop phase margin, worst op-amp at codes 0 and 31 | at least 45° | 58.0° | 65.8° | 52.4° | 54.8° | transistors |
-| Start-up settling after the supply ramp | at most 10 µs | 0.76 µs | 0.82 µs | 0.69 µs | 0.74 µs | transistors |
-| Tuned cutoff within 3%, 2.1 MHz mode (stretch) | 2.037 to 2.163 MHz | 2.137 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz | transistors |
+| Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.64 mA | | | | transistors |
+| Model against transistors on tuned cutoff, 2.1 MHz mode | at most 3% | 0.50% | 2.04% | 0.11% | 0.66% | model and transistors |
+| Differential loop phase margin, worst op-amp at codes 0 and 31 | at least 60° | 73.7° | 75.1° | 68.7° | 69.5° | transistors |
+| CMFB loop phase margin, worst op-amp at codes 0 and 31 | at least 45° | 58.7° | 65.3° | 53.3° | 54.3° | transistors |
+| Start-up settling after the supply ramp | at most 10 µs | 0.75 µs | 0.82 µs | 0.69 µs | 1.63 µs | transistors |
+| Tuned cutoff within 3%, 2.1 MHz mode (stretch) | 2.037 to 2.163 MHz | 2.092 MHz | 2.092 MHz | 2.094 MHz | 2.117 MHz | transistors |
 | Ripple at most 0.7 dB, 2.1 MHz mode (stretch) | at most 0.7 dB | 0.53 dB | 0.64 dB | 0.59 dB | 0.58 dB | transistors |
 
-The mismatch rows run 16 fixed-seed samples at tt. The 2.1 MHz mode locked codes 10 and 11, from 2.087 to 2.137 MHz, and the 760 kHz mode code 11, from 769.96 to 771.43 kHz (limits as above). The comparator's offset is 0.545 mV σ (at most 1 mV) and the replica op-amp's 0.342 mV σ (at most 0.5 mV), over the same samples. The logic and flow rows have no corner of their own.
+The mismatch rows run 16 fixed-seed samples at tt. The 2.1 MHz mode locked codes 11 and 12, from 2.089 to 2.137 MHz (-0.51% to +1.78%), and the 760 kHz mode codes 12 and 13, from 751.7 to 769.2 kHz (-1.10% to +1.22%), within the limits above. The logic and flow rows have no corner of their own.
+
+The project holds the circuit to four rows of its own beside the specification's, from the same run. They guard the tracking of the replica and the comparators on which the tuned cutoff rests.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
+|---|---|---|---|---|---|---|
+| Output common mode of every op-amp against VCM, integrators at codes 0 and 31 and the replica in HOLD (`output_cm`) | at most 5 mV | 0.20 mV | 1.09 mV | 0.44 mV | 0.28 mV | transistors |
+| Comparator threshold shift for a signal common mode of VCM ± 20 mV, worst comparator (`cmp_cm_shift`) | at most 1 mV | 0.13 mV | 0.63 mV | 0.13 mV | 0.25 mV | transistors |
+| Comparator offset at REFM, signal pair at the replica's HOLD common mode, 16 samples (`cmp_offset`) | at most 1 mV σ | 0.51 mV | 0.43 mV | 0.73 mV | | transistors |
+| Replica op-amp offset in unity gain at the end of RESET, 16 samples (`replica_offset`) | at most 0.5 mV σ | 0.39 mV | | | | transistors |
+
+The comparator's offset is measured at tt, ss_cold and ff_hot, because its preamplifier's gain is least at ff_hot and its input pairs' headroom least at ss_cold. The output common mode runs without mismatch, so its spread over mismatch is not measured.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -86,11 +98,11 @@ The mismatch rows run 16 fixed-seed samples at tt. The 2.1 MHz mode locked codes
 
 ![Magnitude response](plots/response.png)
 
-*Magnitude response of both modes at the four corners, with the tuned code held, from 1 kHz to 100 MHz. Generated by `doc/plots/response.py` from `make datasheet` of commit 9296ca8; schematic cells with the extracted op-amp.*
+*Magnitude response of both modes at the four corners, with the tuned code held, from 1 kHz to 100 MHz. Generated by `doc/plots/response.py` from the `tune` runs of the `.ci/run` of commit d297728; schematic cells with the extracted op-amp.*
 
 ![Input noise](plots/noise.png)
 
-*Input-referred noise density of the 2.1 MHz mode at the four corners. The limit applies to the average over the passband. Generated by `doc/plots/noise.py` from `make datasheet` of commit 9296ca8; schematic cells with the extracted op-amp.*
+*Input-referred noise density of the 2.1 MHz mode at the four corners. The limit applies to the average over the passband. Generated by `doc/plots/noise.py` from the `tune` runs of the `.ci/run` of commit d297728; schematic cells with the extracted op-amp.*
 
 The peak swing of every integrator at the largest input, and every row at four crossings inside the specification's ranges, are in the record "Crossings and peak swing". INT2 reaches at most 390 mV peak differential near the band edge, and THD stays below -89 dB.
 
@@ -98,24 +110,28 @@ The peak swing of every integrator at the largest input, and every row at four c
 
 `puktune/model.py` holds the leapfrog prototype from `scipy.signal`, each integrator with its bank's capacitance and series resistance at the code and the op-amp's finite gain and gain-bandwidth, and the replica over one measurement. The replica model carries its second string, the op-amp's gain-bandwidth, the 1.58 gain on the op-amp's offset, the charge that the input switch brings into the window and the comparators' thresholds, and runs the same search as `tune_ctrl`. Its noise model carries every resistor's thermal noise and each op-amp's input noise to the output.
 
-The `model` bench takes every parameter from block simulations at the corner and compares the model's tuned cutoff in the 2.1 MHz mode with its own transistor tuning. The figures below are those of the same `.ci/run` of commit 6251189, with the extracted op-amp and every other cell as a schematic in the block runs.
+The `model` bench takes every parameter from block simulations at the corner and compares the model's tuned cutoff in the 2.1 MHz mode with its own transistor tuning. The figures below are those of the same `.ci/run` of commit d297728, with the extracted op-amp and every other cell as a schematic in the block runs.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| Op-amp gain-bandwidth in INT2's load | 110.6 MHz | 79.3 MHz | 150.3 MHz | 101.9 MHz |
-| Charge of the input switches in the window | 100.2 fC | 94.9 fC | 66.5 fC | 95.7 fC |
-| Replica output common mode in HOLD | 348.0 mV | 356.1 mV | 334.8 mV | 344.4 mV |
-| REFM comparator threshold against REFM, at that common mode | +0.1 mV | +0.3 mV | +6.5 mV | -0.3 mV |
-| Tuned code, model / transistors, 2.1 MHz mode | 10 / 10 | 0 / 0 | 26 / 26 | 11 / 11 |
-| Tuned cutoff, model, 2.1 MHz mode | 2.126 MHz | 2.073 MHz | 2.162 MHz | 2.101 MHz |
-| Tuned cutoff, transistors, 2.1 MHz mode | 2.137 MHz | 2.090 MHz | 2.160 MHz | 2.115 MHz |
-| Model against transistors (row `model_fc`) | -0.51% | -0.79% | +0.09% | -0.66% |
-| Tuned code and cutoff, model, 760 kHz mode (not judged) | 11, 767.1 kHz | 0, 769.8 kHz | 26, 790.5 kHz | 12, 759.1 kHz |
-| Input noise, model, 2.1 MHz mode (not judged) | 42.9 nV/√Hz | 41.4 nV/√Hz | 43.2 nV/√Hz | 51.2 nV/√Hz |
+| Op-amp gain-bandwidth in INT2's load | 110.6 MHz | 79.4 MHz | 150.9 MHz | 102.0 MHz |
+| Charge of the input switches in the window | -0.4 fC | 2.0 fC | -39.9 fC | 2.9 fC |
+| Replica output common mode in HOLD | 350.0 mV | 350.6 mV | 349.9 mV | 350.0 mV |
+| REFM comparator threshold against REFM, at that common mode | +0.09 mV | +0.22 mV | +0.03 mV | +0.16 mV |
+| Replica VCOMP at code 16, transistors / model | 233.76 / 233.43 mV | 177.90 / 177.78 mV | 318.84 / 318.26 mV | 235.59 / 235.18 mV |
+| Tuned code, model / transistors, 2.1 MHz mode | 12 / 12 | 0 / 1 | 29 / 29 | 12 / 12 |
+| Tuned cutoff, model, 2.1 MHz mode | 2.082 MHz | 2.135 MHz | 2.096 MHz | 2.103 MHz |
+| Tuned cutoff, transistors, 2.1 MHz mode | 2.092 MHz | 2.092 MHz | 2.094 MHz | 2.117 MHz |
+| Model against transistors (row `model_fc`) | -0.50% | +2.04% | +0.11% | -0.66% |
+| Tuned code and cutoff, model, 760 kHz mode (not judged) | 12, 765.0 kHz | 1, 767.8 kHz | 30, 751.6 kHz | 13, 757.0 kHz |
+| Passband ripple, model, 2.1 MHz mode (not judged) | 0.77 dB | 0.69 dB | 0.77 dB | 0.70 dB |
+| Input noise, model, 2.1 MHz mode (not judged) | 43.7 nV/√Hz | 40.3 nV/√Hz | 44.2 nV/√Hz | 51.1 nV/√Hz |
 
-The model's ripple (0.69 to 0.78 dB) is higher than the transistors' (0.53 to 0.64 dB). Its ripple, attenuation, 760 kHz and noise figures are printed for comparison and are not judged. The model bench's own transistor tuning gave the same codes and cutoffs as `tune`.
+The model's ripple (0.69 to 0.77 dB) is higher than the transistors' (0.53 to 0.64 dB). Its ripple, attenuation, 760 kHz and noise figures are printed for comparison and are not judged. The model bench's own transistor tuning gave the same codes and cutoffs as `tune`.
 
-Two block figures set the tracking of the replica. Its input switches bring about 100 fC of charge into the window at tt (67 fC at ff_hot), which is 2.6 ns more of integration and raises VCOMP by 4.2%. This is why VREFP - VREFN is trimmed from the planned 400 mV to 381 mV. In HOLD the replica's outputs sit 2 mV below VCM at tt and 15 mV below at ff_hot, and because the comparators' reference pairs sit at VCM, their thresholds move by 6 to 7 mV at ff_hot. That lowers the tuned code there by one in the 2.1 MHz mode and by two in the 760 kHz mode, which puts the 760 kHz mode close to its upper limit.
+At ss_cold the model keeps code 0 and the transistors code 1. The transistors' VCOMP at code 1 lies 0.3 mV above REFM at its strobe, and the model's lies below it, so the row `model_fc` reads 2.04% there against at most 0.66% at the other corners, and its margin rests on a fraction of a millivolt.
+
+Two block figures set the tracking of the replica. While its input switches are open, two small switches hold their reference side at VCM, so the charge that enters the window is within 3 fC of zero at tt, ss_cold and ss_hot. The -40 fC at ff_hot is no charge: the reference string, with 190 mV across it, passes a current as if it were 8630 Ω against the 8495 Ω that the bench measures with 10 mV across, and the model bench counts the difference as a window charge (design failure log, "Window charge that did not track"). In HOLD the replica's outputs sit within 0.6 mV of VCM at every corner, held by the op-amp's common-mode trim loop, and the comparators' thresholds move by at most 0.22 mV with them.
 
 `make sweep` runs the model's tuning at tt parameters over a 31 by 31 grid of R and C from -15% to +15% in both modes, and over 1000 fixed-seed draws of the three comparators' offsets and the replica op-amp's offset at each of 49 points of that grid, with the σ that the sweep's own run of the `offset` bench measured over 16 samples (0.545 mV and 0.342 mV).
 
@@ -148,27 +164,27 @@ With 16 mismatch samples at tt on the transistors, the 2.1 MHz mode locked codes
 The source design, "Design of a CMOS Multi-Mode Baseband Filter with New Automatic Tuning" (section III), ran from 3 V in 0.35 µm CMOS. At 1.2 V on sg13_lv devices three things changed.
 
 - Integrator swing. The op-amps' inputs and outputs sit at VCM = 0.35 V, set by the NMOS switches, which must stay well on at 1.08 V and -40 °C. A per-side swing of 0.2 V is required at ss_cold. INT2 peaks at 2.3 times the input near the band edge, and the nodes are not scaled down, because scaling raised the input noise above 60 nV/√Hz. The largest input is therefore 0.17 V peak differential.
-- Reference window. VCOMP must stay within the same swing, so the replica integrates 381 mV for one 62.5 ns period to about 250 mV, and the window REFL to REFH spans 233.8 to 263.8 mV. The window is narrower than one coarse step, and the reversal check settles the searches that fall between two coarse values. The comparators carry their own preamplifier, because a millivolt of offset is 0.4% of the cutoff.
+- Reference window. VCOMP must stay within the same swing, so the replica integrates 400 mV for one 62.5 ns period to about 250 mV, and the window REFL to REFH spans 236.2 to 266.4 mV. The window is narrower than one coarse step, and the reversal check settles the searches that fall between two coarse values. The comparators carry their own preamplifier, because a millivolt of offset is 0.4% of the cutoff.
 - Op-amp headroom. A PMOS input pair at 0.35 V, NMOS common-source second stages and a CMFB on the first-stage loads fit within 1.08 V. A transmission gate at mid-supply measured 7.4 kΩ at ss_cold, so every switch that carries signal current is an NMOS at VCM driven to VDD.
 
 ## Tuning logic
 
-`tune_ctrl` is synthesisable SystemVerilog. It runs in the transistor benches through ngspice's d_cosim on Icarus, and on its own in three checks. The figures below are those of the same `.ci/run` of commit 6251189, with the logic testbench on the model parameters of `puktune/parameters_tt.json`.
+`tune_ctrl` is synthesisable SystemVerilog. It runs in the transistor benches through ngspice's d_cosim on Icarus, and on its own in three checks. The figures below are those of the same `.ci/run` of commit d297728, with the logic testbench on the model parameters of `puktune/parameters_tt.json`, which `make parameters` wrote at commit 4808a24. A run of the model bench at tt on commit 11d2d74 changed only the comparator thresholds in that file, by at most 0.5 µV.
 
 | Check | What it runs | Result |
 |---|---|---|
-| Logic testbench (`logic_bench`, cocotb on Icarus) | the model's replica at tt parameters gives the decisions at each strobe; every point of a 31 by 31 grid of R and C from -15% to +15% in both modes, a reset at ten points of a search, re-tunes after LOCK, a MODE change with its re-tune, and R and C at ±30% | 12 360 checks, 0 failed: every final code equals the code that a comparison of every code against REFM keeps and lies within one code of the code with the nearest modelled cutoff, LOCK within 28 to 37 cycles |
+| Logic testbench (`logic_bench`, cocotb on Icarus) | the model's replica at tt parameters gives the decisions at each strobe; every point of a 31 by 31 grid of R and C from -15% to +15% in both modes, a reset at ten points of a search, re-tunes after LOCK, a MODE change with its re-tune, and R and C at ±30% | 12 360 checks, 0 failed: every final code equals the code that a comparison of every code against REFM keeps, LOCK within 28 to 37 cycles; 252 listed misses of the exact nearest-code check |
 | Reset test (`logic_reset`, Icarus) | power-up with every register and RST_N unknown, reset, then four searches to LOCK, every output sampled each nanosecond | 0 unknown or floating outputs after reset |
 | OpenROAD flow (`flow`) | the kit's stock flow at 16 MHz, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, 5% derate | 0 violations, setup slack 17.93 ns, hold slack 0.125 ns, 163 cells (28 flip-flops) on a 104.8 by 104.8 µm die |
 
-In that run the final code is one code below the code with the nearest modelled cutoff at 285 of the 961 grid points in the 2.1 MHz mode and 356 in the 760 kHz mode, and one code above it at one point. At those points the final code's modelled cutoff is high by less than one code step. At tt, for example, the model puts code 10 at +1.2% and code 11 at -0.93%, and REFM keeps code 10, as the transistors do.
+The nearest-code check compares each final code with the code whose modelled cutoff lies nearest the nominal, and lists a miss without failing. In that run it listed 247 of the 1922 grid points of the sweep (78 in the 2.1 MHz mode and 169 in the 760 kHz mode) and 5 points of the re-tune and MODE cases. At every listed point the final code is one above the nearest, with its VCOMP 0.1 to 1.1 mV above REFM, so those points lie within about a millivolt of a rounding boundary. No point is one code below the nearest.
 
-Four planted faults, each a patch that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitors at a quarter of their area fail `opamp_dm_pm`; the reversal check with the wrong sense fails `logic_bench`; the fixed capacitor of `capbank_c2` drawn at the size of `capbank_c1`'s fails `tuned_tt`, while the model's predicted cutoff moves with it (in one run of the model bench at tt on a patched copy, outside CI and before the bench measured the comparators at the replica's common mode, to 2.278 MHz against the transistors' 2.292 MHz, both at code 0); and a drain of the input pair crossed in the op-amp's layout fails its LVS.
+Four planted faults, each a patch that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitors at a quarter of their area fail `opamp_dm_pm`; the reversal check with the wrong sense fails `logic_bench`; the fixed capacitor of `capbank_c2` drawn at the size of `capbank_c1`'s fails `tuned_tt`, because the replica tunes on its own bank and the filter's second and fourth integrators then carry too much capacitance (the model bench reads the same bank, but no check yet records the model's cutoff on the patched copy); and a drain of the input pair crossed in the op-amp's layout fails its LVS.
 
 ## Layout
 
 ![Op-amp layout](plots/layout.png)
 
-*The drawn op-amp, 238.2 by 162.0 µm: the input pair as a common-centroid array with dummies, the loads and second stages in matched pairs, the Miller capacitors, nulling resistors and CMFB sense network mirrored about the centre line, inside guard rings. Generated by `doc/plots/layout.py` from `build/layout/opamp.gds` of `make layout`.*
+*The drawn op-amp, 238.2 by 163.0 µm (38 815 µm²): the input pair as a common-centroid array with dummies, the loads and second stages in matched pairs, the Miller capacitors, nulling resistors and CMFB sense network mirrored about the centre line, inside guard rings. Generated by `doc/plots/layout.py` from `build/layout/opamp.gds` of `make layout` at commit d297728.*
 
-The op-amp is signed off on its own by `signoff run signoff/opamp.toml` (DRC on the kit's KLayout deck, LVS with Netgen, a capacitance-only extraction and its loop phase margin in INT5's load). Its extraction stands in all six op-amps of every transistor bench. Every other cell is simulated as a schematic with estimated wire loads.
+The op-amp is signed off on its own by `signoff run signoff/opamp.toml` (DRC on the kit's KLayout deck, LVS with Netgen, a capacitance-only extraction and its loop phase margin in INT5's load, 68.0° to 76.9° at the four corners in the `.ci/run` of commit d297728). Its extraction stands in all six op-amps of every transistor bench. Every other cell is simulated as a schematic with estimated wire loads.
