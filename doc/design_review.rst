@@ -28,8 +28,8 @@ First review
    * - The RefL to RefH window is narrower than one coarse step, so with R at +7.5% the coarse search reverses between codes 4 and 12 and either value misses the target by more than 4%.
      - fatal
      - A reversal is settled by one measurement at the lowest code of the upper coarse value against RefM.
-     - ``tune_ctrl``; the row ``logic_bench``, whose testbench sweeps a 31 by 31 grid of R and C from -15% to +15% in both modes through the model's replica; a transistor run at R +7.5% outside CI.
-     - in the CI run of commit 6251189 the logic testbench found no miss over the grid, with LOCK after at most 37 cycles; the crossing run at tt with R at +7.5% locked codes 7 and 8, 2.129 MHz and 767.9 kHz, and met every row
+     - ``tune_ctrl``; the row ``logic_bench``, whose testbench sweeps a 31 by 31 grid of R and C from -15% to +15% in both modes through the model's replica; a transistor run at R +10% outside CI.
+     - the logic testbench found no miss over the grid, with LOCK after at most 37 cycles; the crossing run at tt with R at +10% (``make crossings`` of commit 0f76d91) reversed in both modes, kept the upper coarse value at the check, locked code 8 at 2.083 MHz and 766.4 kHz, and met every row
    * - RefM at the target makes the fine search truncate, so the cutoff is up to 2.9% high near code 0.
      - serious
      - RefM is set 1.44% below the target, so the search rounds to the nearest code.
@@ -49,7 +49,7 @@ First review
      - serious
      - The nodes stay unscaled for noise, and the largest input is stated as 0.17 V peak differential.
      - ``make swing``, outside CI, at tt and ss_cold in both modes.
-     - run; INT2 reaches at most 390 mV peak differential at the band edge, THD below -89 dB
+     - run; INT2 reaches at most 390 mV peak differential at the band edge, THD below -90 dB (``make swing`` of commit d297728)
    * - Within 0.9 mA, about 110 µA per side left for the input pair gives 11 to 14 nV/√Hz of op-amp noise and 59 to 65 nV/√Hz for the filter.
      - fatal
      - With the off units tied to the outputs the second stage needs less, so the first stage gets at least 150 µA per side and inputs of at least 160 µm².
@@ -137,7 +137,7 @@ These findings were read from the tt tuning transient of the first circuit and f
      - serious
      - ``make crossings`` and ``make swing`` run outside CI and write the record "Crossings and peak swing" with their commit.
      - Both targets.
-     - run on the extracted op-amp; every row met at every crossing, except the supply current at ff, 85 °C and 1.08 V (6.33 mA), which the specification limits at tt only
+     - run on the extracted op-amp (``make crossings`` of commit 0f76d91); every row met at every crossing, except the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only
    * - ``startup.sp`` read device currents by instance name, and ``stability.sp`` injected at inner op-amp nets; both names change or vanish in an extracted netlist.
      - serious
      - ``startup`` reads the bias currents at the mirror devices of the ``bias`` cell, a schematic cell, and ``stability`` injects at DP, DN, QP and QN, which the layout labels in the op-amp's top cell.

@@ -43,11 +43,11 @@ With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 11 and 12, from 2.
 
 The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 12 360 checks over the whole R and C range in both modes (`logic_bench`), the reset test in Icarus found no unknown output (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.93 ns of setup slack and 0.125 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The four planted faults are caught.
 
-The model's tuned cutoff lies 2.04% from the transistors' at ss_cold, against 0.11 to 0.66% at the other corners. There the transistors keep code 1, whose VCOMP lies 0.3 mV above REFM at its strobe, while the model's VCOMP at code 1 lies below REFM and the model keeps code 0. On the model over R and C from -15% to +15% (`make sweep` of commit 11d2d74), the tuned cutoff stays within -1.39% and -1.49% of nominal in the two modes without offsets, and within 2.4% with 49 000 offset draws.
+The model's tuned cutoff lies 2.04% from the transistors' at ss_cold, against 0.11 to 0.66% at the other corners. There the transistors keep code 1, whose VCOMP lies 0.3 mV above REFM at its strobe, while the model's VCOMP at code 1 lies below REFM and the model keeps code 0. On the model over R and C from -15% to +15% (`make sweep` of commit d297728), the tuned cutoff stays within -1.39% and -1.49% of nominal in the two modes without offsets, and within 2.33% of it over 49 000 offset draws in each mode.
 
 The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.0° to 76.9° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38 815 µm².
 
-Outside CI, `make crossings` runs `tune`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +7.5%), `make swing` drives the tuned filter at tt and ss_cold with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in both modes. All three write the record "Crossings and peak swing", which names their commit (f60e2cd, whose circuits are those of the results above). Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only, and the tuned cutoff lies within -0.87% to +1.53% of nominal there. INT2 swings to at most 390 mV peak differential near the band edge, the output's THD stays below -90 dB, and every operating point of the grid is reached directly or by gmin stepping.
+Outside CI, `make crossings` runs `tune`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +10%, where the coarse search reverses), `make swing` drives the tuned filter at tt and ss_cold with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in both modes. All three write the record "Crossings and peak swing", which names their commits (0f76d91 for the crossings, d297728 for the swing and the grid, both with the circuits of the results above). Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only, and the tuned cutoff lies within -0.83% to +1.53% of nominal there. INT2 swings to at most 390 mV peak differential near the band edge, the output's THD stays below -90 dB, and every operating point of the grid is reached directly or by gmin stepping.
 
 ## Use
 

@@ -155,3 +155,9 @@ Fix: the tuning deck holds the logic outputs at their reset levels (code 12, PHR
 ## Tuning transient stopped in a latch decision
 
 With the new comparator, samples 7 and 9 of the 16 mismatch samples of `tune` stopped with "timestep too small" 1.5 and 2.3 ns after a strobe, while the latch regenerated. The transient ran with a 5 ns step limit, which let the solver step through the regeneration, and the weaker latch tail of the new comparator regenerates over 3 to 5 ns. Fix: a 1 ns step limit. The failing sample then ran to LOCK with every VCOMP within 0.05 mV of the runs that had used `reltol=1e-4` or the XSPICE trtol of 1 instead, which also passed but took longer.
+
+## Reversal crossing that no longer reversed
+
+The crossing at R +7.5% with C typical exists to make the coarse search reverse on the transistors. Once REFL moved to 236.2 mV with the replica's own bank, the 2.1 MHz mode's first VCOMP there was 236.33 mV, 0.13 mV inside the window, so the search stayed at coarse value 1 and the crossing ran no reversal check in either mode. The model, whose VCOMP lies about 0.3 mV lower, still reversed at that point. The `headroom` bench also still held the comparators at the first plan's references.
+
+Fix: the crossing moves to R +10%. There the transistors measure codes 12 and 4 and then check code 8 in both modes, keep the upper coarse value and lock code 8 (`make crossings` of commit 0f76d91). The `headroom` bench uses the present references.
