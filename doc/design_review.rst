@@ -77,7 +77,7 @@ Second review
      - serious
      - RST_N must stay low for at least 10 µs after VDD is valid and at every re-tune. The logic holds the replica bias on while RST_N is low.
      - The pin rule in the user guide; ``startup`` for the settling time; a transistor re-tune from LOCK.
-     - ``startup`` run at every corner (settle_us at most 1.63 µs); ``make retune`` of commit 11d2d74 at tt, with RST_N low for 1 µs from well after LOCK, locked the same code 12 in the same 28 cycles, with every VCOMP within 0.03 mV of the first search; the logic testbench's re-tune and reset-in-search cases
+     - ``startup`` run at every corner (settle_us at most 1.63 µs); ``make retune`` of commit d157dbd at tt, with RST_N low for 1 µs from well after LOCK, locked the same code 12 in the same 28 cycles, with every VCOMP within 0.03 mV of the first search; the logic testbench's re-tune and reset-in-search cases
    * - In the 760 kHz mode the filter's virtual-ground conductance is 2.763 times lower than the replica's, so the finite-bandwidth term that tuning removes is too large and the cutoff lands 1.3 to 2.6% high.
      - serious
      - The replica's second string to VCM is switched off when MODE is 1 (ENG is the inverse of MODE), and each mode is tuned on its own, in ``tune`` as well.

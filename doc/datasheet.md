@@ -49,7 +49,7 @@ The search starts at code 12. The coarse phase steps the two upper bits up while
 
 ### MODE
 
-MODE switches the filter's strings and the replica's second string together, and each mode is tuned on its own. A change of MODE therefore needs a re-tune by RST_N, which the logic testbench covers on the model's replica. `make retune` runs one transistor re-tune at tt in the 2.1 MHz mode, with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In `make retune` of commit 11d2d74 (schematic cells with the extracted op-amp) the second search measured the same codes, locked the same code 12 in the same 28 cycles, and every VCOMP was within 0.03 mV of the first search. No transistor run yet changes MODE and re-tunes.
+MODE switches the filter's strings and the replica's second string together, and each mode is tuned on its own. A change of MODE therefore needs a re-tune by RST_N, which the logic testbench covers on the model's replica. `make retune` runs one transistor re-tune at tt in the 2.1 MHz mode, with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In `make retune` of commit d157dbd (schematic cells with the extracted op-amp) the second search measured the same codes, locked the same code 12 in the same 28 cycles, and every VCOMP was within 0.03 mV of the first search. No transistor run yet changes MODE and re-tunes.
 
 ## Performance
 
@@ -170,7 +170,7 @@ The source design, "Design of a CMOS Multi-Mode Baseband Filter with New Automat
 
 ## Tuning logic
 
-`tune_ctrl` is synthesisable SystemVerilog. It runs in the transistor benches through ngspice's d_cosim on Icarus, and on its own in three checks. The figures below are those of the same `.ci/run` of commit d297728, with the logic testbench on the model parameters of `puktune/parameters_tt.json`, which `make parameters` wrote at commit 4808a24. A run of the model bench at tt on commit 11d2d74 changed only the comparator thresholds in that file, by at most 0.5 µV.
+`tune_ctrl` is synthesisable SystemVerilog. It runs in the transistor benches through ngspice's d_cosim on Icarus, and on its own in three checks. The figures below are those of the same `.ci/run` of commit d297728. The model parameters on which the logic testbench runs, `puktune/parameters_tt.json`, were written again afterwards by `make parameters` of commit d157dbd. They differ from those of that run only in two comparator thresholds, by at most 0.5 µV, and `logic_bench` alone on the new file gave the same checks, failures and listed misses.
 
 | Check | What it runs | Result |
 |---|---|---|
