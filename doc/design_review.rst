@@ -122,7 +122,7 @@ These findings were read from the tt tuning transient of the first circuit and f
      - fatal
      - ``cmp`` gained a static preamplifier: two PMOS pairs with their own tails, each near balance at the threshold, and a gain stage ahead of the latch.
      - The ``offset`` bench's row ``cmp_offset`` (16 samples, σ at most 1 mV) and its printed kick; ``fc_2m1_mismatch`` and ``fc_760k_mismatch``.
-     - run, met: 0.51 mV σ at tt with the comparator of the third review (0.545 mV σ with this one); both mismatch rows met at 16 samples
+     - run, met: 0.545 mV σ at tt with this preamplifier, and 0.51 mV σ with the tracking one of the third review; both mismatch rows met at 16 samples
    * - The replica op-amp's own offset, which the cutoff budget holds to σ ≤ 0.5 mV with a gain of 1.58, had never been measured.
      - serious
      - The ``offset`` bench reads the replica output at the end of RESET, in unity gain. The op-amp's first-stage loads were split into a fixed 6:1 mirror and a CMFB share, and its layout draws the pair and loads in common centroid.
