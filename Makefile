@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/tune_ctrl.sv rtl/tune_ctrl_cosim.sv
 
-.PHONY: all netlists rtl layout tune check test signoff pending clean swing crossings parameters sweep retune opgrid FORCE
+.PHONY: all netlists rtl layout tune check test signoff pending clean swing crossings parameters sweep retune opgrid cm_mismatch FORCE
 
 all: netlists rtl layout
 
@@ -60,10 +60,12 @@ tune: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn op-amp first, then the whole filter with it extracted
+# The drawn op-amp first, then the whole filter with it extracted, each with its time
+TIMED = /usr/bin/time -f "== $(1): %e s elapsed, %U s user, %S s system"
+
 signoff: all
-	signoff run signoff/opamp.toml
-	signoff run signoff/puktune.toml
+	$(call TIMED,signoff/opamp.toml) signoff run signoff/opamp.toml
+	$(call TIMED,signoff/puktune.toml) signoff run signoff/puktune.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -153,6 +155,14 @@ RETUNE_OUT ?= build/retune
 retune: all
 	signoff sim signoff/puktune.toml retune --corner tt --samples 0 --out $(RETUNE_OUT)
 	@git describe --always --dirty > $(RETUNE_OUT)/source.txt || echo unknown > $(RETUNE_OUT)/source.txt
+
+# Output common mode over 16 mismatch samples at tt, recorded in the datasheet
+CM_MISMATCH_OUT ?= build/cm_mismatch
+
+cm_mismatch: all
+	@rm -rf $(CM_MISMATCH_OUT) && mkdir -p $(CM_MISMATCH_OUT)
+	@git describe --always --dirty > $(CM_MISMATCH_OUT)/source.txt || echo unknown > $(CM_MISMATCH_OUT)/source.txt
+	signoff sim signoff/puktune.toml common_mode --corner tt --samples 16 -j $(JOBS) --out $(CM_MISMATCH_OUT)/run
 
 # Tuned error over the R and C grid and over offset draws, on the model
 # The offset run gives the sigma of both offsets. signoff sim exits non-zero on a missed

@@ -15,7 +15,7 @@ sys.path.insert(0, str(BENCHES))
 from puktune.logic import BenchError, LogicReadError, failures, listed, read_checks, run_folder  # noqa: E402
 
 TEST_MODULE = "logic_bench_test"
-TESTS = ("sweep", "reset_in_search", "retune_after_lock", "mode_change", "beyond_range")
+TESTS = ("sweep", "reset_in_search", "retune_after_lock", "code_holds_until_retune", "beyond_range")
 SOURCES = ("rtl/tune_ctrl.sv",)
 SEED = 1
 

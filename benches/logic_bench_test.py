@@ -279,14 +279,18 @@ async def retune_after_lock(dut):
 
 
 @cocotb.test()
-async def mode_change(dut):
-    """MODE changed while locked, then a re-tune in the new mode."""
-    recorder, harness = await begin(dut, "mode_change")
+async def code_holds_until_retune(dut):
+    """The replica's answers switched to the other mode's while locked: the code holds, and a re-tune finds the new one.
+
+    tune_ctrl has no MODE input, so this is what a MODE change looks like to the logic. The
+    transistor re-tune across a MODE change is make retune.
+    """
+    recorder, harness = await begin(dut, "code_holds_until_retune")
     for r_percent, c_percent in RETUNE_PERCENT:
         for first_mode in MODES:
             before = Case(r_percent, c_percent, first_mode)
             after = Case(r_percent, c_percent, 1 - first_mode)
-            label = f"mode_change/{before.name}"
+            label = f"code_holds_until_retune/{before.name}"
             code, cycles = await harness.tune(f"{label}/before", before, reset_cycles=4)
             judge(recorder, f"{label}/before", before, code, cycles)
 

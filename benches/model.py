@@ -23,12 +23,14 @@ from puktune.simulate import ROOT, SimulationError, run  # noqa: E402
 VCM = 0.35
 STEP = 0.01
 BANK_FREQUENCY = 2e6
+# The op-amp's fit runs from its DC gain to ten times the 2.1 MHz cutoff
 GAIN_FREQUENCY = 1e3
-GBW_FREQUENCY = 2e6
-# INT2's output load: its own feedback bank and the strings to INT1 and INT3
-LOAD_CAPACITANCE = 9.87e-12
-LOAD_SERIES = 161.0
+FIT_FREQUENCY = 20e6
+# INT2's output load besides its own bank: the strings to INT1 and INT3
 LOAD_STRING = 10e3
+# INT2's wire load at each virtual ground, as in the filter, and the frequency of its capacitance
+VIRTUAL_GROUND_WIRE = 20e-15
+VIRTUAL_GROUND_FREQUENCY = 2.1e6
 # Comparator threshold search about each comparator's own reference
 COMPARATOR_SPAN = 8e-3
 COMPARATOR_HALVINGS = 8
@@ -49,6 +51,23 @@ COMPARATORS = (("l", model.REFL), ("h", model.REFH), ("m", model.REFM))
 
 def includes(environment):
     return f".include {environment.header}\n.include {environment.netlist}"
+
+
+def opamp_start():
+    """Shunt and nodesets of the op-amp decks, at the values that the core and the comparator deck start from.
+
+    Without them the op-amp decks met a singular matrix in the CMFB's rppd at tt, and needed
+    source stepping at ss_cold.
+    """
+    nets = {"dp": 0.355, "dn": 0.355, "qp": 0.355, "qn": 0.355, "vcms": 0.355, "tail": 0.78, "xp": 0.43, "xn": 0.43,
+            "zp": 0.43, "zn": 0.43, "vcmc": 0.41, "cmt": 0.84, "vbl": 0.38, "cmd": 0.41}
+    values = " ".join(f"v(xa.{net})={value}" for net, value in nets.items())
+    return "\n".join([
+        ".option rshunt=1e12",
+        f".nodeset {values}",
+        f".nodeset v(inp)={VCM} v(inn)={VCM} v(outp)={VCM} v(outn)={VCM}",
+        ".nodeset v(ib)=0.65 v(xbias.cg)=0.21 v(xbias.cr)=0.67 v(xbias.cd)=0.4",
+    ])
 
 
 def static_levels():
@@ -215,22 +234,27 @@ write banks.raw {currents}
 """
 
 
-def opamp_deck(environment):
-    """Open-loop gain and input noise in INT2's load, with the loop closed for DC only."""
+def opamp_deck(environment, code):
+    """Open-loop gain and input noise in INT2's load at one code, with the loop closed for DC only.
+
+    Each output drives its own capbank_c2, whose virtual-ground plate sits at VCM.
+    """
     load = []
     for side in ("p", "n"):
         load += [
-            f"CF{side} out{side} lead{side} {LOAD_CAPACITANCE}",
-            f"RF{side} lead{side} cm {LOAD_SERIES} noisy=0",
+            f"XC{side} cm out{side} {bits(code)} {inverse_bits(code)} 0 capbank_c2",
             f"RA{side} out{side} cm {LOAD_STRING} noisy=0",
             f"RB{side} out{side} cm {LOAD_STRING} noisy=0",
         ]
     return f"""* puktune model: op-amp gain and noise
 {includes(environment)}
 VDD vdd 0 {{vdd}}
+VHI hi 0 {{vdd}}
+VLO lo 0 0
 VCM cm 0 {VCM}
 XBIAS vdd 0 0 vdd vdd vdd vdd ib vdd vdd bias
 XA vdd 0 inp inn outp outn cm ib opamp
+{opamp_start()}
 
 * Unity gain at DC through the inductors, open loop above a few hertz
 LFP outp inn 1e6
@@ -247,6 +271,52 @@ write opamp_ac.raw v(outp) v(outn) v(inp) v(inn)
 noise v(outp,outn) VDRIVE dec 10 {GAIN_FREQUENCY} 100Meg
 setplot noise1
 write opamp_noise.raw inoise_spectrum
+.endc
+.end
+"""
+
+
+def virtual_ground_deck(environment, code):
+    """Current into INT2's virtual grounds that is neither the strings' nor the bank's own branch.
+
+    The inputs are driven differentially, each with INT2's two strings from VCM and the
+    virtual-ground side of its bank, and the op-amp's outputs carry the load of the gain deck.
+    """
+    lines = []
+    for side, other, sign in (("p", "n", 1), ("n", "p", -1)):
+        lines += [
+            f"VD{side} d{side} cm DC 0 AC {sign * 0.5}",
+            f"CI{side} d{side} x{side} 1",
+            f"VI{side} x{side} in{side} 0",
+            # Unity gain at DC through the inductors, open loop above a few hertz
+            f"LF{side} out{other} in{side} 1e6",
+            f"XS{side}1 a{side}1 in{side} hi 0 rstring",
+            f"VS{side}1 a{side}1 cm 0",
+            f"XS{side}2 a{side}2 in{side} hi 0 rstring",
+            f"VS{side}2 a{side}2 cm 0",
+            f"XK{side} in{side} k{side} {bits(code)} {inverse_bits(code)} 0 capbank_c2",
+            f"VK{side} k{side} cm 0",
+            f"XW{side} in{side} 0 cparasitic C={VIRTUAL_GROUND_WIRE}",
+            f"XC{side} cm out{side} {bits(code)} {inverse_bits(code)} 0 capbank_c2",
+            f"RA{side} out{side} cm {LOAD_STRING}",
+            f"RB{side} out{side} cm {LOAD_STRING}",
+        ]
+    shunt = " ".join(f"i(v{name})" for side in ("p", "n") for name in (f"i{side}", f"s{side}1", f"s{side}2", f"k{side}"))
+    return f"""* puktune model: virtual-ground capacitance
+{includes(environment)}
+VDD vdd 0 {{vdd}}
+VHI hi 0 {{vdd}}
+VLO lo 0 0
+VCM cm 0 {VCM}
+XBIAS vdd 0 0 vdd vdd vdd vdd ib vdd vdd bias
+XA vdd 0 inp inn outp outn cm ib opamp
+{opamp_start()}
+{chr(10).join(lines)}
+
+.control
+set filetype=ascii
+ac lin 1 {VIRTUAL_GROUND_FREQUENCY} {VIRTUAL_GROUND_FREQUENCY}
+write virtual_ground.raw v(inp) v(inn) {shunt}
 .endc
 .end
 """
@@ -481,14 +551,29 @@ def read_banks(folder):
 
 
 def read_opamp(folder):
+    """Two-pole fit of the open-loop gain, and the input noise density."""
     plot = rawfile.read_plot(folder / "opamp_ac.raw")
     frequency = np.real(rawfile.vector(plot, "frequency"))
     gain = ((rawfile.vector(plot, "v(outp)") - rawfile.vector(plot, "v(outn)"))
             / (rawfile.vector(plot, "v(inp)") - rawfile.vector(plot, "v(inn)")))
-    dc_gain, gbw = measure.single_pole(frequency, gain, GAIN_FREQUENCY, GBW_FREQUENCY)
+    fit = measure.two_pole(frequency, gain, GAIN_FREQUENCY, FIT_FREQUENCY)
     noise = rawfile.read_plot(folder / "opamp_noise.raw")
     density = np.real(rawfile.vector(noise, "inoise_spectrum"))
-    return dc_gain, gbw, {"frequency": list(np.real(noise["frequency"])), "density": list(density)}
+    return fit, {"frequency": list(np.real(noise["frequency"])), "density": list(density)}
+
+
+def read_virtual_ground(folder):
+    """Capacitance from each virtual ground to AC ground, the mean of both sides."""
+    plot = rawfile.read_plot(folder / "virtual_ground.raw")
+    capacitance = []
+    for side in ("p", "n"):
+        # The measuring sources carry the current into the node and out through each branch
+        through = sum(rawfile.vector(plot, f"i(v{name})")[0] for name in (f"s{side}1", f"s{side}2", f"k{side}"))
+        shunt = (rawfile.vector(plot, f"i(vi{side})")[0] - through) / rawfile.vector(plot, f"v(in{side})")[0]
+        capacitance.append(shunt.imag / (2 * np.pi * VIRTUAL_GROUND_FREQUENCY))
+    if not all(value > 0 for value in capacitance):
+        raise SimulationError(f"virtual-ground capacitance is not positive ({capacitance})")
+    return float(np.mean(capacitance))
 
 
 class ComparatorMeasurement:
@@ -532,23 +617,25 @@ def comparator_outputs(searches):
             for measurement in range(search.measurements)]
 
 
-def block_parameters(environment):
+def block_parameters(environment, code):
     """Run the block simulations and turn their figures into model parameters.
 
-    The replica's own run gives the common mode at which the comparators are measured, and
-    its VCOMP at code 16 for a check of the model's replica.
+    The op-amp is measured in INT2's bank at the code that the transistors tuned to. The
+    replica's own run gives the common mode at which the comparators are measured, and its
+    VCOMP at code 16 for a check of the model's replica.
     """
     folder = environment.folder
     run(folder, "resistors", resistor_deck(environment), ["resistors.raw"])
     run(folder, "window", window_deck(environment), ["window.raw"])
     run(folder, "banks", bank_deck(environment), ["banks.raw"])
-    run(folder, "opamp", opamp_deck(environment), ["opamp_ac.raw", "opamp_noise.raw"])
+    run(folder, "opamp", opamp_deck(environment, code), ["opamp_ac.raw", "opamp_noise.raw"])
+    run(folder, "virtual_ground", virtual_ground_deck(environment, code), ["virtual_ground.raw"])
     run(folder, "replica", replica_deck(environment), ["replica.raw"])
     vcomp, common_mode, _ = read_replica(folder)
     searches = [ComparatorSearch(common_mode)]
     run(folder, "comparators", comparator_deck(environment, searches), comparator_outputs(searches))
     resistors = read_resistors(folder)
-    dc_gain, gbw, noise = read_opamp(folder)
+    (dc_gain, gbw, pole, zero), noise = read_opamp(folder)
     parameters = model.Parameters(
         corner=environment.corner,
         temperature=environment.temperature,
@@ -560,9 +647,13 @@ def block_parameters(environment):
         banks={bank: (list(c), list(r)) for bank, (c, r) in read_banks(folder).items()},
         opamp_gain=dc_gain,
         opamp_gbw=gbw,
+        opamp_pole=pole,
+        opamp_zero=zero,
+        virtual_ground_capacitance=read_virtual_ground(folder),
         opamp_noise=noise,
         cmp_offsets=search_thresholds(read_searches(folder, environment.vdd, searches)[0]),
-        source=f"benches/model.py at {environment.corner}, commit {describe()}, schematic cells with the extracted op-amp",
+        source=f"benches/model.py at {environment.corner}, commit {describe()}, schematic cells with the extracted "
+               f"op-amp, op-amp in capbank_c2 at code {code}",
     )
     return parameters, vcomp, common_mode
 
@@ -572,14 +663,54 @@ def describe():
     return result.stdout.strip() or "unknown"
 
 
-def transistor_cutoff(environment):
-    """Tune the 2.1 MHz mode on the transistors, then one .ac with the code held."""
-    levels, tuned = tune.tune(environment, 0)
+def transistor_response(environment):
+    """Tune the 2.1 MHz mode on the transistors, then one .ac with the code held.
+
+    Returns the code, the gain in dB against frequency, and VCOMP and the code at every strobe of the search.
+    """
+    levels, tuned = tune.tune(environment, 0, supply=False)
     run(environment.folder, "response_0", tune.small_signal_deck(environment, 0, levels, False), ["ac_0.raw"])
     plot = rawfile.read_plot(environment.folder / "ac_0.raw")
     frequency = rawfile.vector(plot, "frequency").real
     gain = measure.gain_db(rawfile.vector(plot, "v(outp)") - rawfile.vector(plot, "v(outn)"))
-    return tuned["code"], measure.cutoff_hz(frequency, gain)
+
+    # Read VCOMP at each strobe of the tuning transient
+    plot = rawfile.read_plot(environment.folder / "tune_0.raw")
+    time_axis = np.real(rawfile.vector(plot, "time"))
+    vcomp = np.real(rawfile.vector(plot, "v(xcore.voutp)") - rawfile.vector(plot, "v(xcore.voutn)"))
+    bits = [np.real(rawfile.vector(plot, f"v(code{bit})")) for bit in range(4, -1, -1)]
+    strobes = measure.strobe_samples(time_axis, np.real(rawfile.vector(plot, "v(strb)")), vcomp, bits,
+                                     environment.vdd)
+    return tuned["code"], frequency, gain, strobes
+
+
+def print_filter_at_code(parameters, code, frequency, gain):
+    """The model's and the transistors' ripple and cutoff at the transistors' code."""
+    cutoff = measure.cutoff_hz(frequency, gain)
+    ripple = measure.ripple_db(frequency, gain, cutoff)
+    modelled = model.figures(parameters, 0, code)
+    print(f"fc_2m1_hz = {cutoff:.6g}")
+    print(f"ripple_2m1_db = {ripple:.4f}")
+    print(f"model_fc_at_code_hz = {modelled['fc_hz']:.6g}")
+    print(f"model_ripple_at_code_db = {modelled['ripple_db']:.4f}")
+    print(f"model_ripple_error_db = {abs(modelled['ripple_db'] - ripple):.4f}")
+    print(f"model_fc_code_error_pct = {100 * abs(modelled['fc_hz'] / cutoff - 1):.3f}")
+    return cutoff
+
+
+def print_vcomp(parameters, code, strobes):
+    """The model's VCOMP against the transistors' at the last strobe of the final code."""
+    replica = model.Replica(parameters, 0)
+    for index, (measured, value) in enumerate(strobes):
+        print(f"info: strobe {index} at code {measured}: transistors {1e3 * value:.3f} mV, "
+              f"model {1e3 * replica.vcomp(measured):.3f} mV, difference {1e3 * (replica.vcomp(measured) - value):+.3f} mV")
+    compared, value = measure.last_at_code(strobes, code)
+    if compared != code:
+        print(f"info: the search never measured code {code}, so its last strobe at code {compared} is compared")
+    print(f"vcomp_code = {compared}")
+    print(f"model_vcomp_mv = {1e3 * replica.vcomp(compared):.3f}")
+    print(f"transistor_vcomp_mv = {1e3 * value:.3f}")
+    print(f"model_vcomp_error_mv = {1e3 * abs(replica.vcomp(compared) - value):.3f}")
 
 
 def main():
@@ -587,8 +718,12 @@ def main():
     environment = tune.prepare()
     print(f"model bench at {environment.corner}", flush=True)
 
+    # Transistors in the 2.1 MHz mode, first for the code of the op-amp's load
+    code, frequency, gain, strobes = transistor_response(environment)
+    print(f"code_2m1 = {code}", flush=True)
+
     # Block figures
-    parameters, replica_vcomp, replica_common_mode = block_parameters(environment)
+    parameters, replica_vcomp, replica_common_mode = block_parameters(environment, code)
     (environment.folder / "parameters.json").write_text(parameters.to_json() + "\n")
     print(f"replica_vcomp_16_mv = {1e3 * replica_vcomp:.3f}")
     print(f"model_vcomp_16_mv = {1e3 * model.Replica(parameters, 0).vcomp(16):.3f}")
@@ -604,6 +739,9 @@ def main():
         print(f"{bank}_code31_pf = {1e12 * capacitance[-1]:.4f}")
     print(f"opamp_gain_db = {20 * np.log10(parameters.opamp_gain):.2f}")
     print(f"opamp_gbw_mhz = {1e-6 * parameters.opamp_gbw:.2f}")
+    print(f"opamp_pole_mhz = {1e-6 * parameters.opamp_pole:.2f}")
+    print(f"opamp_zero_mhz = {1e-6 * parameters.opamp_zero:.2f}")
+    print(f"virtual_ground_pf = {1e12 * parameters.virtual_ground_capacitance:.4f}")
     for (name, _), offset in zip(COMPARATORS, parameters.cmp_offsets):
         print(f"cmp_{name}_offset_mv = {1e3 * offset:.3f}")
     sys.stdout.flush()
@@ -621,19 +759,23 @@ def main():
             model_cutoff = modelled["fc_hz"]
     sys.stdout.flush()
 
-    # Transistors in the 2.1 MHz mode
-    code, cutoff = transistor_cutoff(environment)
-    print(f"code_2m1 = {code}")
-    print(f"fc_2m1_hz = {cutoff:.6g}")
+    # Model against the transistors, at the transistors' code and after tuning
+    cutoff = print_filter_at_code(parameters, code, frequency, gain)
+    print_vcomp(parameters, code, strobes)
     error = 100 * (model_cutoff / cutoff - 1)
     print(f"fc_error_signed_pct = {error:.3f}")
     print(f"fc_error_pct = {abs(error):.3f}")
+
+    # Staleness of the committed parameters, which the logic testbench uses
+    if environment.corner == "tt":
+        drift = model.parameters_drift(parameters, model.typical())
+        print(f"parameters_drift_pct = {drift:.3f}")
     print(f"model_seconds = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasureError, rawfile.RawFileError, model.ModelError) as error:
+    except (SimulationError, measure.MeasureError, rawfile.RawFileError, model.ModelError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

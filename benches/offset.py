@@ -16,7 +16,7 @@ from puktune.simulate import Environment, SimulationError, run  # noqa: E402
 VCM = blocks.VCM
 COMMON_MODE_STEP = 20e-3
 SPAN = 4e-3
-HALVINGS = 7
+HALVINGS = 6
 CHECK = 0.25e-3
 # The common mode moves the threshold by well under the shift searches' own span
 SHIFT_SPAN = 2e-3
@@ -46,14 +46,16 @@ def checked_run(folder, name, deck, outputs):
     return log_path
 
 
-def searches(hold_common_mode):
+def searches(hold_common_mode, shift=True):
     """The offset at the replica's HOLD common mode, then the threshold at VCM and VCM +- 20 mV."""
-    return [
-        blocks.ComparatorSearch(hold_common_mode, SPAN, HALVINGS, CHECK),
-        blocks.ComparatorSearch(VCM, SHIFT_SPAN, SHIFT_HALVINGS, centred=True),
-        blocks.ComparatorSearch(VCM + COMMON_MODE_STEP, SHIFT_SPAN, SHIFT_HALVINGS, centred=True),
-        blocks.ComparatorSearch(VCM - COMMON_MODE_STEP, SHIFT_SPAN, SHIFT_HALVINGS, centred=True),
-    ]
+    plan = [blocks.ComparatorSearch(hold_common_mode, SPAN, HALVINGS, CHECK)]
+    if shift:
+        plan += [
+            blocks.ComparatorSearch(VCM, SHIFT_SPAN, SHIFT_HALVINGS, centred=True),
+            blocks.ComparatorSearch(VCM + COMMON_MODE_STEP, SHIFT_SPAN, SHIFT_HALVINGS, centred=True),
+            blocks.ComparatorSearch(VCM - COMMON_MODE_STEP, SHIFT_SPAN, SHIFT_HALVINGS, centred=True),
+        ]
+    return plan
 
 
 def main():
@@ -71,7 +73,9 @@ def main():
     print(f"replica_vcomp_{blocks.REPLICA_CODE}_mv = {1e3 * vcomp:.3f}", flush=True)
 
     # Comparators at that common mode, then about VCM
-    plan = searches(hold_common_mode)
+    # The shift row is judged without mismatch, so a mismatch sample skips its 24 strobes.
+    sample = bool(environment.seed)
+    plan = searches(hold_common_mode, shift=not sample)
     comparator_log = checked_run(folder, "comparators", with_draw_probe(blocks.comparator_deck(environment, plan)),
                                  blocks.comparator_outputs(plan))
     if read_draw(replica_log) != read_draw(comparator_log):
@@ -85,12 +89,15 @@ def main():
     print(f"cmp_offset_mv = {1e3 * thresholds[0][2]:.4f}")
 
     # Threshold shift with the input common mode
-    for index, (name, _) in enumerate(blocks.COMPARATORS):
-        up = thresholds[2][index] - thresholds[1][index]
-        down = thresholds[3][index] - thresholds[1][index]
-        print(f"info: {name} comparator threshold moves {1e3 * up:+.3f} mV at VCM + 20 mV, "
-              f"{1e3 * down:+.3f} mV at VCM - 20 mV")
-    print(f"cmp_cm_shift_mv = {1e3 * measure.common_mode_shift(thresholds[1], thresholds[2:]):.4f}")
+    if sample:
+        print("info: mismatch sample, threshold shift with the common mode not searched")
+    else:
+        for index, (name, _) in enumerate(blocks.COMPARATORS):
+            up = thresholds[2][index] - thresholds[1][index]
+            down = thresholds[3][index] - thresholds[1][index]
+            print(f"info: {name} comparator threshold moves {1e3 * up:+.3f} mV at VCM + 20 mV, "
+                  f"{1e3 * down:+.3f} mV at VCM - 20 mV")
+        print(f"cmp_cm_shift_mv = {1e3 * measure.common_mode_shift(thresholds[1], thresholds[2:]):.4f}")
 
     # Strobe kick and decision delay over the offset search, whose last strobes lie nearest the threshold
     print(f"cmp_kick_mv = {1e3 * max(strobe.kick for strobe in strobes[0]):.3f}")

@@ -19,29 +19,42 @@ SECOND_RESET = 3.0e-6
 SECOND_RELEASE = 4.0e-6
 STOP_TIME = 7.0e-6
 EDGE = 0.3e-9
+# MODE steps halfway through the second reset
+MODE_STEP = 3.5e-6
 
 
-def retune_deck(environment, mode):
-    """Tune, hold reset low again after LOCK, and tune once more in one transient."""
+def retune_deck(environment, first_mode, second_mode):
+    """Tune, hold reset low again after LOCK, set the second mode and tune once more in one transient."""
     vdd = environment.vdd
-    deck = tune.tuning_deck(environment, mode)
+    deck = tune.tuning_deck(environment, first_mode)
     first = tune.RESET_RELEASE
     reset = (f"VRST rst_src 0 PWL(0 0 {first} 0 {first + EDGE} {vdd} {SECOND_RESET} {vdd} "
              f"{SECOND_RESET + EDGE} 0 {SECOND_RELEASE} 0 {SECOND_RELEASE + EDGE} {vdd})")
+    mode = (f"VMODE mode_src 0 PWL(0 {first_mode * vdd} {MODE_STEP} {first_mode * vdd} "
+            f"{MODE_STEP + EDGE} {second_mode * vdd})")
+    transient = tune.transient(STOP_TIME)
     lines = []
+    replaced = set()
     for line in deck.splitlines():
         if line.startswith("VRST "):
             line = reset
+            replaced.add("reset")
+        elif line.startswith("VMODE "):
+            line = mode
+            replaced.add("mode")
+        elif line.startswith("VTICK "):
+            line = tune.regeneration_ticks([first, SECOND_RELEASE], STOP_TIME).splitlines()[0]
+            replaced.add("ticks")
         elif line.startswith("stop when") or line.startswith("let finish") or line.startswith("delete all") \
                 or line == "resume":
             continue
         elif line.startswith("tran "):
-            line = f"tran 0.1n {STOP_TIME} 0 {tune.MAX_STEP}"
+            line = transient
+            replaced.add("transient")
         lines.append(line)
-    text = "\n".join(lines) + "\n"
-    if reset not in text or f"tran 0.1n {STOP_TIME}" not in text:
-        raise SimulationError("the tuning deck no longer has the reset source or transient that retune replaces")
-    return text.replace(f"tune_{mode}.raw", f"retune_{mode}.raw")
+    if replaced != {"reset", "mode", "ticks", "transient"}:
+        raise SimulationError("the tuning deck no longer has the reset, mode, tick or transient lines that retune replaces")
+    return ("\n".join(lines) + "\n").replace(f"tune_{first_mode}.raw", f"retune_{first_mode}{second_mode}.raw")
 
 
 def strobe_values(time_axis, strobe, vcomp, codes, vdd, start, stop):
@@ -52,21 +65,17 @@ def strobe_values(time_axis, strobe, vcomp, codes, vdd, start, stop):
     return [(int(codes[index]), float(vcomp[index])) for index in edges]
 
 
-def main():
-    started = time.time()
-    environment = tune.prepare()
-    mode = 0
-    print(f"retune bench at {environment.corner}", flush=True)
-    run(environment.folder, "retune", retune_deck(environment, mode), [f"retune_{mode}.raw"])
-
-    plot = rawfile.read_plot(environment.folder / f"retune_{mode}.raw")
+def searches(environment, first_mode, second_mode):
+    """Run one re-tune, print both searches strobe by strobe, and return the second."""
+    name = f"retune_{first_mode}{second_mode}"
+    run(environment.folder, name, retune_deck(environment, first_mode, second_mode), [f"{name}.raw"])
+    plot = rawfile.read_plot(environment.folder / f"{name}.raw")
     time_axis = np.real(rawfile.vector(plot, "time"))
     vdd = environment.vdd
     levels = {name: np.real(rawfile.vector(plot, f"v({name})")) for name in tune.LOGIC_OUTPUTS + ("clk", "rst_n", "lock")}
     codes = sum((levels[f"code{bit}"] > vdd / 2).astype(int) << bit for bit in range(5))
     vcomp = 1e3 * np.real(rawfile.vector(plot, "v(xcore.voutp)") - rawfile.vector(plot, "v(xcore.voutn)"))
 
-    # Compare the two searches measurement by measurement
     first = strobe_values(time_axis, levels["strb"], vcomp, codes, vdd, 0, SECOND_RESET)
     second = strobe_values(time_axis, levels["strb"], vcomp, codes, vdd, SECOND_RELEASE, STOP_TIME)
     if not first or not second:
@@ -77,17 +86,51 @@ def main():
     first_cycles = measure.lock_cycles(time_axis, levels["clk"], levels["rst_n"], levels["lock"], vdd / 2)
     first_code = int(codes[np.searchsorted(time_axis, SECOND_RESET) - 1])
     second_code = int(codes[-1])
-    print(f"first search: {first}")
-    print(f"second search: {second}")
-    print(f"code_first = {first_code}")
-    print(f"code_second = {second_code}")
-    print(f"lock_cycles_first = {first_cycles}")
-    print(f"lock_cycles_second = {second_cycles}")
-    if [code for code, _ in first] == [code for code, _ in second]:
-        change = max(abs(a - b) for (_, a), (_, b) in zip(first, second))
-        print(f"vcomp_change_mv = {change:.3f}")
+    suffix = f"{tune.MODE_NAMES[first_mode]}_{tune.MODE_NAMES[second_mode]}"
+    print(f"{suffix}: first search {first}")
+    print(f"{suffix}: second search {second}")
+    print(f"code_first_{suffix} = {first_code}")
+    print(f"code_second_{suffix} = {second_code}")
+    print(f"lock_cycles_first_{suffix} = {first_cycles}")
+    print(f"lock_cycles_second_{suffix} = {second_cycles}")
+    if first_mode == second_mode:
+        compare(suffix, first, second)
+    sys.stdout.flush()
+    return second
+
+
+def compare(suffix, reference, searched):
+    """Largest VCOMP difference between two searches that measured the same codes."""
+    if [code for code, _ in reference] == [code for code, _ in searched]:
+        change = max(abs(a - b) for (_, a), (_, b) in zip(reference, searched))
+        print(f"vcomp_change_{suffix}_mv = {change:.3f}")
     else:
-        print("the two searches measured different codes")
+        print(f"info: {suffix}: the two searches measured different codes")
+
+
+def fresh_search(environment, mode):
+    """A tuning transient from power-up in one mode, strobe by strobe."""
+    tune.tune(environment, mode, supply=False)
+    plot = rawfile.read_plot(environment.folder / f"tune_{mode}.raw")
+    time_axis = np.real(rawfile.vector(plot, "time"))
+    vdd = environment.vdd
+    codes = sum((np.real(rawfile.vector(plot, f"v(code{bit})")) > vdd / 2).astype(int) << bit for bit in range(5))
+    vcomp = 1e3 * np.real(rawfile.vector(plot, "v(xcore.voutp)") - rawfile.vector(plot, "v(xcore.voutn)"))
+    search = strobe_values(time_axis, np.real(rawfile.vector(plot, "v(strb)")), vcomp, codes, vdd, 0, time_axis[-1])
+    print(f"{tune.MODE_NAMES[mode]} from power-up: {search}")
+    print(f"code_fresh_{tune.MODE_NAMES[mode]} = {int(codes[-1])}")
+    return search
+
+
+def main():
+    started = time.time()
+    environment = tune.prepare()
+    print(f"retune bench at {environment.corner}", flush=True)
+
+    # Same mode again, then a MODE change from 2.1 MHz to 760 kHz against a 760 kHz tuning from power-up
+    searches(environment, 0, 0)
+    changed = searches(environment, 0, 1)
+    compare("2m1_760k_fresh", fresh_search(environment, 1), changed)
     print(f"retune_seconds = {time.time() - started:.0f}")
 
 

@@ -204,11 +204,12 @@ echo "info: output common mode, int3 at code 0 = $&cm0 V, replica at code 31 = $
 * ac1 and the current run as ac2.
 foreach pos 1 2 3 4 5 6
   foreach sign -1 1
+    * Ten points a decade from 100 kHz gave every margin within 0.1 deg of twenty from 10 kHz at tt
     alter vp0_$pos acmag=1
     alter vn0_$pos acmag=$sign
     alter vp31_$pos acmag=1
     alter vn31_$pos acmag=$sign
-    ac dec 20 1e4 3e9
+    ac dec 10 1e5 3e9
     alter vp0_$pos acmag=0
     alter vn0_$pos acmag=0
     alter vp31_$pos acmag=0
@@ -222,7 +223,7 @@ foreach pos 1 2 3 4 5 6
     alter in0_$pos acmag=$sign
     alter ip31_$pos acmag=1
     alter in31_$pos acmag=$sign
-    ac dec 20 1e4 3e9
+    ac dec 10 1e5 3e9
     alter ip0_$pos acmag=0
     alter in0_$pos acmag=0
     alter ip31_$pos acmag=0
@@ -276,7 +277,7 @@ foreach pos 1 2 3 4 5 6
       if $sign lt 0
         echo "dm_pm_$labels[$pos]_code{$code}_deg = $&margin"
         echo "dm_ugf_$labels[$pos]_code{$code}_mhz = $&ugf"
-        echo "info: $labels[$pos] code $code, loop gain at 10 kHz $&low dB, $&crossings crossings"
+        echo "info: $labels[$pos] code $code, loop gain at 100 kHz $&low dB, $&crossings crossings"
         echo "dm_pm_deg = $&margin"
         if $pos lt 6
           * Report the loaded op-amp gain, input to second-stage drain
@@ -293,12 +294,12 @@ foreach pos 1 2 3 4 5 6
             end
             let j = j + 1
           end
-          echo "info: $labels[$pos] code $code, op-amp gain $&dcgain dB at 10 kHz, gain-bandwidth $&gbw MHz at 2 MHz, unity gain at $&unity MHz"
+          echo "info: $labels[$pos] code $code, op-amp gain $&dcgain dB at 100 kHz, gain-bandwidth $&gbw MHz at 2 MHz, unity gain at $&unity MHz"
         end
       else
         echo "cm_pm_$labels[$pos]_code{$code}_deg = $&margin"
         echo "cm_ugf_$labels[$pos]_code{$code}_mhz = $&ugf"
-        echo "info: $labels[$pos] code $code, common-mode loop gain at 10 kHz $&low dB, $&crossings crossings"
+        echo "info: $labels[$pos] code $code, common-mode loop gain at 100 kHz $&low dB, $&crossings crossings"
         echo "cm_pm_deg = $&margin"
       end
     end

@@ -5,19 +5,32 @@ import pathlib
 import sys
 import time
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from puktune import measure, rawfile  # noqa: E402
+from puktune import measure, model, rawfile  # noqa: E402
 from puktune.simulate import Environment, SimulationError, run  # noqa: E402
 
 VCM = 0.35
 CLOCK_PERIOD = 62.5e-9
+# Strobe timepoints are placed over the longest transient, the re-tune's
+CLOCK_SPAN = 8e-6
+# The input bridge sees an edge at the first timepoint past mid-supply, and the integration
+# window runs from one edge to the next, so the edges are short.
+CLOCK_EDGE = 0.1e-9
 RESET_RELEASE = 20e-9
 AFTER_LOCK = 0.5e-6
+# Without the supply current, two periods after LOCK settle the logic levels that are read
+LEVELS_AFTER_LOCK = 2 * CLOCK_PERIOD
 STOP_TIME = 5e-6
-# With a 5 ns limit two mismatch samples stopped with "timestep too small" 2 ns after a strobe,
-# while the comparator's latch regenerated, and 1 ns gave the same VCOMP to 0.05 mV
-MAX_STEP = 1e-9
+# With a 5 ns limit alone two mismatch samples stopped with "timestep too small" 2 ns after a
+# strobe, while the comparator's latch regenerated. Timepoints every 0.5 ns for 6 ns after each
+# strobe now carry the latches through, and the limit elsewhere is the clock's half period.
+MAX_STEP = CLOCK_PERIOD / 2
+PRINT_STEP = 0.1e-9
+REGENERATION_STEP = 0.5e-9
+REGENERATION_TIME = 6e-9
 NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
 NOISE_STOP = 2.2e6
 MODE_NAMES = {0: "2m1", 1: "760k"}
@@ -113,10 +126,37 @@ def includes(environment):
     ])
 
 
-def tuning_deck(environment, mode):
-    """Reset, tune and lock in one transient, then stop 0.5 us after LOCK."""
+def transient(stop):
+    return f"tran {PRINT_STEP} {stop} 0 {MAX_STEP}"
+
+
+def strobe_times(release, stop):
+    """tune_ctrl's strobes after a release of reset: the falling clock edge inside each HOLD.
+
+    The logic settles for 16 rising edges, then each measurement takes three, RESET,
+    INTEGRATE and HOLD, and the strobe rises half a period into HOLD.
+    """
+    edges = clock_edges()
+    edges = edges[edges > release]
+    if edges.size == 0:
+        raise SimulationError(f"no clock edge after the release at {release:g} s")
+    first = edges[0] + (model.SETTLE_CYCLES + 1.5) * CLOCK_PERIOD
+    return first + model.CYCLES_PER_MEASUREMENT * CLOCK_PERIOD * np.arange(
+        max(0, int((stop - first) // (model.CYCLES_PER_MEASUREMENT * CLOCK_PERIOD)) + 1))
+
+
+def regeneration_ticks(releases, stop):
+    """A square wave whose corners set a timepoint every regeneration step after each strobe."""
+    count = int(round(REGENERATION_TIME / REGENERATION_STEP))
+    corners = sorted(strobe + index * REGENERATION_STEP for release in releases
+                     for strobe in strobe_times(release, stop) for index in range(count + 1))
+    points = [(0.0, 0)] + [(time, index % 2) for index, time in enumerate(corners)]
+    return "VTICK tick 0 PWL(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")\nRTICK tick 0 1k"
+
+
+def tuning_deck(environment, mode, after_lock=AFTER_LOCK):
+    """Reset, tune and lock in one transient, then stop a while after LOCK."""
     vdd = environment.vdd
-    half = CLOCK_PERIOD / 2
     saved = " ".join(f"v({name})" for name in ("clk", "rst_n", "lock") + LOGIC_OUTPUTS + TRACES)
     return f"""* puktune tuning in mode {mode}
 {includes(environment)}
@@ -132,10 +172,9 @@ RINP inp_src INP 50
 VINN inn_src 0 {VCM}
 RINN inn_src INN 50
 
-* Clock and reset through 50 Ohm into kit input buffers
-VCLK clk_src 0 PULSE(0 {vdd} {half} 0.3n 0.3n {half - 0.3e-9} {CLOCK_PERIOD})
-RCLK clk_src clk_pin 50
-XCLKBUF clk clk_pin vdd_bench VSS sg13g2_buf_2
+* Reference clock straight into the logic's input bridge, reset through 50 Ohm into a kit
+* input buffer. Through a buffer, each clock edge cost the transient about 19 timepoints.
+{clock_source(vdd)}
 VRST rst_src 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.3e-9} {vdd})
 RRST rst_src rst_pin 50
 XRSTBUF rst_n rst_pin vdd_bench VSS sg13g2_buf_2
@@ -146,12 +185,15 @@ XLOGIC vdd_bench VSS clk rst_n decl dech decm code4 code3 code2 code1 code0 phr 
 XLOCKBUF lock lock_int vdd_bench VSS sg13g2_buf_2
 CLOCK lock 0 50f
 
+* Timepoints through each comparator decision
+{regeneration_ticks([RESET_RELEASE], STOP_TIME)}
+
 .control
 set filetype=ascii
 save {saved} i(V{SUPPLY_NAME})
 stop when v(lock) > {vdd / 2}
-tran 0.1n {STOP_TIME} 0 {MAX_STEP}
-let finish = time[length(time) - 1] + {AFTER_LOCK}
+{transient(STOP_TIME)}
+let finish = time[length(time) - 1] + {after_lock}
 delete all
 stop when time > $&finish
 resume
@@ -205,10 +247,15 @@ def final_levels(plot, vdd):
     return {name: measure.logic_level(rawfile.vector(plot, f"v({name})")[-1], vdd) for name in LOGIC_OUTPUTS}
 
 
-def tune(environment, mode):
-    """Run the tuning transient and return the locked logic levels and its figures."""
+def tune(environment, mode, supply=True):
+    """Run the tuning transient and return the locked logic levels and its figures.
+
+    With supply, the transient runs on for 0.5 us after LOCK and gives the mean supply current
+    over that time.
+    """
     name = f"tune_{mode}"
-    run(environment.folder, name, tuning_deck(environment, mode), [f"{name}.raw"])
+    after_lock = AFTER_LOCK if supply else LEVELS_AFTER_LOCK
+    run(environment.folder, name, tuning_deck(environment, mode, after_lock), [f"{name}.raw"])
     plot = rawfile.read_plot(environment.folder / f"{name}.raw")
     time_axis = rawfile.vector(plot, "time")
     vdd = environment.vdd
@@ -216,14 +263,16 @@ def tune(environment, mode):
                                  rawfile.vector(plot, "v(lock)"), vdd / 2)
     levels = final_levels(plot, vdd)
     code = sum(levels[f"code{bit}"] << bit for bit in range(5))
-    stop = time_axis[-1]
-    current = -rawfile.vector(plot, f"i(v{SUPPLY_NAME})")
-    idd = measure.mean_current(time_axis, current, stop - AFTER_LOCK, stop)
-    return levels, {"lock_cycles": cycles, "code": code, "idd": idd}
+    figures = {"lock_cycles": cycles, "code": code}
+    if supply:
+        stop = time_axis[-1]
+        current = -rawfile.vector(plot, f"i(v{SUPPLY_NAME})")
+        figures["idd"] = measure.mean_current(time_axis, current, stop - AFTER_LOCK, stop)
+    return levels, figures
 
 
-def respond(environment, mode, levels):
-    """Run .ac (and .noise in the 2.1 MHz mode) and return the filter figures."""
+def respond(environment, mode, levels, noise=True):
+    """Run .ac (and .noise in the 2.1 MHz mode) with the locked code, and return the filter figures."""
     run(environment.folder, f"response_{mode}", small_signal_deck(environment, mode, levels, False), [f"ac_{mode}.raw"])
     plot = rawfile.read_plot(environment.folder / f"ac_{mode}.raw")
     frequency = rawfile.vector(plot, "frequency").real
@@ -235,12 +284,32 @@ def respond(environment, mode, levels):
         "atten_db": measure.attenuation_db(frequency, gain, NOMINAL_CUTOFF[mode]),
         "gain_db": measure.gain_at(frequency, gain, measure.REFERENCE_HZ),
     }
-    if mode == 0:
+    if mode == 0 and noise:
         run(environment.folder, f"noise_{mode}", small_signal_deck(environment, mode, levels, True), [f"noise_{mode}.raw"])
         noise = rawfile.read_plot(environment.folder / f"noise_{mode}.raw")
         figures["noise_nv"] = 1e9 * measure.noise_average(noise["frequency"], rawfile.vector(noise, "inoise_spectrum"),
                                                          measure.REFERENCE_HZ, NOMINAL_CUTOFF[0])
     return figures
+
+
+def clock_edges():
+    """Rising edges of the reference clock, the first half a period after the start."""
+    return CLOCK_PERIOD / 2 + CLOCK_PERIOD * np.arange(round(CLOCK_SPAN / CLOCK_PERIOD))
+
+
+def clock_source(vdd):
+    """The reference clock as a PWL source with every corner listed.
+
+    With large steps ngspice dropped the breakpoint at the top of a PULSE source's rising edge
+    now and then, so the logic saw that edge up to 1.6 ns late and an integration window grew.
+    A PWL source's corners were all kept.
+    """
+    corners = [(0.0, 0.0)]
+    for edge in clock_edges():
+        fall = edge + CLOCK_PERIOD / 2
+        corners += [(edge - CLOCK_EDGE / 2, 0.0), (edge + CLOCK_EDGE / 2, vdd),
+                    (fall - CLOCK_EDGE / 2, vdd), (fall + CLOCK_EDGE / 2, 0.0)]
+    return "VCLK clk 0 PWL(" + " ".join(f"{time:.9g} {level:g}" for time, level in corners) + ")"
 
 
 def prepare():
@@ -257,21 +326,25 @@ def main():
     environment = prepare()
     print(f"tune bench at {environment.corner}, seed '{environment.seed}'", flush=True)
 
+    # The noise and supply rows are judged without mismatch, so a mismatch sample skips the
+    # noise run and stops its tuning transients soon after LOCK
+    sample = bool(environment.seed)
+
     # Tune and measure each mode
     for mode in (0, 1):
         suffix = MODE_NAMES[mode]
-        levels, tuned = tune(environment, mode)
+        levels, tuned = tune(environment, mode, supply=mode == 0 and not sample)
         print(f"code_{suffix} = {tuned['code']}")
         print(f"lock_cycles = {tuned['lock_cycles']}")
-        if mode == 0:
+        figures = respond(environment, mode, levels, noise=not sample)
+        if "idd" in tuned:
             print(f"idd_2m1_ma = {1e3 * tuned['idd']:.4f}")
-        figures = respond(environment, mode, levels)
         print(f"passband_gain_{suffix}_db = {figures['gain_db']:.3f}")
         print(f"fc_{suffix}_hz = {figures['fc_hz']:.6g}")
         print(f"ripple_{suffix}_db = {figures['ripple_db']:.4f}")
         print(f"atten_{suffix}_db = {figures['atten_db']:.3f}")
         # The noise row, which the specification judges on the extracted op-amp
-        if mode == 0:
+        if mode == 0 and not sample:
             print(f"noise_2m1_nv = {figures['noise_nv']:.3f}")
         sys.stdout.flush()
     print(f"tune_seconds = {time.time() - started:.0f}")

@@ -1,6 +1,7 @@
 """Filter and tuning measurements"""
 
 import numpy as np
+from scipy import optimize
 
 # Passband edge of the 0.5 dB design as a share of its -3 dB frequency
 RIPPLE_EDGE_RATIO = 1.059
@@ -240,6 +241,71 @@ def single_pole(frequency, gain, low_hz, high_hz):
     if not (low.real > 0 and high.imag > 0):
         raise MeasureError("gain is not that of a non-inverting amplifier with lagging phase")
     return 1 / abs(low), high_hz / high.imag
+
+
+def two_pole_gain(frequency, dc_gain, gbw, pole, zero):
+    """A0 (1 + j f/fz) / ((1 + j f A0/GBW)(1 + j f/fp2)), every frequency in hertz."""
+    s = 1j * np.asarray(frequency, dtype=float)
+    return dc_gain * (1 + s / zero) / ((1 + s * dc_gain / gbw) * (1 + s / pole))
+
+
+def two_pole(frequency, gain, low_hz, high_hz, tolerance=0.01):
+    """DC gain, gain-bandwidth, second pole and zero fitted to a response from low_hz to high_hz.
+
+    The single-pole fit starts the search. A fit that misses any point of the band by more
+    than the tolerance, relative to the gain there, is refused.
+    """
+    frequency, gain = _frequency_axis(frequency, gain)
+    if not (frequency[0] <= low_hz < high_hz <= frequency[-1]):
+        raise MeasureError(f"{low_hz:g} to {high_hz:g} Hz lies outside the sweep")
+    band = (frequency >= low_hz) & (frequency <= high_hz)
+    if np.count_nonzero(band) < 8:
+        raise MeasureError("fewer than eight points lie in the band")
+    dc_gain, gbw = single_pole(frequency, gain, low_hz, high_hz)
+
+    # Fit the logarithms of A0, GBW and the pole, and the zero's inverse, which may take either sign
+    def misfit(values):
+        model = two_pole_gain(frequency[band], np.exp(values[0]), np.exp(values[1]), np.exp(values[2]),
+                              1 / values[3] if values[3] else np.inf)
+        error = (model - gain[band]) / np.abs(gain[band])
+        return np.concatenate((error.real, error.imag))
+
+    start = [np.log(dc_gain), np.log(gbw), np.log(3 * gbw), 1 / (3 * gbw)]
+    result = optimize.least_squares(misfit, start, x_scale=[1, 1, 1, 1 / gbw], xtol=1e-14, ftol=1e-14,
+                                    gtol=1e-14, max_nfev=2000)
+    if not result.success or np.max(np.abs(misfit(result.x))) > tolerance:
+        raise MeasureError("the response is not that of a two-pole amplifier with one zero")
+    inverse_zero = result.x[3]
+    return (float(np.exp(result.x[0])), float(np.exp(result.x[1])), float(np.exp(result.x[2])),
+            float(1 / inverse_zero) if inverse_zero else float("inf"))
+
+
+def strobe_samples(time, strobe, signal, bits, supply):
+    """The code and the signal at each rising strobe edge; bits are the code's lines, MSB first."""
+    time = np.asarray(time, dtype=float)
+    strobe = np.asarray(strobe, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal is not finite")
+    edges = _rising_edges(time, strobe, supply / 2)
+    if edges.size == 0:
+        raise MeasureError("the strobe never rises")
+    samples = []
+    for edge in edges:
+        index = int(np.searchsorted(time, edge))
+        code = 0
+        for line in bits:
+            code = code << 1 | logic_level(np.asarray(line, dtype=float)[index], supply)
+        samples.append((code, float(np.interp(edge, time, signal))))
+    return samples
+
+
+def last_at_code(samples, code):
+    """The last sample at a code, or the last sample of all where none was taken at it."""
+    if not samples:
+        raise MeasureError("no samples")
+    at_code = [sample for sample in samples if sample[0] == code]
+    return at_code[-1] if at_code else samples[-1]
 
 
 def charge(time, current, start, stop):

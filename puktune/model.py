@@ -91,6 +91,9 @@ class Parameters:
     banks: dict               # per bank: capacitance and series resistance at each code
     opamp_gain: float         # DC gain, V/V
     opamp_gbw: float          # gain-bandwidth, Hz
+    opamp_pole: float         # second pole, Hz
+    opamp_zero: float         # zero of the Miller nulling resistor, Hz, negative in the right half-plane
+    virtual_ground_capacitance: float  # op-amp input, strings and bank at each virtual ground, to AC ground, F
     opamp_noise: dict         # input-referred density, V/rtHz, against frequency
     cmp_offsets: tuple        # threshold less reference of the REFL, REFH and REFM comparators, V
     source: str = ""
@@ -105,16 +108,22 @@ class Parameters:
                 raise ModelError(f"bank {bank} needs {CODES} codes")
             if not (np.all(np.diff(capacitance) > 0) and np.all(np.asarray(capacitance) > 0)):
                 raise ModelError(f"bank {bank} capacitance must rise with the code")
-        if not (self.opamp_gain > 1 and self.opamp_gbw > 0 and self.replica_input > 0 and self.replica_ground > 0):
+        if not (self.opamp_gain > 1 and self.opamp_gbw > 0 and self.opamp_pole > 0 and self.replica_input > 0
+                and self.replica_ground > 0):
             raise ModelError("op-amp and replica figures must be positive")
+        if self.opamp_zero == 0 or np.isnan(self.opamp_zero):
+            raise ModelError("the op-amp's zero needs a frequency")
+        if not self.virtual_ground_capacitance >= 0:
+            raise ModelError("the virtual-ground capacitance must not be negative")
         if len(self.cmp_offsets) != 3:
             raise ModelError("three comparator offsets are needed")
 
     def scaled(self, r_scale, c_scale):
         """Every resistance times r_scale and every capacitance times c_scale.
 
-        The constant-gm bias and the MIM Miller capacitor make the gain-bandwidth follow 1/(R C). The window
-        charge sits on junctions and the strings' own capacitance, so it stays.
+        The constant-gm bias, the MIM Miller capacitor, the rppd nulling resistor and the MIM bank on the output
+        make the op-amp's frequencies follow 1/(R C). The window charge and the virtual-ground capacitance sit on
+        gates, junctions and the strings' own capacitance, so they stay.
         """
         banks = {name: ([c * c_scale for c in capacitance], [r * r_scale for r in series])
                  for name, (capacitance, series) in self.banks.items()}
@@ -126,6 +135,8 @@ class Parameters:
             replica_ground=self.replica_ground * r_scale,
             banks=banks,
             opamp_gbw=self.opamp_gbw / (r_scale * c_scale),
+            opamp_pole=self.opamp_pole / (r_scale * c_scale),
+            opamp_zero=self.opamp_zero / (r_scale * c_scale),
         )
 
     def to_json(self):
@@ -153,6 +164,41 @@ class Parameters:
             raise ModelError(f"parameters cannot be read: {error}") from error
 
 
+# Scales of the figures that can lie near zero: a comparator offset against 1 mV, and the
+# window charge against 10 fC, which moves VCOMP by about 1 mV on the replica's bank
+OFFSET_SCALE = 1e-3
+CHARGE_SCALE = 10e-15
+
+
+def parameters_drift(fresh, committed):
+    """Largest difference, in %, between two sets of parameters over every figure of the search and the filter.
+
+    Figures are compared relative to the committed value, and offsets and the window charge
+    relative to their scales.
+    """
+    def relative(new, old):
+        return 0.0 if new == old else abs(new - old) / abs(old)
+
+    try:
+        differences = [relative(fresh.replica_input, committed.replica_input),
+                       relative(fresh.replica_ground, committed.replica_ground),
+                       abs(fresh.window_charge - committed.window_charge) / CHARGE_SCALE]
+        for mode in (0, 1):
+            differences += [relative(fresh.string[mode], committed.string[mode]),
+                            relative(fresh.input_string[mode], committed.input_string[mode])]
+        for bank in BANKS:
+            for new, old in zip(fresh.banks[bank], committed.banks[bank], strict=True):
+                differences += [relative(a, b) for a, b in zip(new, old, strict=True)]
+        for name in ("opamp_gain", "opamp_gbw", "opamp_pole", "opamp_zero", "virtual_ground_capacitance"):
+            differences.append(relative(getattr(fresh, name), getattr(committed, name)))
+        differences += [abs(a - b) / OFFSET_SCALE for a, b in zip(fresh.cmp_offsets, committed.cmp_offsets, strict=True)]
+    except (KeyError, AttributeError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise ModelError(f"parameters cannot be compared: {error!r}") from error
+    if not np.all(np.isfinite(differences)):
+        raise ModelError("a figure of the parameters is not finite")
+    return 100 * float(max(differences))
+
+
 def typical():
     """Parameters at tt, from the committed run of the model bench."""
     return Parameters.from_json(TYPICAL.read_text())
@@ -161,8 +207,12 @@ def typical():
 # Op-amp and integrators
 
 def opamp_gain(parameters, s):
-    """Single-pole open-loop gain."""
-    return parameters.opamp_gain / (1 + s * parameters.opamp_gain / (2 * np.pi * parameters.opamp_gbw))
+    """Open-loop gain A0 (1 + s/wz) / ((1 + s A0/wt) (1 + s/wp2))."""
+    p = parameters
+    first = 1 + s * p.opamp_gain / (2 * np.pi * p.opamp_gbw)
+    second = 1 + s / (2 * np.pi * p.opamp_pole)
+    zero = 1 + s / (2 * np.pi * p.opamp_zero)
+    return p.opamp_gain * zero / (first * second)
 
 
 def feedback_admittance(parameters, bank, code, s):
@@ -177,7 +227,11 @@ def conductance(parameters, mode, kind):
 
 
 def network(parameters, mode, code, frequency):
-    """Nodal matrix of the five integrator outputs, input vector, and each integrator's figures."""
+    """Nodal matrix of the five integrator outputs, input vector, and each integrator's figures.
+
+    With the virtual ground at -vout/A, the currents into it give
+    sum(g v_in) + vout (Y (1 + 1/A) + (G + s Cvg)/A) = 0.
+    """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)[:, None, None]
     gain = opamp_gain(parameters, s[:, :, 0])
     count = len(LADDER)
@@ -196,7 +250,8 @@ def network(parameters, mode, code, frequency):
             else:
                 matrix[:, k, source] += sign * g
         admittance[:, k] = feedback_admittance(parameters, bank, code, s[:, 0, 0])
-        matrix[:, k, k] += admittance[:, k] * (1 + 1 / gain[:, 0]) + total[k] / gain[:, 0]
+        shunt = total[k] + s[:, 0, 0] * parameters.virtual_ground_capacitance
+        matrix[:, k, k] += admittance[:, k] * (1 + 1 / gain[:, 0]) + shunt / gain[:, 0]
     return matrix, drive, total, admittance
 
 
@@ -272,8 +327,17 @@ class Replica:
         self.opamp_offset = opamp_offset
         self._cache = {}
 
+    def _output(self):
+        """Row that gives the op-amp output y from [vc, u, w, 1].
+
+        The op-amp's first pole acts on u and its second pole on w, and y = k u + (1 - k) w
+        with k = wp2/wz gives its zero.
+        """
+        share_zero = self.parameters.opamp_pole / self.parameters.opamp_zero
+        return np.array([0, share_zero, 1 - share_zero, 0])
+
     def _phase(self, state, duration, input_on, code):
-        """Advance [vc, y] through one phase with the input string on or off."""
+        """Advance [vc, u, w, 1] through one phase with the input string on or off."""
         p = self.parameters
         capacitance = p.banks[REPLICA_BANK][0][code]
         series = p.banks[REPLICA_BANK][1][code]
@@ -281,17 +345,21 @@ class Replica:
         g_ground = 1 / p.replica_ground if self.mode == 0 else 0.0
         g_total = g_input + g_ground
         gain = p.opamp_gain
-        tau = gain / (2 * np.pi * p.opamp_gbw)
+        tau_first = gain / (2 * np.pi * p.opamp_gbw)
+        tau_second = 1 / (2 * np.pi * p.opamp_pole)
+        y_state = self._output()
 
         # The virtual ground follows from the feedback branch:
         # v (1 + Rs G) = y + vc + Rs G_in VREF
         share = 1 / (1 + series * g_total)
-        v_state = np.array([share, share, series * g_input * VREF * share])
+        v_state = share * (y_state + np.array([1, 0, 0, series * g_input * VREF]))
+        error = v_state - np.array([0, 0, 0, self.opamp_offset])
 
-        # Rows of d[vc, y, 1]/dt
-        vc_row = (np.array([0, 0, g_input * VREF]) - g_total * v_state) / capacitance
-        y_row = (-gain * (v_state - np.array([0, 0, self.opamp_offset])) - np.array([0, 1, 0])) / tau
-        system = np.array([vc_row, y_row, [0, 0, 0]])
+        # Rows of d[vc, u, w, 1]/dt
+        vc_row = (np.array([0, 0, 0, g_input * VREF]) - g_total * v_state) / capacitance
+        u_row = (-gain * error - np.array([0, 1, 0, 0])) / tau_first
+        w_row = np.array([0, 1, -1, 0]) / tau_second
+        system = np.array([vc_row, u_row, w_row, np.zeros(4)])
         return linalg.expm(system * duration) @ state
 
     def vcomp(self, code):
@@ -304,10 +372,10 @@ class Replica:
             settled = gain * self.opamp_offset / (1 + gain)
             # Charge through the input switches beyond VREF T / R, counted at the start of INTEGRATE
             extra = self.parameters.window_charge / self.parameters.banks[REPLICA_BANK][0][code]
-            state = np.array([settled + extra, settled, 1.0])
+            state = np.array([settled + extra, settled, settled, 1.0])
             state = self._phase(state, CLOCK_PERIOD, True, code)
             state = self._phase(state, CLOCK_PERIOD / 2, False, code)
-            self._cache[code] = float(-state[1])
+            self._cache[code] = float(-self._output() @ state)
         return self._cache[code]
 
     def decisions(self, code):

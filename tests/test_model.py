@@ -1,12 +1,13 @@
 """Filter and tuning model against known answers"""
 
 import dataclasses
+import types
 
 import numpy as np
 import pytest
-from scipy import signal
+from scipy import integrate, signal
 
-from puktune import model
+from puktune import measure, model
 
 R = 10e3
 FINE_STEP = 0.0213
@@ -15,8 +16,12 @@ FIXED_SHARE = 0.718
 EDGE = 2 * np.pi * 2.1e6 / 1.059
 
 
-def ideal(gain=1e9, gbw=1e15, series=0.0, noise=0.0, offsets=(0.0, 0.0, 0.0)):
-    """Ideal blocks: code 12 gives each integrator its prototype value."""
+def ideal(gain=1e9, gbw=1e15, pole=1e15, zero=1e15, virtual_ground=0.0, series=0.0, noise=0.0,
+          offsets=(0.0, 0.0, 0.0)):
+    """Ideal blocks: code 12 gives each integrator its prototype value.
+
+    The second pole and the zero cancel unless they are given apart.
+    """
     prototype = model.ladder_prototype()
     banks = {}
     for bank, g in (("c1", prototype[0]), ("c2", prototype[1]), ("c3", prototype[2])):
@@ -29,6 +34,7 @@ def ideal(gain=1e9, gbw=1e15, series=0.0, noise=0.0, offsets=(0.0, 0.0, 0.0)):
     return model.Parameters(
         corner="tt", temperature=26.85, string={0: R, 1: 2.763 * R}, input_string={0: R / 2, 1: 2.763 * R / 2},
         replica_input=R, replica_ground=R, window_charge=0.0, banks=banks, opamp_gain=gain, opamp_gbw=gbw,
+        opamp_pole=pole, opamp_zero=zero, virtual_ground_capacitance=virtual_ground,
         opamp_noise={"frequency": [1.0, 1e9], "density": [noise, noise]}, cmp_offsets=offsets)
 
 
@@ -88,6 +94,69 @@ def test_finite_bandwidth_lowers_vcomp():
     assert model.Replica(parameters, 1).vcomp(12) > model.Replica(parameters, 0).vcomp(12)
 
 
+def test_opamp_gain_is_the_two_pole_fit():
+    parameters = ideal(gain=310.0, gbw=111e6, pole=33e6, zero=-250e6)
+    frequency = np.logspace(3, 8, 11)
+    expected = measure.two_pole_gain(frequency, 310.0, 111e6, 33e6, -250e6)
+    assert model.opamp_gain(parameters, 2j * np.pi * frequency) == pytest.approx(expected, rel=1e-12)
+    # At the gain-bandwidth the first pole alone gives 90 degrees, and the pair adds its own phase
+    phase = np.angle(model.opamp_gain(parameters, 2j * np.pi * 111e6))
+    expected_phase = -(np.arctan(310) + np.arctan(111 / 33) + np.arctan(111 / 250))
+    assert np.exp(1j * phase) == pytest.approx(np.exp(1j * expected_phase), abs=1e-9)
+
+
+def test_virtual_ground_capacitance_enters_through_the_opamp():
+    frequency = np.array([1e5, 2e6])
+    plain = ideal(gain=310.0, gbw=111e6, pole=33e6, zero=55e6)
+    loaded = dataclasses.replace(plain, virtual_ground_capacitance=2e-12)
+    s = 2j * np.pi * frequency
+    added = model.network(loaded, 0, 12, frequency)[0] - model.network(plain, 0, 12, frequency)[0]
+    expected = s * 2e-12 / model.opamp_gain(plain, s)
+    for k in range(5):
+        assert added[:, k, k] == pytest.approx(expected, rel=1e-9)
+    assert np.count_nonzero(added - added * np.eye(5)) == 0
+    # With an ideal op-amp it has no effect
+    ideal_loaded = ideal(virtual_ground=2e-12)
+    assert model.cutoff(ideal_loaded, 0, 12) == pytest.approx(model.cutoff(ideal(), 0, 12), rel=1e-9)
+
+
+def test_replica_pole_and_zero_at_one_frequency_cancel():
+    single = model.Replica(ideal(gain=300.0, gbw=110e6), 0).vcomp(12)
+    cancelled = model.Replica(ideal(gain=300.0, gbw=110e6, pole=40e6, zero=40e6), 0).vcomp(12)
+    assert cancelled == pytest.approx(single, rel=1e-8)
+
+
+def test_replica_second_pole_against_a_state_space_integration():
+    gain, gbw, pole, zero = 300.0, 110e6, 35e6, 55e6
+    parameters = ideal(gain=gain, gbw=gbw, pole=pole, zero=zero, series=160.0)
+    capacitance = parameters.banks[model.REPLICA_BANK][0][12]
+    series = 160.0
+
+    # Op-amp from its transfer function, with the feedback branch solved for the virtual ground
+    opamp = signal.StateSpace(*signal.zpk2ss([-2 * np.pi * zero], [-2 * np.pi * gbw / gain, -2 * np.pi * pole],
+                                             gain * pole / zero * (2 * np.pi * gbw / gain)))
+
+    def run(state, duration, g_input):
+        g_total = g_input + 1 / R
+
+        def derivative(_, x):
+            y = (opamp.C @ x[1:])[0]
+            v = (y + x[0] + series * g_input * model.VREF) / (1 + series * g_total)
+            vc = (g_input * model.VREF - g_total * v) / capacitance
+            return np.concatenate(([vc], opamp.A @ x[1:] + opamp.B[:, 0] * -v))
+
+        return integrate.solve_ivp(derivative, (0, duration), state, method="Radau", rtol=1e-10,
+                                   atol=1e-13).y[:, -1]
+
+    # INTEGRATE, then HOLD with the second string alone
+    state = run(np.zeros(1 + opamp.A.shape[0]), model.CLOCK_PERIOD, 1 / R)
+    state = run(state, model.CLOCK_PERIOD / 2, 0.0)
+    expected = -(opamp.C @ state[1:])[0]
+    assert model.Replica(parameters, 0).vcomp(12) == pytest.approx(expected, rel=1e-6)
+    # The second pole must move VCOMP, or the comparison above would not test it
+    assert abs(model.Replica(ideal(gain=gain, gbw=gbw, series=160.0), 0).vcomp(12) / expected - 1) > 1e-4
+
+
 def test_decisions_against_each_reference():
     parameters = ideal()
     replica = model.Replica(parameters, 0)
@@ -138,11 +207,14 @@ def test_noise_at_low_frequency():
 
 
 def test_scaling_moves_every_figure():
-    parameters = ideal(gbw=100e6)
-    scaled = parameters.scaled(1.1, 0.9)
+    parameters = ideal(gbw=100e6, pole=35e6, zero=-200e6)
+    scaled = parameters.scaled(1.1, 0.8)
     assert scaled.string[0] == pytest.approx(1.1 * R)
-    assert scaled.banks["c3"][0][5] == pytest.approx(0.9 * parameters.banks["c3"][0][5])
-    assert scaled.opamp_gbw == pytest.approx(100e6 / 0.99)
+    assert scaled.banks["c3"][0][5] == pytest.approx(0.8 * parameters.banks["c3"][0][5])
+    assert scaled.opamp_gbw == pytest.approx(100e6 / 0.88)
+    assert scaled.opamp_pole == pytest.approx(35e6 / 0.88)
+    assert scaled.opamp_zero == pytest.approx(-200e6 / 0.88)
+    assert scaled.opamp_gain == parameters.opamp_gain
 
 
 def test_parameters_round_trip_and_garbled_input():
@@ -153,6 +225,12 @@ def test_parameters_round_trip_and_garbled_input():
         model.Parameters.from_json("{}")
     with pytest.raises(model.ModelError):
         model.Parameters.from_json(parameters.to_json().replace('"opamp_gain"', '"gain"'))
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(parameters.to_json().replace('"opamp_pole"', '"pole"'))
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(parameters.to_json().replace('"opamp_zero": 1000000000000000.0', '"opamp_zero": "far"'))
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(parameters.to_json().replace('"opamp_zero": 1000000000000000.0', '"opamp_zero": 0'))
     with pytest.raises(ValueError):
         model.Parameters.from_json("not json")
 
@@ -203,3 +281,50 @@ def test_replica_bank_without_the_half_unit_truncates(monkeypatch):
     scaled = truncating.scaled(1.003, 1.0)
     assert model.exhaustive_code(model.Replica(scaled, 0)) == 11
     assert model.exhaustive_code(model.Replica(parameters.scaled(1.003, 1.0), 0)) == 12
+
+
+def test_drift_of_identical_parameters_is_zero():
+    parameters = ideal(gain=310.0, gbw=111e6, pole=33e6, zero=55e6, offsets=(1e-4, -2e-4, 3e-4))
+    assert model.parameters_drift(parameters, model.Parameters.from_json(parameters.to_json())) == 0.0
+
+
+def test_drift_finds_one_changed_figure():
+    parameters = ideal(gain=310.0, gbw=111e6, pole=33e6, zero=55e6, offsets=(1e-4, -2e-4, 3e-4))
+    assert model.parameters_drift(dataclasses.replace(parameters, opamp_pole=33e6 * 1.02), parameters) \
+        == pytest.approx(2.0, rel=1e-9)
+    assert model.parameters_drift(dataclasses.replace(parameters, replica_ground=R * 0.98), parameters) \
+        == pytest.approx(2.0, rel=1e-9)
+    banks = dict(parameters.banks)
+    capacitance = list(banks["c2"][0])
+    capacitance[31] *= 1.02
+    banks["c2"] = (capacitance, banks["c2"][1])
+    assert model.parameters_drift(dataclasses.replace(parameters, banks=banks), parameters) \
+        == pytest.approx(2.0, rel=1e-9)
+    # Offsets against 1 mV and the window charge against 10 fC
+    assert model.parameters_drift(dataclasses.replace(parameters, cmp_offsets=(1e-4, -2e-4, 3.2e-4)), parameters) \
+        == pytest.approx(2.0, rel=1e-6)
+    assert model.parameters_drift(dataclasses.replace(parameters, window_charge=-0.2e-15), parameters) \
+        == pytest.approx(2.0, rel=1e-6)
+
+
+def test_drift_takes_the_largest_in_either_order():
+    parameters = ideal(gain=310.0, gbw=111e6, pole=33e6, zero=55e6)
+    changed = dataclasses.replace(parameters, opamp_gain=310.0 * 1.01, opamp_zero=55e6 * 1.03)
+    assert model.parameters_drift(changed, parameters) == pytest.approx(3.0, rel=1e-9)
+    changed = dataclasses.replace(parameters, opamp_gain=310.0 * 1.03, opamp_zero=55e6 * 1.01)
+    assert model.parameters_drift(changed, parameters) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_drift_against_a_missing_figure_fails():
+    parameters = ideal()
+    figures = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
+
+    # Parameters would refuse these, so plain objects carry them
+    for name, value in (("string", {0: R}), ("cmp_offsets", (0.0, 0.0)), ("opamp_pole", None)):
+        garbled = dict(figures, **{name: value})
+        if value is None:
+            del garbled[name]
+        with pytest.raises(model.ModelError):
+            model.parameters_drift(parameters, types.SimpleNamespace(**garbled))
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(parameters.to_json().replace('"window_charge"', '"charge"'))

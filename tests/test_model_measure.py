@@ -47,6 +47,78 @@ def test_single_pole_refuses_a_frequency_outside_the_sweep():
         measure.single_pole(frequency, 100 / (1 + 1j * frequency / 1e5), 1e3, 2e6)
 
 
+def test_two_pole_known_amplifier():
+    frequency = np.logspace(3, 8, 101)
+    # A zero in each half-plane
+    for zero in (55e6, -300e6):
+        known = (310.0, 111e6, 33e6, zero)
+        found = measure.two_pole(frequency, measure.two_pole_gain(frequency, *known), 1e3, 20e6)
+        assert found == pytest.approx(known, rel=1e-4)
+
+
+def test_two_pole_gain_by_hand():
+    # A0 = 1000, GBW = 100 MHz, pole 50 MHz, zero -200 MHz at 10 MHz
+    s = 1j * 10e6
+    expected = 1000 * (1 - s / 200e6) / ((1 + s * 1000 / 100e6) * (1 + s / 50e6))
+    assert measure.two_pole_gain([10e6], 1000, 100e6, 50e6, -200e6)[0] == pytest.approx(expected, rel=1e-12)
+
+
+def test_two_pole_refuses_a_third_pole_or_a_garbled_response():
+    frequency = np.logspace(3, 8, 101)
+    gain = measure.two_pole_gain(frequency, 310.0, 111e6, 33e6, 55e6)
+    with pytest.raises(measure.MeasureError):
+        measure.two_pole(frequency, gain / (1 + 1j * frequency / 5e6), 1e3, 20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.two_pole(frequency, -gain, 1e3, 20e6)
+    garbled = gain.copy()
+    garbled[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.two_pole(frequency, garbled, 1e3, 20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.two_pole(frequency, gain[:-1], 1e3, 20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.two_pole(frequency, gain, 1e3, 200e6)
+
+
+def test_strobe_samples_of_a_known_search():
+    supply = 1.2
+    time = np.linspace(0, 1e-6, 10001)
+    # Three strobes at 0.2, 0.5 and 0.8 us, at codes 3, 24 and 12
+    strobe = np.zeros(time.size)
+    for edge in (0.2e-6, 0.5e-6, 0.8e-6):
+        strobe[(time >= edge) & (time < edge + 50e-9)] = supply
+    codes = np.select([time < 0.3e-6, time < 0.6e-6], [3, 24], 12)
+    bits = [supply * (codes >> bit & 1) for bit in range(4, -1, -1)]
+    signal = 0.25 * time / 1e-6
+    samples = measure.strobe_samples(time, strobe, signal, bits, supply)
+    assert [code for code, _ in samples] == [3, 24, 12]
+    # The rising edge lies halfway between the last low point and the first high one
+    assert [value for _, value in samples] == pytest.approx([0.25 * (t - 0.05e-9) / 1e-6 for t in (0.2e-6, 0.5e-6, 0.8e-6)],
+                                                            rel=1e-6)
+
+
+def test_strobe_samples_refuse_a_missing_strobe_or_a_garbled_code():
+    supply = 1.2
+    time = np.linspace(0, 1e-6, 101)
+    strobe = np.where(time > 0.5e-6, supply, 0.0)
+    bits = [np.zeros(101)] * 5
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_samples(time, np.zeros(101), time, bits, supply)
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_samples(time, strobe, time, bits[:4] + [np.full(101, supply / 2)], supply)
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_samples(time, strobe, np.full(101, np.nan), bits, supply)
+
+
+def test_last_at_code_and_its_fallback():
+    samples = [(12, 0.20), (13, 0.26), (12, 0.21), (14, 0.30)]
+    assert measure.last_at_code(samples, 12) == (12, 0.21)
+    assert measure.last_at_code(samples[::-1], 12) == (12, 0.20)
+    assert measure.last_at_code(samples, 9) == (14, 0.30)
+    with pytest.raises(measure.MeasureError):
+        measure.last_at_code([], 12)
+
+
 def test_charge_of_a_known_pulse():
     time = np.linspace(0, 100e-9, 1001)
     current = np.where((time >= 20e-9) & (time <= 82.5e-9), 38e-6, 0.0)
