@@ -248,13 +248,7 @@ def opamp_deck(environment, code):
         ]
     return f"""* puktune model: op-amp gain and noise
 {includes(environment)}
-VDD vdd 0 {{vdd}}
-VHI hi 0 {{vdd}}
-VLO lo 0 0
-VCM cm 0 {VCM}
-XBIAS vdd 0 0 vdd vdd vdd vdd ib vdd vdd bias
-XA vdd 0 inp inn outp outn cm ib opamp
-{opamp_start()}
+{opamp_circuit()}
 
 * Unity gain at DC through the inductors, open loop above a few hertz
 LFP outp inn 1e6
@@ -274,6 +268,17 @@ write opamp_noise.raw inoise_spectrum
 .endc
 .end
 """
+
+
+def opamp_circuit():
+    """Supplies, bias and the op-amp under test, with its nodesets."""
+    return f"""VDD vdd 0 {{vdd}}
+VHI hi 0 {{vdd}}
+VLO lo 0 0
+VCM cm 0 {VCM}
+XBIAS vdd 0 0 vdd vdd vdd vdd ib vdd vdd bias
+XA vdd 0 inp inn outp outn cm ib opamp
+{opamp_start()}"""
 
 
 def virtual_ground_deck(environment, code):
@@ -304,13 +309,7 @@ def virtual_ground_deck(environment, code):
     shunt = " ".join(f"i(v{name})" for side in ("p", "n") for name in (f"i{side}", f"s{side}1", f"s{side}2", f"k{side}"))
     return f"""* puktune model: virtual-ground capacitance
 {includes(environment)}
-VDD vdd 0 {{vdd}}
-VHI hi 0 {{vdd}}
-VLO lo 0 0
-VCM cm 0 {VCM}
-XBIAS vdd 0 0 vdd vdd vdd vdd ib vdd vdd bias
-XA vdd 0 inp inn outp outn cm ib opamp
-{opamp_start()}
+{opamp_circuit()}
 {chr(10).join(lines)}
 
 .control

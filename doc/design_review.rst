@@ -24,7 +24,7 @@ First review
      - fatal
      - An off unit's switched plate is tied to its own op-amp output.
      - ``stability`` at codes 0 and 31 for every integrator, and ``idd_2m1``.
-     - run, met at every corner (worst 68.7° differential, 53.3° CMFB, both at ff_hot); ``idd_2m1`` met at tt (4.64 mA)
+     - run, met at every corner (worst 68.6° differential, 53.3° CMFB, both at ff_hot); ``idd_2m1`` met at tt (4.64 mA)
    * - The RefL to RefH window is narrower than one coarse step, so with R at +7.5% the coarse search reverses between codes 4 and 12 and either value misses the target by more than 4%.
      - fatal
      - A reversal is settled by one measurement at the lowest code of the upper coarse value against RefM.
@@ -194,3 +194,48 @@ These findings were read from the netlists, the layout script, the benches and t
      - Wire loads on every net between cells, from a floorplan estimate written beside them in ``spice/``. Each n-well of the op-amp gets its junction capacitance from the drawn area and perimeter and the kit's junction figures.
      - Every transistor bench.
      - run: 93 fF on the tail, 40 fF on the CMFB tail and 170 fF on VDD
+
+Fourth review
+-------------
+
+These findings were read from the logs and run folders of a ``.ci/run`` of the centred circuit, from the model bench at the four corners and from the logic testbench's inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 30 24 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - The filter's sign-off takes 2249 s on eight cores and 12 688 s of CPU time (commit 5a43e79), and CI as a whole 2335 s, over its aim of 30 minutes before the low modes and the drawn cells add their runs. Each clock edge of the tuning transient costs about 19 timepoints, a 1 ns step limit sets the step everywhere else, mismatch samples run searches and analyses that only nominal rows use, and ``stability`` sweeps 20 points a decade from 10 kHz.
+     - serious
+     - The clock is a PWL source with 0.1 ns edges straight into the logic's input bridge, the step limit is half a clock period with timepoints every 0.5 ns for 6 ns after each strobe, a mismatch sample of ``tune`` skips the noise run and stops two periods after LOCK, one of ``offset`` skips the common-mode shift searches, and ``stability`` solves its operating point once, starts every ``.ac`` from it and sweeps 10 points a decade from 100 kHz (every margin within 0.1° of the finer sweep at tt).
+     - The CI line of the README, with the time of both trees; ``make retune``, whose second search repeats the first.
+     - run, not met: 1104 s and 7263 s of CPU time in the ``.ci/run`` of commit fda587d, 57% of the CPU time (``signoff_time`` in ``signoff/pending``)
+   * - The model's passband ripple is 0.77 dB at tt against the transistors' 0.53 dB at the same code, because its op-amp is a single pole measured into a fixed 9.87 pF.
+     - serious
+     - The model bench tunes the transistors first, measures the op-amp in INT2's own bank at that code, and fits DC gain, gain-bandwidth, second pole and zero. The capacitance at each virtual ground comes from a block run of its own.
+     - The project's row ``model_ripple`` (at most 0.1 dB, every corner), and the model bench's cutoff at the same code.
+     - run, met: 0.028 to 0.040 dB; the cutoff at the same code within 0.50%
+   * - At ss_cold the model keeps code 0 and the transistors code 1, and no figure shows how far the model's VCOMP lies from the transistors'.
+     - serious
+     - The model bench compares the model's VCOMP with the transistors' at the strobe of the final code in the whole-circuit tuning transient.
+     - The project's row ``model_vcomp`` (at most 1 mV, every corner).
+     - run, met: 0.14 to 0.45 mV; ``model_fc`` still reads 2.84% at ss_cold, where the transistors' VCOMP lies 0.04 mV above the threshold
+   * - The logic testbench runs on a committed parameter file, so a change to a bank or the op-amp would leave it judging the logic against an old replica. The fault said to move a figure of the model fails a transistor row alone.
+     - serious
+     - The model bench prints the largest difference between its fresh tt parameters and the committed file, and a goal bounds it at 0.5%. A second fault applies the same patch of ``capbank_c2`` and fails the goal on the model's tuned cutoff at tt.
+     - Goals ``spec.parameters_drift`` and ``spec.model_fc_tt``; faults ``c2_fixed_size`` and ``c2_fixed_size_model``.
+     - run: drift 0.000%, model cutoff 2.093 MHz at tt; both faults caught. signoff takes no goal as a fault's target, so the row ``model_fc_tt`` holds the same bounds (``signoff/pending``)
+   * - The logic testbench's MODE case checks only that the code holds, because ``tune_ctrl`` has no MODE input, and no transistor run changes MODE and re-tunes.
+     - minor
+     - The case is named for what it checks (``code_holds_until_retune``), and ``make retune`` also steps MODE from the 2.1 MHz to the 760 kHz mode inside a reset and compares the search with a 760 kHz tuning from power-up.
+     - ``make retune`` outside CI.
+     - run: ``make retune`` of commit 8f84681, VCOMP within 0.001 mV of the first search and 0.004 mV of the 760 kHz tuning from power-up
+   * - ``output_cm`` runs without mismatch, so the spread of the output common mode is not known.
+     - minor
+     - ``make cm_mismatch`` runs the common-mode deck with 16 mismatch samples at tt.
+     - ``make cm_mismatch`` outside CI; the datasheet gives the spread.
+     - run: ``make cm_mismatch`` of commit 8f84681, at most 4.77 mV, σ 0.71 to 1.29 mV for each op-amp

@@ -15,7 +15,7 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic with estimated wire loads, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit d297728 on a clean clone, which gave SIGNOFF PASS for both configurations. The circuits and the sign-off's benches of that commit are those of this tree. Each transistor figure is therefore one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
+The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic with estimated wire loads, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit fda587d on a clean clone, which gave SIGNOFF PASS for both configurations. Each transistor figure is therefore one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
@@ -29,25 +29,27 @@ The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, a
 | Input noise in the passband, 2.1 MHz mode | at most 60 nV/√Hz | 44.2 nV/√Hz | 41.7 nV/√Hz | 45.1 nV/√Hz | 51.6 nV/√Hz |
 | Lock, reference cycles | at most 64 | 28 | 31 | 34 | 28 |
 | Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.64 mA | | | |
-| Differential loop phase margin, worst op-amp | at least 60° | 73.7° | 75.1° | 68.7° | 69.5° |
+| Differential loop phase margin, worst op-amp | at least 60° | 73.7° | 75.1° | 68.6° | 69.4° |
 | CMFB loop phase margin, worst op-amp | at least 45° | 58.7° | 65.3° | 53.3° | 54.3° |
 | Start-up settling after the supply ramp | at most 10 µs | 0.75 µs | 0.82 µs | 0.69 µs | 1.63 µs |
 | Output common mode against VCM, worst op-amp, row `output_cm` | at most 5 mV | 0.20 mV | 1.09 mV | 0.44 mV | 0.28 mV |
-| Comparator threshold shift for VCM ± 20 mV, row `cmp_cm_shift` | at most 1 mV | 0.13 mV | 0.63 mV | 0.13 mV | 0.25 mV |
-| Comparator offset, 16 samples, row `cmp_offset` | at most 1 mV σ | 0.51 mV | 0.43 mV | 0.73 mV | |
+| Comparator threshold shift for VCM ± 20 mV, row `cmp_cm_shift` | at most 1 mV | 0.06 mV | 0.63 mV | 0.06 mV | 0.19 mV |
+| Comparator offset, 16 samples, row `cmp_offset` | at most 1 mV σ | 0.50 mV | 0.43 mV | 0.73 mV | |
 | Tuned code, 2.1 / 760 kHz mode | | 12 / 12 | 1 / 1 | 29 / 30 | 12 / 13 |
-| Model's tuned cutoff, 2.1 MHz mode | | 2.082 MHz | 2.135 MHz | 2.096 MHz | 2.103 MHz |
-| Model against transistors, row `model_fc` | at most 3% | 0.50% | 2.04% | 0.11% | 0.66% |
+| Model's tuned cutoff, 2.1 MHz mode, row `model_fc_tt` at tt | 1.995 to 2.205 MHz at tt | 2.093 MHz | 2.151 MHz | 2.104 MHz | 2.116 MHz |
+| Model against transistors, row `model_fc` | at most 3% | 0.03% | 2.84% | 0.50% | 0.04% |
+| Model against transistors on ripple at their code, row `model_ripple` | at most 0.1 dB | 0.036 dB | 0.040 dB | 0.028 dB | 0.038 dB |
+| Model against transistors on VCOMP at the final code's strobe, row `model_vcomp` | at most 1 mV | 0.39 mV | 0.14 mV | 0.45 mV | 0.39 mV |
 
-With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 11 and 12, from 2.089 to 2.137 MHz (-0.51% to +1.78%), and the 760 kHz mode codes 12 and 13, from 751.7 to 769.2 kHz (-1.10% to +1.22%). The replica op-amp's offset is 0.392 mV σ over the same samples (row `replica_offset`, at most 0.5 mV). The supply current is specified at tt only. The rows `output_cm`, `cmp_cm_shift`, `cmp_offset` and `replica_offset` are the project's own, beside the specification's.
+With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 11 and 12, from 2.089 to 2.138 MHz (-0.51% to +1.83%), and the 760 kHz mode codes 12 and 13, from 751.6 to 769.2 kHz (-1.10% to +1.22%). The replica op-amp's offset is 0.392 mV σ over the same samples (row `replica_offset`, at most 0.5 mV). The supply current is specified at tt only. The rows `output_cm`, `cmp_cm_shift`, `cmp_offset`, `replica_offset`, `model_fc_tt`, `model_ripple` and `model_vcomp` are the project's own, beside the specification's. Two goals hold the model at tt: its tuned cutoff within the specification's band, and its fresh parameters within 0.5% of the committed `puktune/parameters_tt.json` on which the logic testbench runs (0.000% in that run).
 
-The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 12 360 checks over the whole R and C range in both modes (`logic_bench`), the reset test in Icarus found no unknown output (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.93 ns of setup slack and 0.125 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The four planted faults are caught.
+The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 12 360 checks over the whole R and C range in both modes (`logic_bench`), the reset test in Icarus found no unknown output (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.93 ns of setup slack and 0.125 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The five planted faults are caught.
 
-The model's tuned cutoff lies 2.04% from the transistors' at ss_cold, against 0.11 to 0.66% at the other corners. There the transistors keep code 1, whose VCOMP lies 0.3 mV above REFM at its strobe, while the model's VCOMP at code 1 lies below REFM and the model keeps code 0. On the model over R and C from -15% to +15% (`make sweep` of commit d297728), the tuned cutoff stays within -1.39% and -1.49% of nominal in the two modes without offsets, and within 2.33% of it over 49 000 offset draws in each mode.
+The model's op-amp is fitted with its second pole and zero in INT2's own bank at the transistors' code, and the model carries the capacitance at each virtual ground, so its ripple lies within 0.04 dB and its cutoff within 0.5% of the transistors' at the same code at every corner. Its tuned cutoff still lies 2.84% from the transistors' at ss_cold: there the transistors keep code 1, whose VCOMP lies 0.04 mV above the REFM comparator's threshold, while the model's lies 0.10 mV below it and the model keeps code 0. On the model over R and C from -15% to +15% (`make sweep` of commit 8f84681), the tuned cutoff stays within +1.82% and -1.32% of nominal in the two modes without offsets, and within 3.22% of it over 49 000 offset draws in each mode.
 
 The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.0° to 76.9° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38 815 µm².
 
-Outside CI, `make crossings` runs `tune`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +10%, where the coarse search reverses), `make swing` drives the tuned filter at tt and ss_cold with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in both modes. All three write the record "Crossings and peak swing", which names their commits (0f76d91 for the crossings, d297728 for the swing and the grid, both with the circuits of the results above). Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only, and the tuned cutoff lies within -0.83% to +1.53% of nominal there. INT2 swings to at most 390 mV peak differential near the band edge, the output's THD stays below -90 dB, and every operating point of the grid is reached directly or by gmin stepping.
+Outside CI, `make crossings` runs `tune`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +10%, where the coarse search reverses), `make swing` drives the tuned filter at tt and ss_cold with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in both modes. All three write the record "Crossings and peak swing", which names their commits (0f76d91 for the crossings, d297728 for the swing and the grid). Those runs used the earlier tuning transient, whose clock came through a kit buffer with a 1 ns step limit, on the circuits of this tree. Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only, and the tuned cutoff lies within -0.83% to +1.53% of nominal there. INT2 swings to at most 390 mV peak differential near the band edge, the output's THD stays below -90 dB, and every operating point of the grid is reached directly or by gmin stepping.
 
 ## Use
 
@@ -86,12 +88,13 @@ These targets run outside CI and record their results:
 | `make crossings` | `tune`, `stability`, `startup`, `offset` and `common_mode` at four crossings inside the specification's ranges | "Crossings and peak swing" |
 | `make swing` | the tuned filter at the largest input, at tt and ss_cold | "Crossings and peak swing" |
 | `make opgrid` | the core's operating point over ss and ff, -40 and 85 °C, 1.08 and 1.32 V, and R and C at -15%, 0 and +15%, in both modes | "Crossings and peak swing" |
-| `make retune` | a transistor re-tune from LOCK at tt | the datasheet |
+| `make retune` | transistor re-tunes from LOCK at tt, in the same mode and across a MODE change | the datasheet |
+| `make cm_mismatch` | the common-mode deck over 16 mismatch samples at tt | the datasheet |
 | `make datasheet` | `tune` at the four corners and every plot of the datasheet | `doc/plots/` |
-| `make parameters` | the model bench at tt, whose parameters the logic testbench uses | `puktune/parameters_tt.json` |
+| `make parameters` | the model bench at tt, whose parameters the logic testbench uses (the model bench prints how far they have moved, and a goal bounds it) | `puktune/parameters_tt.json` |
 | `make flow` | the OpenROAD flow of `tune_ctrl` alone | `build/flow` |
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`. On an eight-core machine it took 2165 s on a clean clone of commit d297728, over the 30 minutes that CI aims at, and 13 111 s of user time. Of that, `signoff run signoff/puktune.toml` took 2096 s: 1512 s for the rows and 558 s for the faults. One `tune` run took 198 to 283 s at the four corners and 224 to 253 s for each mismatch sample, while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open in `signoff/pending`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit fda587d on a clean clone took 1213 s and 7411 s of user time, and `signoff run signoff/puktune.toml` in it took 1104 s and 7263 s of user time (857 s for its 28 rows and 246 s for its four faults). In the same sitting, before the changes of the design failure log's "Sign-off over the time aim", the `.ci/run` of commit 5a43e79 took 2335 s and 12 809 s of user time, and its filter sign-off 2249 s and 12 688 s (1627 s for 25 rows and 621 s for three faults). The filter's sign-off thus takes 49% of the time and 57% of the CPU time, short of the half that was aimed at, and `signoff_time` stands in `signoff/pending`. One `tune` run took 150 to 189 s at the four corners and 132 to 150 s for each mismatch sample, while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 

@@ -161,3 +161,17 @@ With the new comparator, samples 7 and 9 of the 16 mismatch samples of `tune` st
 The crossing at R +7.5% with C typical exists to make the coarse search reverse on the transistors. Once REFL moved to 236.2 mV with the replica's own bank, the 2.1 MHz mode's first VCOMP there was 236.33 mV, 0.13 mV inside the window, so the search stayed at coarse value 1 and the crossing ran no reversal check in either mode. The model, whose VCOMP lies about 0.3 mV lower, still reversed at that point. The `headroom` bench also still held the comparators at the first plan's references.
 
 Fix: the crossing moves to R +10%. There the transistors measure codes 12 and 4 and then check code 8 in both modes, keep the upper coarse value and lock code 8 (`make crossings` of commit 0f76d91). The `headroom` bench uses the present references.
+
+## Sign-off over the time aim
+
+The filter's sign-off took 2249 s on eight cores and 12 688 s of CPU time in a run of commit 5a43e79, and `.ci/run` 2335 s in all, against CI's aim of 30 minutes. Of the runs, the 20 of `tune` took about 4 800 s, the 52 of `offset` about 4 500 s and the four of `stability` about 1 200 s, and two faults ran `stability` and `tune` again.
+
+Cause: the tuning transient's clock was a pulse through a kit buffer into the logic's input bridge, and each of its edges cost about 19 timepoints. Everywhere else the 1 ns step limit set the step, so 2.2 µs of tuning took 3 672 timepoints (100 s of CPU time at tt). A mismatch sample of `offset` searched the comparators' common-mode shift, 24 of its 35 strobes, and one of `tune` ran the noise analysis and 0.5 µs after LOCK. Rows without mismatch use both. `stability` swept 20 points a decade from 10 kHz.
+
+Fix: the clock is a PWL source with 0.1 ns edges straight into the bridge, and the step limit is half a clock period. Timepoints every 0.5 ns for 6 ns after each strobe carry the comparators' latches through their decision, which had stopped two mismatch samples with a 5 ns limit. A mismatch sample of `tune` skips the noise run and stops two clock periods after LOCK, and one of `offset` skips the shift searches. The offset search halves its ±4 mV span six times instead of seven, to 125 µV. `stability` sweeps 10 points a decade from 100 kHz, which moved every margin at tt by less than 0.1°. Three attempts on the tuning transient failed on the way, each timed on the tt transient of the 2.1 MHz mode.
+
+- The step limit alone at 10 or 31 ns: 76 s against 100 s, 2 070 timepoints, most of them still at the clock edges.
+- The clock from a digital source inside the logic's subcircuit: 48 s with a 5 ns limit and 45 s with breakpoints 0.5 ns ahead of each edge, but Icarus reported a time reversal whenever ngspice rejected a step that had reached a clock edge.
+- A pulse source straight into the bridge, with 2 ns and then 0.1 ns edges: 55 s, but ngspice now and then dropped the breakpoint at the top of an edge, so the logic saw that edge up to 1.6 ns late. A re-tune at tt then read VCOMP 3.7 mV apart at the same code, and the model bench at ff_hot saw a 62.83 ns integration window. A PWL source keeps every corner.
+
+In the `.ci/run` of commit fda587d the filter's sign-off took 1104 s on eight cores and 7263 s of CPU time, 57% of the CPU time of commit 5a43e79 measured in the same sitting, so the aim of half is not met yet. The tuning transient of the 2.1 MHz mode at tt now has about 2 240 timepoints and takes about 50 s. The four `stability` runs took 491 s against 1 206 s, because every `.ac` solved the operating point again from the deck's nodesets (653 Newton iterations at ff_hot, about 10 s, against 0.3 s for the sweep itself). The bench now solves it once and starts every analysis from it. `offset` took 1 913 s and `tune` 2 910 s. Every `.ac` and `.noise` deck of `tune` still solves its operating point from nodesets in about 5 s, and the 48 mismatch samples of `offset` remain, which is where the next cut lies.
