@@ -94,7 +94,7 @@ These targets run outside CI and record their results:
 | `make parameters` | the model bench at tt, whose parameters the logic testbench uses (the model bench prints how far they have moved, and a goal bounds it) | `puktune/parameters_tt.json` |
 | `make flow` | the OpenROAD flow of `tune_ctrl` alone | `build/flow` |
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit fda587d on a clean clone took 1213 s and 7411 s of user time, and `signoff run signoff/puktune.toml` in it took 1104 s and 7263 s of user time (857 s for its 28 rows and 246 s for its four faults). In the same sitting, before the changes of the design failure log's "Sign-off over the time aim", the `.ci/run` of commit 5a43e79 took 2335 s and 12 809 s of user time, and its filter sign-off 2249 s and 12 688 s (1627 s for 25 rows and 621 s for three faults). The filter's sign-off thus takes 49% of the time and 57% of the CPU time, short of the half that was aimed at, and `signoff_time` stands in `signoff/pending`. One `tune` run took 150 to 189 s at the four corners and 132 to 150 s for each mismatch sample, while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit fda587d on a clean clone took 1213 s and 7411 s of user time, and `signoff run signoff/puktune.toml` in it took 1104 s and 7263 s of user time (857 s for its 28 rows and 246 s for its four faults). In the same sitting, before the changes of the design failure log's "Sign-off over the time aim", the `.ci/run` of commit 5a43e79 took 2335 s and 12 809 s of user time, and its filter sign-off 2249 s and 12 688 s (1627 s for 25 rows and 621 s for three faults). The filter's sign-off thus takes 49% of the time and 57% of the CPU time, short of the half that was aimed at, and `signoff_time` stands in `signoff/pending`. A later `.ci/run`, of commit e6d08b2 with decks identical to those of fda587d, gave the same table of figures in 1303 s and 8012 s of user time, its filter sign-off 1207 s and 7877 s (62% of the CPU time of 5a43e79), so the CPU time varies by some 8% from run to run. One `tune` run took 150 to 189 s at the four corners and 132 to 150 s for each mismatch sample, while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 
