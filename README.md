@@ -15,7 +15,7 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic with estimated wire loads, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit fda587d on a clean clone, which gave SIGNOFF PASS for both configurations. Each transistor figure is therefore one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
+The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic with estimated wire loads, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit e6d08b2 on a clean clone, which gave SIGNOFF PASS for both configurations. Each transistor figure is therefore one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
