@@ -83,7 +83,7 @@ check: all
 SWING_OUT ?= build/swing
 CROSSINGS_OUT ?= build/crossings
 JOBS ?= 2
-CROSSING_BENCHES := tune stability startup offset common_mode
+CROSSING_BENCHES := tune tune_low stability startup offset common_mode
 CROSSINGS := ff_low_supply ss_low_rc ff_high_rc tt_high_r
 CROSSING_ff_low_supply := --corner ff_hot --at vdd=1.08 --at temp=85
 CROSSING_ss_low_rc := --corner ss_cold --at rsh_rppd=221.0 --at cap_carea=1.275e-15
@@ -94,7 +94,7 @@ CROSSING_tt_high_r := --corner tt --at rsh_rppd=286.0
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS_OUT)/$(crossing)/$(bench)))
 
 swing: all
-	signoff sim signoff/puktune.toml swing --corner tt,ss_cold -j $(JOBS) --out $(SWING_OUT); \
+	signoff sim signoff/puktune.toml swing --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(SWING_OUT); \
 	git describe --always --dirty > $(SWING_OUT)/source.txt || echo unknown > $(SWING_OUT)/source.txt; \
 	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --opgrid $(OPGRID_OUT) --check swing
 

@@ -38,8 +38,8 @@ r0mn s0mn x0mn 100
 c0op o0p 0 2p
 c0on o0n 0 2p
 r0o o0p o0n 50k
-xc0 d0 0 i0p i0n o0p o0n m0 x0rp x0rn x0lp x0ln x0hp x0hn x0mp x0mn lo
-+ lo lo lo lo lo p0r p0i lo lo q0l q0h q0m puktune_core
+xc0 d0 0 i0p i0n o0p o0n m0 x0rp x0rn x0lp x0ln x0hp x0hn x0mp x0mn hi lo lo lo
++ lo lo lo lo lo lo lo lo lo lo p0r p0i lo lo q0l q0h q0m puktune_core
 
 * Core at code 31
 v31dd d31 0 {vdd}
@@ -66,8 +66,8 @@ r31mn s31mn x31mn 100
 c31op o31p 0 2p
 c31on o31n 0 2p
 r31o o31p o31n 50k
-xc31 d31 0 i31p i31n o31p o31n m31 x31rp x31rn x31lp x31ln x31hp x31hn x31mp x31mn lo
-+ hi hi hi hi hi p31r p31i lo lo q31l q31h q31m puktune_core
+xc31 d31 0 i31p i31n o31p o31n m31 x31rp x31rn x31lp x31ln x31hp x31hn x31mp x31mn hi lo lo lo
++ hi hi hi hi hi lo lo lo lo lo p31r p31i lo lo q31l q31h q31m puktune_core
 
 * Static logic, for the 2.1 MHz mode with the replica's bias on
 * The supplies and logic levels are ideal, as in the stability deck.
@@ -107,7 +107,7 @@ r31i sphi p31i 100
 + v(xc0.xrep.cpp)=0.35 v(xc0.xrep.cpn)=0.35 v(xc0.xrep.gsp)=0.35 v(xc0.xrep.gsn)=0.35
 .nodeset v(xc0.b0)=0 v(xc0.b1)=0 v(xc0.b2)=0 v(xc0.b3)=0 v(xc0.b4)=0
 + v(xc0.b0n)={vdd} v(xc0.b1n)={vdd} v(xc0.b2n)={vdd} v(xc0.b3n)={vdd} v(xc0.b4n)={vdd}
-.nodeset v(xc0.en)={vdd} v(xc0.eng)=0 v(xc0.phrb)={vdd} v(xc0.phrn)=0 v(xc0.phib)=0
+.nodeset v(xc0.s1b)={vdd} v(xc0.s2b)=0 v(xc0.s3b)=0 v(xc0.lowb)=0 v(xc0.lown)={vdd} v(xc0.eng)=0 v(xc0.phrb)={vdd} v(xc0.phrn)=0 v(xc0.phib)=0
 + v(xc0.strbb)=0 v(xc0.rboffb)=0 v(xc0.xrep.enr)={vdd}
 .nodeset v(q0l)=0 v(q0h)=0 v(q0m)=0 v(xc0.lqn)={vdd} v(xc0.hqn)={vdd} v(xc0.mqn)={vdd}
 .nodeset v(xc31.xfilt.xa1.dp)=0.35 v(xc31.xfilt.xa1.dn)=0.35 v(xc31.xfilt.xa1.qp)=0.35 v(xc31.xfilt.xa1.qn)=0.35 v(xc31.xfilt.xa1.vcms)=0.35
@@ -129,7 +129,7 @@ r31i sphi p31i 100
 + v(xc31.xrep.cpp)=0.35 v(xc31.xrep.cpn)=0.35 v(xc31.xrep.gsp)=0.35 v(xc31.xrep.gsn)=0.35
 .nodeset v(xc31.b0)={vdd} v(xc31.b1)={vdd} v(xc31.b2)={vdd} v(xc31.b3)={vdd} v(xc31.b4)={vdd}
 + v(xc31.b0n)=0 v(xc31.b1n)=0 v(xc31.b2n)=0 v(xc31.b3n)=0 v(xc31.b4n)=0
-.nodeset v(xc31.en)={vdd} v(xc31.eng)=0 v(xc31.phrb)={vdd} v(xc31.phrn)=0 v(xc31.phib)=0
+.nodeset v(xc31.s1b)={vdd} v(xc31.s2b)=0 v(xc31.s3b)=0 v(xc31.lowb)=0 v(xc31.lown)={vdd} v(xc31.eng)=0 v(xc31.phrb)={vdd} v(xc31.phrn)=0 v(xc31.phib)=0
 + v(xc31.strbb)=0 v(xc31.rboffb)=0 v(xc31.xrep.enr)={vdd}
 .nodeset v(q31l)=0 v(q31h)=0 v(q31m)=0 v(xc31.lqn)={vdd} v(xc31.hqn)={vdd} v(xc31.mqn)={vdd}
 

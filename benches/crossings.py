@@ -19,8 +19,13 @@ CROSSINGS = {
     "ff_high_rc": "fast devices with R and C at their high end",
     "tt_high_r": "typical devices with R at +10% and C typical, where the coarse search reverses in both modes",
 }
-BENCHES = ("tune", "stability", "startup", "offset", "common_mode")
-NOMINAL = {"2m1": 2.1e6, "760k": 760e3}
+BENCHES = ("tune", "tune_low", "stability", "startup", "offset", "common_mode")
+NOMINAL = {"2m1": 2.1e6, "760k": 760e3, "100k": 100e3, "13k": 13e3}
+MODES = {"2m1": "2.1 MHz", "760k": "760 kHz", "100k": "100 kHz", "13k": "13 kHz"}
+# The modes that each tuning bench prints
+TUNED = {"tune": ("2m1", "760k"), "tune_low": ("100k", "13k")}
+TUNED_NAMES = {"tune": "2.1 / 0.76 MHz", "tune_low": "100 / 13 kHz"}
+SWING_CORNERS = "tt,ss_cold,ff_hot"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -89,13 +94,14 @@ def failure(log):
 
 def swing_section(folder):
     lines = ["## Peak swing at the largest input", ""]
-    settle_760k = swing.SETTLE_TIME / swing.MODE_SCALE[1]
+    settles = ", ".join(f"{swing.SETTLE_TIME / swing.MODE_SCALE[mode] * 1e6:.3g} µs in the {MODES[suffix]} mode"
+                        for mode, suffix in ((1, "760k"), (2, "100k"), (3, "13k")))
     lines.append(
         f"Each mode is tuned by its own logic run at the corner, as in `tune`, and the locked code is then held while "
         f"a sine of {swing.INPUT_PEAK} V peak differential at a common mode of 0.35 V drives INP and INN through 50 Ω "
         f"per side. The first two tones are {swing.LOW_TONES[0] / 2.1e6:g} and {swing.LOW_TONES[1] / 2.1e6:g} of the "
         f"nominal cutoff, and the third is the frequency at which INT2 peaks in an .ac run of the tuned filter. Each "
-        f"tone settles for {swing.SETTLE_TIME * 1e6:g} µs ({settle_760k * 1e6:.1f} µs in the 760 kHz mode) and is "
+        f"tone settles for {swing.SETTLE_TIME * 1e6:g} µs ({settles}) and is "
         f"measured over the next {swing.PERIODS} whole periods at {swing.STEPS_PER_PERIOD} steps a period. The swing "
         f"is the peak differential voltage of each integrator's output, and THD takes harmonics 2 to "
         f"{swing.HARMONICS} of OUTP - OUTN.")
@@ -104,12 +110,12 @@ def swing_section(folder):
     if not found:
         lines += ["`make swing` has not been run, or it printed no figure.", ""]
         return lines
-    lines.append(f"The figures come from `signoff sim signoff/puktune.toml swing --corner tt,ss_cold` on "
+    lines.append(f"The figures come from `signoff sim signoff/puktune.toml swing --corner {SWING_CORNERS}` on "
                  f"{source(folder)}, with {op_amp_view([folder])}. Swings are in mV peak differential.")
     lines += ["", "| Corner | Mode | Code | Tone (kHz) | INT1 | INT2 | INT3 | INT4 | OUT | THD (dB) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for condition, values in sorted(found.items(), key=lambda item: (item[0] != "tt", item[0])):
-        for suffix, mode in (("2m1", "2.1 MHz"), ("760k", "760 kHz")):
+        for suffix, mode in MODES.items():
             for index in (1, 2, 3):
                 tone = values.get(f"tone_{suffix}_{index}_hz")
                 if tone is None:
@@ -192,15 +198,39 @@ def crossing_section(folder):
                     lines.append(f"| {bench} | | | | {failure(run.with_suffix('.log'))} |")
             for about, limit, value, status in table:
                 lines.append(f"| {bench} | {about} | {limit} | {value} | {status} |")
-            if bench == "tune":
+            if bench in TUNED:
                 for values in figures(run).values():
-                    lines.append(f"| tune | Tuned code, 2.1 / 760 kHz mode | | "
-                                 f"{values.get('code_2m1', '-')} / {values.get('code_760k', '-')} | printed |")
-                    errors = [error_text(values.get(f"fc_{suffix}_hz"), nominal) for suffix, nominal in NOMINAL.items()]
-                    lines.append(f"| tune | Tuned cutoff against nominal, 2.1 / 760 kHz mode | | "
-                                 f"{errors[0]} / {errors[1]} | printed |")
+                    codes = " / ".join(values.get(f"code_{suffix}", "-") for suffix in TUNED[bench])
+                    lines.append(f"| {bench} | Tuned code, {TUNED_NAMES[bench]} mode | | {codes} | printed |")
+                    errors = " / ".join(error_text(values.get(f"fc_{suffix}_hz"), NOMINAL[suffix]) for suffix in TUNED[bench])
+                    lines.append(f"| {bench} | Tuned cutoff against nominal, {TUNED_NAMES[bench]} mode | | {errors} | printed |")
     lines.append("")
     return lines
+
+
+def sections(text):
+    """The document's sections by heading, each with its lines up to the next heading of its level."""
+    found = {}
+    heading = None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            heading = line
+            found[heading] = []
+        if heading is not None:
+            found[heading].append(line)
+    return found
+
+
+def kept(writer, folder, old):
+    """A section written from its run folder, or the same section of the old document where that run is absent.
+
+    Each target records its own run, so running one of them leaves the others' records in place.
+    """
+    lines = writer(folder)
+    if folder.is_dir() or lines[0] not in old:
+        return lines
+    previous = old[lines[0]]
+    return previous + ([""] if previous[-1] else [])
 
 
 def incomplete_swing(folder):
@@ -237,9 +267,10 @@ def main():
              "This file is generated by `benches/crossings.py` from the output of `make swing`, `make crossings` and "
              "`make opgrid`. Edit the generator rather than this file, and run the targets again to renew the figures.",
              ""]
-    lines += swing_section(arguments.swing.resolve())
-    lines += crossing_section(arguments.crossings.resolve())
-    lines += opgrid_section(arguments.opgrid.resolve())
+    old = sections(DOCUMENT.read_text()) if DOCUMENT.is_file() else {}
+    lines += kept(swing_section, arguments.swing.resolve(), old)
+    lines += kept(crossing_section, arguments.crossings.resolve(), old)
+    lines += kept(opgrid_section, arguments.opgrid.resolve(), old)
     DOCUMENT.write_text("\n".join(lines))
     print(f"wrote {DOCUMENT.relative_to(ROOT)}")
 

@@ -19,7 +19,10 @@ LOCK_LIMIT = 64
 LOCK_WAIT = 200
 START_CODE = 12
 SWEEP_PERCENT = range(-15, 16)
-MODES = (0, 1)
+MODES = (0, 1, 2, 3)
+# S1, S2, S3 and LOW in each mode
+CONTROLS = {0: (1, 0, 0, 0), 1: (0, 0, 1, 0), 2: (0, 1, 0, 1), 3: (0, 0, 0, 1)}
+CONTROL_NAMES = ("s1", "s2", "s3", "low")
 BEYOND_PERCENT = ((-30, -30), (-30, -15), (-15, -30), (-20, -20), (30, 30), (30, 15), (15, 30), (20, 20))
 # One of R and C at 30% leaves the RC product just inside the bank's reach, at codes 0, 1, 30 or 31
 EDGE_PERCENT = ((-30, 0), (0, -30), (30, 0), (0, 30))
@@ -29,6 +32,10 @@ RESET_POINTS = (3, 16, 17, 19, 21, 22, 25, 28, 31, 33)
 # Just after a rising edge, and just after the falling edge that strobes in HOLD
 RESET_OFFSETS_NS = (7, 38)
 RETUNE_PERCENT = ((0.0, 0.0), (7.5, 0.0), (-15.0, 15.0), (10.0, -5.0), (-12.0, -9.0), (14.0, 14.0))
+# Every ordered pair of two modes
+MODE_CHANGES = tuple((first, second) for first in MODES for second in MODES if first != second)
+# Time from RST_N falling to the look at the controls, well before the next clock edge
+CONTROLS_DELAY_NS = 1
 TYPICAL = model.typical()
 
 
@@ -69,6 +76,13 @@ class Case:
         return (1 + self.r_percent / 100) * (1 + self.c_percent / 100)
 
 
+def controls(mode, code):
+    """S1, S2, S3, LOW and LCODE of a mode at a code."""
+    levels = dict(zip(CONTROL_NAMES, CONTROLS[mode]))
+    levels["lcode"] = code if levels["low"] else 0
+    return levels
+
+
 class Recorder:
     """Check lines of one test, closed by their count."""
 
@@ -100,10 +114,12 @@ class Harness:
         self.recorder = recorder
         self.case = None
         self.strobes = 0
+        self.latched_mode = None
 
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 1
+        dut.mode.value = 0
         dut.dec_l.value = 0
         dut.dec_h.value = 0
         dut.dec_m.value = 0
@@ -127,25 +143,41 @@ class Harness:
                 levels = self.case.decisions(int(value))
             dut.dec_l.value, dut.dec_h.value, dut.dec_m.value = levels
 
-    def outputs(self):
+    def outputs(self, names=("code", "lock", "rboff", "phr", "phi", "strb") + CONTROL_NAMES + ("lcode",)):
         dut = self.dut
-        names = ("code", "lock", "rboff", "phr", "phi", "strb")
         values = {name: getattr(dut, name).value for name in names}
         if not all(value.is_resolvable for value in values.values()):
             return None
         return {name: int(value) for name, value in values.items()}
 
+    def check_controls(self, label, mode, code, when):
+        """S1 to LOW must follow the table for the mode, and LCODE the code in the low modes."""
+        state = self.outputs(CONTROL_NAMES + ("lcode",))
+        expected = controls(mode, code)
+        self.recorder.record(state == expected, f"{label}/controls",
+                             f"mode {mode} {when}: {state}, expected {expected}")
+
     async def reset(self, label, cycles, at_once=False):
-        """Hold RST_N low, from a falling edge unless at once, and check the state it forces."""
+        """Set MODE and hold RST_N low, from a falling edge unless at once, and check the state it forces."""
         dut = self.dut
         if not at_once:
             await FallingEdge(dut.clk)
+        mode = self.case.mode
+        dut.mode.value = mode
         dut.rst_n.value = 0
+
+        # Check the controls before any clock edge, since the latch is open all through reset
+        await Timer(CONTROLS_DELAY_NS, unit="ns")
+        await ReadOnly()
+        self.check_controls(f"{label}/reset", mode, START_CODE, f"{CONTROLS_DELAY_NS} ns into reset")
+        self.latched_mode = mode
+
         for _ in range(cycles):
             await RisingEdge(dut.clk)
         await ReadOnly()
         state = self.outputs()
         expected = {"code": START_CODE, "lock": 0, "rboff": 0, "phr": 1, "phi": 0, "strb": 0}
+        expected.update(controls(mode, START_CODE))
         self.recorder.record(state == expected, f"{label}/reset_state", f"outputs {state} in reset, expected {expected}")
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
@@ -161,23 +193,28 @@ class Harness:
         return None, None
 
     async def hold(self, label, code, cycles):
-        """After LOCK the code, LOCK and the replica bias must stay put, with no strobe."""
+        """After LOCK the code, LOCK, the replica bias and the mode's controls must stay put, with no strobe."""
         strobes = self.strobes
         steady = True
+        expected = controls(self.latched_mode, code)
         for _ in range(cycles):
             await RisingEdge(self.dut.clk)
             await ReadOnly()
             state = self.outputs()
-            if state is None or state["code"] != code or state["lock"] != 1 or state["rboff"] != 1:
+            if (state is None or state["code"] != code or state["lock"] != 1 or state["rboff"] != 1
+                    or any(state[name] != value for name, value in expected.items())):
                 steady = False
         self.recorder.record(steady and self.strobes == strobes, f"{label}/holds",
-                             f"code {code} held {cycles} cycles: {'yes' if steady else 'no'}, "
-                             f"strobes after LOCK {self.strobes - strobes}")
+                             f"code {code} and mode {self.latched_mode} controls held {cycles} cycles: "
+                             f"{'yes' if steady else 'no'}, strobes after LOCK {self.strobes - strobes}")
 
     async def tune(self, label, case, reset_cycles=2, at_once=False):
         self.case = case
         await self.reset(label, reset_cycles, at_once)
-        return await self.run()
+        code, cycles = await self.run()
+        if code is not None:
+            self.check_controls(label, case.mode, code, f"at LOCK with code {code}")
+        return code, cycles
 
 
 def expected(recorder, label, case, name):
@@ -227,7 +264,7 @@ async def begin(dut, test_name):
 
 @cocotb.test()
 async def sweep(dut):
-    """Every R and C from -15% to +15% in 1% steps, in both modes."""
+    """Every R and C from -15% to +15% in 1% steps, in every mode."""
     recorder, harness = await begin(dut, "sweep")
     for mode in MODES:
         for r_percent in SWEEP_PERCENT:
@@ -249,7 +286,8 @@ async def reset_in_search(dut):
     first = Case(*REVERSAL_PERCENT, 0)
     for point in RESET_POINTS:
         for offset in RESET_OFFSETS_NS:
-            for second in (first, Case(-12.0, -9.0, 0), Case(12.0, 10.0, 1)):
+            for second in (first, Case(-12.0, -9.0, 0), Case(12.0, 10.0, 1), Case(-6.0, 8.0, 2),
+                           Case(9.0, -11.0, 3)):
                 label = f"reset_in_search/edge{point}+{offset}ns/{second.name}"
                 harness.case = first
                 await harness.reset(f"{label}/first", 2)
@@ -280,21 +318,23 @@ async def retune_after_lock(dut):
 
 @cocotb.test()
 async def code_holds_until_retune(dut):
-    """The replica's answers switched to the other mode's while locked: the code holds, and a re-tune finds the new one.
+    """MODE changed while locked: the code and the controls hold, and a re-tune finds the new mode's.
 
-    tune_ctrl has no MODE input, so this is what a MODE change looks like to the logic. The
-    transistor re-tune across a MODE change is make retune.
+    The replica's answers switch with MODE. The transistor re-tune across a MODE change is
+    make retune.
     """
     recorder, harness = await begin(dut, "code_holds_until_retune")
     for r_percent, c_percent in RETUNE_PERCENT:
-        for first_mode in MODES:
-            before = Case(r_percent, c_percent, first_mode)
-            after = Case(r_percent, c_percent, 1 - first_mode)
-            label = f"code_holds_until_retune/{before.name}"
+        cases = {mode: Case(r_percent, c_percent, mode) for mode in MODES}
+        for first_mode, second_mode in MODE_CHANGES:
+            before, after = cases[first_mode], cases[second_mode]
+            label = f"code_holds_until_retune/{before.name}/to_mode{second_mode}"
             code, cycles = await harness.tune(f"{label}/before", before, reset_cycles=4)
             judge(recorder, f"{label}/before", before, code, cycles)
 
-            # The code must not follow MODE until the re-tune
+            # Change MODE with RST_N high, which must move nothing until the re-tune
+            await FallingEdge(dut.clk)
+            dut.mode.value = second_mode
             harness.case = after
             if code is not None:
                 await harness.hold(f"{label}/changed", code, 20)

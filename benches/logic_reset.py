@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 from puktune.logic import BenchError, LogicReadError, run_folder, read_reset  # noqa: E402
 
 SOURCES = ("benches/logic_reset.sv", "rtl/tune_ctrl.sv")
+# Four replica scales in each of the four modes
+SEARCHES = 16
 # A bound on a hung simulation only, which takes well under a second
 SIMULATION_TIMEOUT = 120
 
@@ -44,6 +46,8 @@ def main():
     except LogicReadError as error:
         raise BenchError(f"reset test output not read: {error}") from error
     print(f"unknown_outputs = {reading.unknown_outputs}")
+    if reading.searches != SEARCHES:
+        raise BenchError(f"{reading.searches} searches ran, {SEARCHES} expected")
     if reading.locked != reading.searches:
         raise BenchError(f"only {reading.locked} of {reading.searches} searches reached LOCK")
 

@@ -8,17 +8,23 @@ module logic_reset;
     localparam int RESET_CYCLES = 4;
     localparam int POWER_UP_CYCLES = 3;
     localparam int LOCK_TIMEOUT = 200;
-    localparam int SEARCHES = 4;
+    localparam int SCALES = 4;
+    localparam int MODES = 4;
+    localparam int SEARCHES = SCALES * MODES;
+    localparam int OUTPUT_BITS = 19;
     localparam real REFL = 0.2362;
     localparam real REFH = 0.2664;
     localparam real REFM = 0.2522;
 
-    // No initial values, so every register and rst_n start unknown
+    // No initial values, so every register, the latch, rst_n and mode start unknown
     logic clk;
     logic rst_n;
+    logic [1:0] mode;
     logic dec_l, dec_h, dec_m;
     wire [4:0] code;
+    wire [4:0] lcode;
     wire phr, phi, strb, rboff, lock;
+    wire s1, s2, s3, low;
 
     tune_ctrl dut (
         .clk  (clk),
@@ -26,20 +32,27 @@ module logic_reset;
         .dec_l(dec_l),
         .dec_h(dec_h),
         .dec_m(dec_m),
+        .mode (mode),
         .code (code),
         .phr  (phr),
         .phi  (phi),
         .strb (strb),
         .rboff(rboff),
-        .lock (lock)
+        .lock (lock),
+        .s1   (s1),
+        .s2   (s2),
+        .s3   (s3),
+        .low  (low),
+        .lcode(lcode)
     );
 
-    // Replica RC against nominal, one for each search
-    real rc_scale [SEARCHES] = '{1.0, 1.075, 0.80, 1.30};
+    // Replica RC against nominal, each run in every mode
+    // The simple replica below has no mode of its own.
+    real rc_scale [SCALES] = '{1.0, 1.075, 0.80, 1.30};
     real rc_now;
 
     logic checking;
-    logic [9:0] seen_unknown;
+    logic [OUTPUT_BITS-1:0] seen_unknown;
     int samples;
     int reported;
     int locked;
@@ -65,19 +78,24 @@ module logic_reset;
         dec_m = vcomp(code, rc_now) > REFM;
     end
 
+    // Gather the outputs in the order of the summary
+    function automatic logic [OUTPUT_BITS-1:0] all_outputs();
+        return {code, phr, phi, strb, rboff, lock, s1, s2, s3, low, lcode};
+    endfunction
+
     // Sample every output bit, 0.3 ns off the grid of clock and reset edges
     initial begin
-        logic [9:0] outputs;
+        logic [OUTPUT_BITS-1:0] outputs;
         checking = 1'b0;
         seen_unknown = '0;
         samples = 0;
         reported = 0;
         #0.3;
         forever begin
-            outputs = {code, phr, phi, strb, rboff, lock};
+            outputs = all_outputs();
             if (checking) begin
                 samples++;
-                for (int bit_index = 0; bit_index < 10; bit_index++) begin
+                for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) begin
                     if ($isunknown(outputs[bit_index])) begin
                         seen_unknown[bit_index] = 1'b1;
                         if (reported < 20) begin
@@ -96,11 +114,14 @@ module logic_reset;
         int cycles;
         locked = 0;
         repeat (POWER_UP_CYCLES) @(posedge clk);
-        $display("power-up outputs before reset: %b", {code, phr, phi, strb, rboff, lock});
+        $display("power-up outputs before reset: %b", all_outputs());
 
         for (int search = 0; search < SEARCHES; search++) begin
-            rc_now = rc_scale[search];
+            rc_now = rc_scale[search / MODES];
+
+            // Set MODE a quarter period ahead of the reset, with RST_N still high after the first search
             @(negedge clk);
+            mode = 2'(search % MODES);
             #(CLOCK_PERIOD / 4) rst_n = 1'b0;
             if (search == 0) begin
                 #(SAMPLE_STEP / 2) checking = 1'b1;
@@ -123,16 +144,17 @@ module logic_reset;
             end
             if (lock === 1'b1 && cycles < LOCK_TIMEOUT) begin
                 locked++;
-                $display("search %0d: rc_scale %0.3f, code %0d, lock after %0d cycles", search, rc_now, code, cycles);
+                $display("search %0d: mode %0d, rc_scale %0.3f, code %0d, lock after %0d cycles, s1 s2 s3 low %b%b%b%b, lcode %0d",
+                         search, mode, rc_now, code, cycles, s1, s2, s3, low, lcode);
             end else begin
-                $display("search %0d: rc_scale %0.3f, no lock in %0d cycles", search, rc_now, LOCK_TIMEOUT);
+                $display("search %0d: mode %0d, rc_scale %0.3f, no lock in %0d cycles", search, mode, rc_now, LOCK_TIMEOUT);
             end
             repeat (4) @(posedge clk);
         end
 
         $display("samples: %0d", samples);
         $display("searches: %0d, locked: %0d", SEARCHES, locked);
-        $display("unknown bits: %b (code[4:0], phr, phi, strb, rboff, lock)", seen_unknown);
+        $display("unknown bits: %b (code[4:0], phr, phi, strb, rboff, lock, s1, s2, s3, low, lcode[4:0])", seen_unknown);
         $finish;
     end
 

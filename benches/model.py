@@ -23,9 +23,16 @@ from puktune.simulate import ROOT, SimulationError, run  # noqa: E402
 VCM = 0.35
 STEP = 0.01
 BANK_FREQUENCY = 2e6
+# Sections work in the low modes alone, so they are measured at the 100 kHz cutoff
+SECTION_FREQUENCY = 100e3
+# Codes measured in each bank and section: zero and each bit alone. Their branches meet only at
+# the two driven plates, so any code's admittance is that of code 0 and the step of each bit set.
+MEASURED_CODES = (0, 1, 2, 4, 8, 16)
 # The op-amp's fit runs from its DC gain to ten times the 2.1 MHz cutoff
 GAIN_FREQUENCY = 1e3
 FIT_FREQUENCY = 20e6
+# The noise reaches a decade below the low modes' band, for the op-amps' flicker noise
+NOISE_FREQUENCY = 100
 # INT2's output load besides its own bank: the strings to INT1 and INT3
 LOAD_STRING = 10e3
 # INT2's wire load at each virtual ground, as in the filter, and the frequency of its capacitance
@@ -83,27 +90,37 @@ def inverse_bits(code):
     return " ".join("lo" if code >> bit & 1 else "hi" for bit in range(5))
 
 
+def switches(mode):
+    """S1, S2 and S3 of the strings in one mode."""
+    return " ".join("hi" if tune.MODE_CONTROLS[mode][name] else "lo" for name in ("s1", "s2", "s3"))
+
+
+def idle_section():
+    """LOW, L0 to L4, LOWN and L0N to L4N of a section outside the low modes."""
+    return " ".join(["lo"] * 6 + ["hi"] * 6)
+
+
 def resistor_deck(environment):
-    """Each string at VCM with 10 mV across, in both states of its switch."""
+    """Each string at VCM with 10 mV across, in every mode."""
     lines = []
     for cell in ("rstring", "rstring_in"):
-        for mode, enable in ((0, "hi"), (1, "lo")):
+        for mode in model.MODES:
             name = f"{cell}_{mode}"
-            lines += [f"X{name} top b_{name} {enable} 0 {cell}", f"V{name} b_{name} cm 0"]
+            lines += [f"X{name} top b_{name} {switches(mode)} 0 {cell}", f"V{name} b_{name} cm 0"]
 
-    # Replica paths: reference string and input switch, second string and its switch
+    # Replica paths, strings in the 2.1 MHz state: reference string and input switch, second string and its switch
     for name, reference, ground in (("replica_input", "top", "cm"), ("replica_ground", "cm", "top")):
         lines += [
-            f"XS{name} {reference} sip_{name} hi 0 rstring",
-            f"XSN{name} {reference} sin_{name} hi 0 rstring",
-            f"XG{name} {ground} gsp_{name} hi 0 rstring",
-            f"XGN{name} {ground} gsn_{name} hi 0 rstring",
+            f"XS{name} {reference} sip_{name} {switches(0)} 0 rstring",
+            f"XSN{name} {reference} sin_{name} {switches(0)} 0 rstring",
+            f"XG{name} {ground} gsp_{name} {switches(0)} 0 rstring",
+            f"XGN{name} {ground} gsn_{name} {switches(0)} 0 rstring",
             f"XW{name} 0 lo hi hi lo hi sip_{name} sin_{name} vgp_{name} vgn_{name} cm cm cm cm gsp_{name} gsn_{name} cm "
             "tuneswitch",
             f"V{name} vgp_{name} cm 0",
             f"VN{name} vgn_{name} cm 0",
         ]
-    currents = " ".join(f"i(v{cell}_{mode})" for cell in ("rstring", "rstring_in") for mode in (0, 1))
+    currents = " ".join(f"i(v{cell}_{mode})" for cell in ("rstring", "rstring_in") for mode in model.MODES)
     return f"""* puktune model: string resistance
 {includes(environment)}
 .option klu
@@ -143,11 +160,11 @@ VPHI phi_src 0 PWL(0 0 {start} 0 {start + edge} {{vdd}} {stop} {{vdd}} {stop + e
 XPHI phi phi_src vdd 0 sg13g2_buf_4
 XPHIN phin phi_src phi vdd 0 sg13g2_nor2_2
 
-* Reference and second strings, switches in INTEGRATE and HOLD
-XRSP refp sip enr 0 rstring
-XRSN refn sin enr 0 rstring
-XRGP cm gsp enr 0 rstring
-XRGN cm gsn enr 0 rstring
+* Reference and second strings in the 2.1 MHz state, switches in INTEGRATE and HOLD
+XRSP refp sip enr lo lo 0 rstring
+XRSN refn sin enr lo lo 0 rstring
+XRGP cm gsp enr lo lo 0 rstring
+XRGN cm gsn enr lo lo 0 rstring
 XSW 0 lo vdd phi phin vdd sip sin vgp vgn cm cm cm cm gsp gsn cm tuneswitch
 VGP vgp cm 0
 VGN vgn cm 0
@@ -210,15 +227,24 @@ write replica.raw v(outp) v(outn)
 
 
 def bank_deck(environment):
-    """Every bank at every code, driven at its virtual-ground plate, output plate held at VCM."""
+    """Every bank and every section at the measured codes, driven at its virtual-ground plate, output plate at VCM.
+
+    The sections have LOW high, as in the low modes, and are measured at the low modes' frequency.
+    """
     lines = []
     for bank in model.BANKS:
-        for code in range(model.CODES):
+        for code in MEASURED_CODES:
             name = f"{bank}_{code}"
             lines += [f"X{name} drive o_{name} {bits(code)} {inverse_bits(code)} 0 capbank_{bank}",
                       f"V{name} o_{name} cm 0"]
-    currents = " ".join(f"i(v{bank}_{code})" for bank in model.BANKS for code in range(model.CODES))
-    return f"""* puktune model: bank capacitance
+    for bank in model.SECTIONS:
+        for code in MEASURED_CODES:
+            name = f"section_{bank}_{code}"
+            lines += [f"X{name} drive o_{name} hi {bits(code)} lo {inverse_bits(code)} 0 capsection_{bank}",
+                      f"V{name} o_{name} cm 0"]
+    banks = " ".join(f"i(v{bank}_{code})" for bank in model.BANKS for code in MEASURED_CODES)
+    sections = " ".join(f"i(vsection_{bank}_{code})" for bank in model.SECTIONS for code in MEASURED_CODES)
+    return f"""* puktune model: bank and section capacitance
 {includes(environment)}
 .option klu
 {static_levels()}
@@ -228,7 +254,9 @@ VDRIVE drive 0 DC {VCM} AC 1
 .control
 set filetype=ascii
 ac lin 1 {BANK_FREQUENCY} {BANK_FREQUENCY}
-write banks.raw {currents}
+write banks.raw {banks}
+ac lin 1 {SECTION_FREQUENCY} {SECTION_FREQUENCY}
+write sections.raw {sections}
 .endc
 .end
 """
@@ -237,12 +265,14 @@ write banks.raw {currents}
 def opamp_deck(environment, code):
     """Open-loop gain and input noise in INT2's load at one code, with the loop closed for DC only.
 
-    Each output drives its own capbank_c2, whose virtual-ground plate sits at VCM.
+    Each output drives its own capbank_c2, whose virtual-ground plate sits at VCM, and the idle
+    section beside it, as in the 2.1 MHz and 760 kHz modes.
     """
     load = []
     for side in ("p", "n"):
         load += [
             f"XC{side} cm out{side} {bits(code)} {inverse_bits(code)} 0 capbank_c2",
+            f"XQ{side} cm out{side} {idle_section()} 0 capsection_c2",
             f"RA{side} out{side} cm {LOAD_STRING} noisy=0",
             f"RB{side} out{side} cm {LOAD_STRING} noisy=0",
         ]
@@ -262,7 +292,7 @@ VDRIVE drive cm DC 0 AC 1
 set filetype=ascii
 ac dec 20 {GAIN_FREQUENCY} 100Meg
 write opamp_ac.raw v(outp) v(outn) v(inp) v(inn)
-noise v(outp,outn) VDRIVE dec 10 {GAIN_FREQUENCY} 100Meg
+noise v(outp,outn) VDRIVE dec 10 {NOISE_FREQUENCY} 100Meg
 setplot noise1
 write opamp_noise.raw inoise_spectrum
 .endc
@@ -285,7 +315,8 @@ def virtual_ground_deck(environment, code):
     """Current into INT2's virtual grounds that is neither the strings' nor the bank's own branch.
 
     The inputs are driven differentially, each with INT2's two strings from VCM and the
-    virtual-ground side of its bank, and the op-amp's outputs carry the load of the gain deck.
+    virtual-ground side of its bank and of its idle section, as in the 2.1 MHz mode, and the
+    op-amp's outputs carry the load of the gain deck.
     """
     lines = []
     for side, other, sign in (("p", "n", 1), ("n", "p", -1)):
@@ -295,14 +326,16 @@ def virtual_ground_deck(environment, code):
             f"VI{side} x{side} in{side} 0",
             # Unity gain at DC through the inductors, open loop above a few hertz
             f"LF{side} out{other} in{side} 1e6",
-            f"XS{side}1 a{side}1 in{side} hi 0 rstring",
+            f"XS{side}1 a{side}1 in{side} {switches(0)} 0 rstring",
             f"VS{side}1 a{side}1 cm 0",
-            f"XS{side}2 a{side}2 in{side} hi 0 rstring",
+            f"XS{side}2 a{side}2 in{side} {switches(0)} 0 rstring",
             f"VS{side}2 a{side}2 cm 0",
             f"XK{side} in{side} k{side} {bits(code)} {inverse_bits(code)} 0 capbank_c2",
+            f"XL{side} in{side} k{side} {idle_section()} 0 capsection_c2",
             f"VK{side} k{side} cm 0",
             f"XW{side} in{side} 0 cparasitic C={VIRTUAL_GROUND_WIRE}",
             f"XC{side} cm out{side} {bits(code)} {inverse_bits(code)} 0 capbank_c2",
+            f"XQ{side} cm out{side} {idle_section()} 0 capsection_c2",
             f"RA{side} out{side} cm {LOAD_STRING}",
             f"RB{side} out{side} cm {LOAD_STRING}",
         ]
@@ -507,7 +540,8 @@ set filetype=ascii
 def read_resistors(folder):
     plot = rawfile.read_plot(folder / "resistors.raw")
     values = {}
-    for name in ("rstring_0", "rstring_1", "rstring_in_0", "rstring_in_1", "replica_input", "replica_ground"):
+    names = [f"{cell}_{mode}" for cell in ("rstring", "rstring_in") for mode in model.MODES]
+    for name in names + ["replica_input", "replica_ground"]:
         current = float(np.real(rawfile.vector(plot, f"i(v{name})")[0]))
         # Current flows from the 10 mV side into the measuring source
         if not current > 0:
@@ -540,13 +574,26 @@ def read_replica(folder):
     return held_p - held_n, (held_p + held_n) / 2, offset
 
 
+def every_code(measured):
+    """Admittance at each code from those at the measured codes."""
+    steps = [measured[1 << bit] - measured[0] for bit in range(5)]
+    return np.array([measured[0] + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+                     for code in range(model.CODES)])
+
+
 def read_banks(folder):
-    plot = rawfile.read_plot(folder / "banks.raw")
-    banks = {}
-    for bank in model.BANKS:
-        admittance = np.array([rawfile.vector(plot, f"i(v{bank}_{code})")[0] for code in range(model.CODES)])
-        banks[bank] = measure.series_rc(admittance, BANK_FREQUENCY)
-    return banks
+    """Capacitance and series resistance of every bank, and of every section, at each code."""
+    tables = {}
+    for raw, names, prefix, frequency in (("banks.raw", model.BANKS, "", BANK_FREQUENCY),
+                                          ("sections.raw", model.SECTIONS, "section_", SECTION_FREQUENCY)):
+        plot = rawfile.read_plot(folder / raw)
+        found = {}
+        for bank in names:
+            measured = {code: rawfile.vector(plot, f"i(v{prefix}{bank}_{code})")[0] for code in MEASURED_CODES}
+            capacitance, series = measure.series_rc(every_code(measured), frequency)
+            found[bank] = (list(capacitance), list(series))
+        tables[raw.removesuffix(".raw")] = found
+    return tables["banks"], tables["sections"]
 
 
 def read_opamp(folder):
@@ -634,16 +681,18 @@ def block_parameters(environment, code):
     searches = [ComparatorSearch(common_mode)]
     run(folder, "comparators", comparator_deck(environment, searches), comparator_outputs(searches))
     resistors = read_resistors(folder)
+    banks, sections = read_banks(folder)
     (dc_gain, gbw, pole, zero), noise = read_opamp(folder)
     parameters = model.Parameters(
         corner=environment.corner,
         temperature=environment.temperature,
-        string={0: resistors["rstring_0"], 1: resistors["rstring_1"]},
-        input_string={0: resistors["rstring_in_0"], 1: resistors["rstring_in_1"]},
+        string={mode: resistors[f"rstring_{mode}"] for mode in model.MODES},
+        input_string={mode: resistors[f"rstring_in_{mode}"] for mode in model.MODES},
         replica_input=resistors["replica_input"],
         replica_ground=resistors["replica_ground"],
         window_charge=read_window(folder, resistors["replica_input"]),
-        banks={bank: (list(c), list(r)) for bank, (c, r) in read_banks(folder).items()},
+        banks=banks,
+        sections=sections,
         opamp_gain=dc_gain,
         opamp_gbw=gbw,
         opamp_pole=pole,
@@ -665,7 +714,8 @@ def describe():
 def transistor_response(environment):
     """Tune the 2.1 MHz mode on the transistors, then one .ac with the code held.
 
-    Returns the code, the gain in dB against frequency, and VCOMP and the code at every strobe of the search.
+    Returns the locked levels, the code, the gain in dB against frequency, and VCOMP and the code at every
+    strobe of the search.
     """
     levels, tuned = tune.tune(environment, 0, supply=False)
     run(environment.folder, "response_0", tune.small_signal_deck(environment, 0, levels, False), ["ac_0.raw"])
@@ -680,7 +730,7 @@ def transistor_response(environment):
     bits = [np.real(rawfile.vector(plot, f"v(code{bit})")) for bit in range(4, -1, -1)]
     strobes = measure.strobe_samples(time_axis, np.real(rawfile.vector(plot, "v(strb)")), vcomp, bits,
                                      environment.vdd)
-    return tuned["code"], frequency, gain, strobes
+    return levels, tuned["code"], frequency, gain, strobes
 
 
 def print_filter_at_code(parameters, code, frequency, gain):
@@ -698,7 +748,10 @@ def print_filter_at_code(parameters, code, frequency, gain):
 
 
 def print_vcomp(parameters, code, strobes):
-    """The model's VCOMP against the transistors' at the last strobe of the final code."""
+    """The model's VCOMP against the transistors' at the last strobe of the final code.
+
+    Returns the transistors' VCOMP less the model's there.
+    """
     replica = model.Replica(parameters, 0)
     for index, (measured, value) in enumerate(strobes):
         print(f"info: strobe {index} at code {measured}: transistors {1e3 * value:.3f} mV, "
@@ -710,6 +763,41 @@ def print_vcomp(parameters, code, strobes):
     print(f"model_vcomp_mv = {1e3 * replica.vcomp(compared):.3f}")
     print(f"transistor_vcomp_mv = {1e3 * value:.3f}")
     print(f"model_vcomp_error_mv = {1e3 * abs(replica.vcomp(compared) - value):.3f}")
+    return value - replica.vcomp(compared)
+
+
+def low_code(parameters, shift):
+    """The model's code of the search without the second string, which the 760 kHz and both low modes share.
+
+    Returns the code, its margin (the nearer distance of VCOMP from the REFM threshold at that code
+    and the next) and the code kept with every VCOMP moved by shift, as the transistors' would be.
+    """
+    replica = model.Replica(parameters, model.LOW_MODES[0])
+    code = model.search(replica).code
+    threshold = model.REFM + replica.cmp_offsets[2]
+    distances = [replica.vcomp(code) - threshold]
+    if code + 1 < model.CODES:
+        distances.append(threshold - replica.vcomp(code + 1))
+    shifted = model.search(model.Replica(parameters, model.LOW_MODES[0], cmp_offsets=(-shift,) * 3)).code
+    return code, min(distances), shifted
+
+
+def print_low_modes(environment, parameters, levels, code):
+    """The model against the transistors in the low modes, at one code, with the noise of the 13 kHz mode."""
+    held = {**levels, **{f"code{bit}": code >> bit & 1 for bit in range(5)}}
+    for mode in model.LOW_MODES:
+        suffix = model.MODE_NAMES[mode]
+        measured = tune.respond(environment, mode, tune.mode_levels(mode, held), noise=mode == 3)
+        modelled = model.figures(parameters, mode, code)
+        print(f"fc_{suffix}_hz = {measured['fc_hz']:.6g}")
+        print(f"ripple_{suffix}_db = {measured['ripple_db']:.4f}")
+        print(f"model_fc_{suffix}_error_pct = {100 * abs(modelled['fc_hz'] / measured['fc_hz'] - 1):.3f}")
+        print(f"model_ripple_{suffix}_error_db = {abs(modelled['ripple_db'] - measured['ripple_db']):.4f}")
+        if "noise_nv" in measured:
+            print(f"noise_{suffix}_nv = {measured['noise_nv']:.3f}")
+            print(f"model_noise_{suffix}_error_pct = "
+                  f"{100 * abs(1e9 * modelled['noise_v'] / measured['noise_nv'] - 1):.3f}")
+        sys.stdout.flush()
 
 
 def main():
@@ -718,7 +806,7 @@ def main():
     print(f"model bench at {environment.corner}", flush=True)
 
     # Transistors in the 2.1 MHz mode, first for the code of the op-amp's load
-    code, frequency, gain, strobes = transistor_response(environment)
+    levels, code, frequency, gain, strobes = transistor_response(environment)
     print(f"code_2m1 = {code}", flush=True)
 
     # Block figures
@@ -728,7 +816,10 @@ def main():
     print(f"model_vcomp_16_mv = {1e3 * model.Replica(parameters, 0).vcomp(16):.3f}")
     print(f"replica_common_mode_mv = {1e3 * replica_common_mode:.2f}")
     print(f"string_ohm = {parameters.string[0]:.2f}")
-    print(f"string_760k_ohm = {parameters.string[1]:.2f}")
+    for mode in model.MODES[1:]:
+        print(f"string_{model.MODE_NAMES[mode]}_ohm = {parameters.string[mode]:.2f}")
+    for mode in model.MODES:
+        print(f"input_string_{model.MODE_NAMES[mode]}_ohm = {parameters.input_string[mode]:.2f}")
     print(f"replica_input_ohm = {parameters.replica_input:.2f}")
     print(f"replica_ground_ohm = {parameters.replica_ground:.2f}")
     print(f"window_charge_fc = {1e15 * parameters.window_charge:.2f}")
@@ -736,34 +827,52 @@ def main():
         capacitance, series = parameters.banks[bank]
         print(f"{bank}_code0_pf = {1e12 * capacitance[0]:.4f}")
         print(f"{bank}_code31_pf = {1e12 * capacitance[-1]:.4f}")
+    for bank in model.SECTIONS:
+        capacitance, series = parameters.sections[bank]
+        print(f"section_{bank}_code0_pf = {1e12 * capacitance[0]:.4f}")
+        print(f"section_{bank}_code31_pf = {1e12 * capacitance[-1]:.4f}")
+        print(f"section_{bank}_code12_ohm = {series[12]:.3f}")
     print(f"opamp_gain_db = {20 * np.log10(parameters.opamp_gain):.2f}")
     print(f"opamp_gbw_mhz = {1e-6 * parameters.opamp_gbw:.2f}")
     print(f"opamp_pole_mhz = {1e-6 * parameters.opamp_pole:.2f}")
     print(f"opamp_zero_mhz = {1e-6 * parameters.opamp_zero:.2f}")
     print(f"virtual_ground_pf = {1e12 * parameters.virtual_ground_capacitance:.4f}")
+    for spot in (1e3, 10e3):
+        density = np.interp(np.log10(spot), np.log10(parameters.opamp_noise["frequency"]),
+                            parameters.opamp_noise["density"])
+        print(f"opamp_noise_{spot / 1e3:g}k_nv = {1e9 * density:.3f}")
     for (name, _), offset in zip(COMPARATORS, parameters.cmp_offsets):
         print(f"cmp_{name}_offset_mv = {1e3 * offset:.3f}")
     sys.stdout.flush()
 
-    # Model in both modes
-    for mode in (0, 1):
+    # Model in every mode
+    for mode in model.MODES:
         suffix = model.MODE_NAMES[mode]
         result, modelled = model.tuned(parameters, mode)
         print(f"model_code_{suffix} = {result.code}")
         print(f"model_fc_{suffix}_hz = {modelled['fc_hz']:.6g}")
         print(f"model_ripple_{suffix}_db = {modelled['ripple_db']:.4f}")
         print(f"model_atten_{suffix}_db = {modelled['atten_db']:.3f}")
+        print(f"model_noise_{suffix}_nv = {1e9 * modelled['noise_v']:.3f}")
         if mode == 0:
-            print(f"model_noise_2m1_nv = {1e9 * modelled['noise_v']:.3f}")
             model_cutoff = modelled["fc_hz"]
     sys.stdout.flush()
 
     # Model against the transistors, at the transistors' code and after tuning
     cutoff = print_filter_at_code(parameters, code, frequency, gain)
-    print_vcomp(parameters, code, strobes)
+    shift = print_vcomp(parameters, code, strobes)
     error = 100 * (model_cutoff / cutoff - 1)
     print(f"fc_error_signed_pct = {error:.3f}")
     print(f"fc_error_pct = {abs(error):.3f}")
+
+    # Low modes on the transistors at the model's code, which costs no tuning transient
+    low, margin, shifted = low_code(parameters, shift)
+    print(f"code_low = {low}")
+    print(f"low_code_margin_mv = {1e3 * margin:.3f}")
+    if shifted != low:
+        print(f"info: with VCOMP moved by the transistors' {1e3 * shift:+.3f} mV of the 2.1 MHz search, the low "
+              f"modes' search keeps code {shifted}, so the transistors would tune the low modes there")
+    print_low_modes(environment, parameters, levels, low)
 
     # Staleness of the committed parameters, which the logic testbench uses
     if environment.corner == "tt":

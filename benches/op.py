@@ -31,7 +31,7 @@ OUTPUTS = {
 
 def op_deck(environment, mode, state, solver):
     """The core as tune drives it, with the logic at the levels of one state."""
-    levels = STATES[state]
+    levels = tune.mode_levels(mode, STATES[state])
     saved = " ".join(f"v({node})" for pair in LATCHES + tuple(OUTPUTS.values()) for node in pair)
     return f"""* puktune operating point in mode {mode}, {state}
 {tune.includes(environment)}

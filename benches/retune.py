@@ -30,8 +30,10 @@ def retune_deck(environment, first_mode, second_mode):
     first = tune.RESET_RELEASE
     reset = (f"VRST rst_src 0 PWL(0 0 {first} 0 {first + EDGE} {vdd} {SECOND_RESET} {vdd} "
              f"{SECOND_RESET + EDGE} 0 {SECOND_RELEASE} 0 {SECOND_RELEASE + EDGE} {vdd})")
-    mode = (f"VMODE mode_src 0 PWL(0 {first_mode * vdd} {MODE_STEP} {first_mode * vdd} "
-            f"{MODE_STEP + EDGE} {second_mode * vdd})")
+    def mode_source(bit):
+        first_level, second_level = (first_mode >> bit & 1) * vdd, (second_mode >> bit & 1) * vdd
+        return (f"VMODE{bit} mode{bit}_src 0 PWL(0 {first_level} {MODE_STEP} {first_level} "
+                f"{MODE_STEP + EDGE} {second_level})")
     transient = tune.transient(STOP_TIME)
     lines = []
     replaced = set()
@@ -39,9 +41,10 @@ def retune_deck(environment, first_mode, second_mode):
         if line.startswith("VRST "):
             line = reset
             replaced.add("reset")
-        elif line.startswith("VMODE "):
-            line = mode
-            replaced.add("mode")
+        elif line.startswith(("VMODE1 ", "VMODE0 ")):
+            bit = int(line[5])
+            line = mode_source(bit)
+            replaced.add(f"mode{bit}")
         elif line.startswith("VTICK "):
             line = tune.regeneration_ticks([first, SECOND_RELEASE], STOP_TIME).splitlines()[0]
             replaced.add("ticks")
@@ -52,7 +55,7 @@ def retune_deck(environment, first_mode, second_mode):
             line = transient
             replaced.add("transient")
         lines.append(line)
-    if replaced != {"reset", "mode", "ticks", "transient"}:
+    if replaced != {"reset", "mode1", "mode0", "ticks", "transient"}:
         raise SimulationError("the tuning deck no longer has the reset, mode, tick or transient lines that retune replaces")
     return ("\n".join(lines) + "\n").replace(f"tune_{first_mode}.raw", f"retune_{first_mode}{second_mode}.raw")
 
@@ -127,10 +130,12 @@ def main():
     environment = tune.prepare()
     print(f"retune bench at {environment.corner}", flush=True)
 
-    # Same mode again, then a MODE change from 2.1 MHz to 760 kHz against a 760 kHz tuning from power-up
+    # Same mode again, then MODE changes from 2.1 MHz to 760 kHz and to 13 kHz, each against a tuning
+    # from power-up in the new mode
     searches(environment, 0, 0)
-    changed = searches(environment, 0, 1)
-    compare("2m1_760k_fresh", fresh_search(environment, 1), changed)
+    for second_mode in (1, 3):
+        changed = searches(environment, 0, second_mode)
+        compare(f"2m1_{tune.MODE_NAMES[second_mode]}_fresh", fresh_search(environment, second_mode), changed)
     print(f"retune_seconds = {time.time() - started:.0f}")
 
 

@@ -25,7 +25,15 @@ rphr vdd phr 100
 rphi 0 phi 100
 rstrb 0 strb 100
 rrboff 0 rboff 100
-rmode 0 mode 100
+rs1 vdd s1 100
+rs2 0 s2 100
+rs3 0 s3 100
+rlow 0 low 100
+rlcode4 0 lcode4 100
+rlcode3 0 lcode3 100
+rlcode2 0 lcode2 100
+rlcode1 0 lcode1 100
+rlcode0 0 lcode0 100
 
 * References and the filter input
 vcm scm 0 0.35
@@ -50,8 +58,8 @@ vrefmn srefmn 0 0.2239
 rrefmn srefmn refmn 100
 
 * Core with the output pin load
-xc vdd 0 inp inn outp outn vcm vrefp vrefn reflp refln refhp refhn refmp refmn mode
-+ code4 code3 code2 code1 code0 phr phi strb rboff decl dech decm puktune_core
+xc vdd 0 inp inn outp outn vcm vrefp vrefn reflp refln refhp refhn refmp refmn s1 s2 s3 low
++ code4 code3 code2 code1 code0 lcode4 lcode3 lcode2 lcode1 lcode0 phr phi strb rboff decl dech decm puktune_core
 coutp outp 0 2p
 coutn outn 0 2p
 rout outp outn 50k

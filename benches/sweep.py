@@ -127,7 +127,7 @@ def main():
 
     record = {"source": arguments.source, "parameters": parameters.source, "points": POINTS, "spread": SPREAD,
               "draws": DRAWS, "seed": SEED, "cmp_sigma_v": cmp_sigma, "opamp_sigma_v": opamp_sigma, "modes": {}}
-    for mode in (0, 1):
+    for mode in model.MODES:
         scales, codes, errors, cycles = grid(parameters, mode)
         offset_errors, offset_shifts = draws(parameters, mode, cmp_sigma, opamp_sigma, scales, errors)
         entry = {

@@ -14,11 +14,11 @@ from puktune import measure, rawfile  # noqa: E402
 from puktune.simulate import SimulationError, run  # noqa: E402
 
 INPUT_PEAK = 0.17
-# Tones of the 2.1 MHz mode below INT2's peak, which the .ac run finds; the 760 kHz mode scales them
+# Tones of the 2.1 MHz mode below INT2's peak, which the .ac run finds; the other modes scale them
 LOW_TONES = (210e3, 1.05e6)
-MODE_SCALE = {0: 1.0, 1: 760e3 / 2100e3}
+MODE_SCALE = {mode: cutoff / tune.NOMINAL_CUTOFF[0] for mode, cutoff in tune.NOMINAL_CUTOFF.items()}
 # The sharpest pole pair decays with about 0.73 us in the 2.1 MHz mode, so 9 us (scaled in the
-# 760 kHz mode) leaves about 5e-6 of the start transient
+# other modes) leaves about 5e-6 of the start transient
 SETTLE_TIME = 9e-6
 PERIODS = 6
 STEPS_PER_PERIOD = 256
@@ -125,8 +125,9 @@ def main():
     environment = tune.prepare()
     print(f"swing bench at {environment.corner}, {INPUT_PEAK} V peak differential input", flush=True)
 
-    # Tune each mode, then drive the locked filter at three tones
-    for mode in (0, 1):
+    # Tune each mode, then drive the locked filter at three tones. In the 13 kHz mode every string
+    # switch is off, so its THD carries their leakage from the swinging taps.
+    for mode in tune.MODE_NAMES:
         suffix = tune.MODE_NAMES[mode]
         levels, tuned = tune.tune(environment, mode)
         print(f"code_{suffix} = {tuned['code']}", flush=True)

@@ -31,12 +31,19 @@ MAX_STEP = CLOCK_PERIOD / 2
 PRINT_STEP = 0.1e-9
 REGENERATION_STEP = 0.5e-9
 REGENERATION_TIME = 6e-9
-NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
-NOISE_STOP = 2.2e6
-MODE_NAMES = {0: "2m1", 1: "760k"}
+# Modes by MODE[1:0]
+NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3, 2: 100e3, 3: 13e3}
+MODE_NAMES = {0: "2m1", 1: "760k", 2: "100k", 3: "13k"}
+LOW_MODES = (2, 3)
+# String switch and section controls that tune_ctrl decodes from MODE[1:0]
+MODE_CONTROLS = {0: {"s1": 1, "s2": 0, "s3": 0, "low": 0}, 1: {"s1": 0, "s2": 0, "s3": 1, "low": 0},
+                 2: {"s1": 0, "s2": 1, "s3": 0, "low": 1}, 3: {"s1": 0, "s2": 0, "s3": 0, "low": 1}}
+# The low modes' passband is read from 1 kHz, a decade and more below their cutoffs
+LOW_REFERENCE_HZ = 1e3
 # Half of each differential reference, about VCM
 REFERENCES = {"VREF": 0.2, "REFL": 0.1181, "REFH": 0.1332, "REFM": 0.1261}
-LOGIC_OUTPUTS = ("code4", "code3", "code2", "code1", "code0", "phr", "phi", "strb", "rboff")
+LOGIC_OUTPUTS = ("code4", "code3", "code2", "code1", "code0", "phr", "phi", "strb", "rboff", "s1", "s2", "s3", "low",
+                 "lcode4", "lcode3", "lcode2", "lcode1", "lcode0")
 # Levels of tune_ctrl while RST_N is low: code 12, replica in RESET, replica bias on
 RESET_LEVELS = {"code4": 0, "code3": 1, "code2": 1, "code1": 0, "code0": 0, "phr": 1, "phi": 0, "strb": 0, "rboff": 0}
 # Kept in the tuning raw file for the datasheet plot
@@ -47,6 +54,18 @@ SUPPLY_NAME = "vdd_supply"
 # source stepping and a point at ss, -40 C and 1.08 V found no operating point with Sparse.
 # 10 GOhm holds those nets and sits 6 decades below the strings' conductance.
 LOCKED_SHUNT = "rshunt=1e10"
+
+
+def reset_levels(mode):
+    """tune_ctrl's levels while RST_N is low, with the mode's decoded controls."""
+    return mode_levels(mode, RESET_LEVELS)
+
+
+def mode_levels(mode, levels):
+    """Logic levels with the mode's string and section controls and the gated code."""
+    result = {**levels, **MODE_CONTROLS[mode]}
+    result.update({f"lcode{bit}": levels[f"code{bit}"] * MODE_CONTROLS[mode]["low"] for bit in range(5)})
+    return result
 
 
 def sources(mode):
@@ -69,8 +88,10 @@ def sources(mode):
             f"R{name}N {name.lower()}n_src {name}N {impedance}",
         ]
     lines += [
-        f"VMODE mode_src 0 {{{mode}*vdd}}",
-        "RMODE mode_src MODE 100",
+        f"VMODE1 mode1_src 0 {{{mode >> 1}*vdd}}",
+        "RMODE1 mode1_src MODE1 100",
+        f"VMODE0 mode0_src 0 {{{mode & 1}*vdd}}",
+        "RMODE0 mode0_src MODE0 100",
         "COUTP OUTP 0 2p",
         "COUTN OUTN 0 2p",
         "ROUT OUTP OUTN 50k",
@@ -87,7 +108,11 @@ def start(mode, levels, vdd):
     """
     nets = {f"b{bit}": levels[f"code{bit}"] for bit in range(5)}
     nets.update({f"b{bit}n": 1 - levels[f"code{bit}"] for bit in range(5)})
-    nets.update({"en": 1 - mode, "eng": max(1 - mode, levels["rboff"]), "phrb": levels["phr"],
+    nets.update({f"l{bit}": levels[f"lcode{bit}"] for bit in range(5)})
+    nets.update({f"l{bit}n": 1 - levels[f"lcode{bit}"] for bit in range(5)})
+    nets.update({"s1b": levels["s1"], "s2b": levels["s2"], "s3b": levels["s3"], "lowb": levels["low"],
+                 "lown": 1 - levels["low"]})
+    nets.update({"eng": max(levels["s1"], levels["rboff"]), "phrb": levels["phr"],
                  "phrn": 1 - levels["phr"], "phib": levels["phi"], "strbb": levels["strb"], "rboffb": levels["rboff"]})
     lines = [".nodeset " + " ".join(f"v(xcore.{net})={level * vdd:g}" for net, level in nets.items())]
     if levels["rboff"]:
@@ -114,8 +139,9 @@ def unbiased(vdd):
 
 
 def core_instance():
-    return ("XCORE VDD VSS INP INN OUTP OUTN VCM VREFP VREFN REFLP REFLN REFHP REFHN REFMP REFMN MODE "
-            "code4 code3 code2 code1 code0 phr phi strb rboff decl dech decm puktune_core")
+    return ("XCORE VDD VSS INP INN OUTP OUTN VCM VREFP VREFN REFLP REFLN REFHP REFHN REFMP REFMN s1 s2 s3 low "
+            "code4 code3 code2 code1 code0 lcode4 lcode3 lcode2 lcode1 lcode0 phr phi strb rboff decl dech decm "
+            "puktune_core")
 
 
 def includes(environment):
@@ -180,8 +206,9 @@ RRST rst_src rst_pin 50
 XRSTBUF rst_n rst_pin vdd_bench VSS sg13g2_buf_2
 
 {core_instance()}
-{start(mode, RESET_LEVELS, vdd)}
-XLOGIC vdd_bench VSS clk rst_n decl dech decm code4 code3 code2 code1 code0 phr phi strb rboff lock_int tune_ctrl_cosim
+{start(mode, reset_levels(mode), vdd)}
+XLOGIC vdd_bench VSS clk rst_n MODE1 MODE0 decl dech decm code4 code3 code2 code1 code0 phr phi strb rboff lock_int
++ s1 s2 s3 low lcode4 lcode3 lcode2 lcode1 lcode0 tune_ctrl_cosim
 XLOCKBUF lock lock_int vdd_bench VSS sg13g2_buf_2
 CLOCK lock 0 50f
 
@@ -210,16 +237,18 @@ def static_logic(levels, vdd):
 
 def small_signal_deck(environment, mode, levels, noise):
     """Frequency response, or input noise, with the locked code held on the core."""
+    low, high = band(mode)
     if noise:
         # KLU has no noise analysis, so this deck keeps Sparse
         options = f".option {LOCKED_SHUNT}\n"
-        analysis = f"""noise v(OUTP,OUTN) VIN dec 40 10k {NOISE_STOP}
+        analysis = f"""noise v(OUTP,OUTN) VIN dec 40 {low:g} {high * 22 / 21:g}
 setplot noise1
 write noise_{mode}.raw inoise_spectrum"""
     else:
         # KLU gave the same response as Sparse in a quarter of the time
         options = f".option klu {LOCKED_SHUNT}\n"
-        analysis = f"""ac dec 200 1k 100Meg
+        first, last = (100, 100 * NOMINAL_CUTOFF[mode]) if mode in LOW_MODES else (1e3, 100e6)
+        analysis = f"""ac dec 200 {first:g} {last:g}
 write ac_{mode}.raw v(OUTP) v(OUTN)"""
     return f"""* puktune {"noise" if noise else "response"} in mode {mode}
 {includes(environment)}
@@ -241,6 +270,11 @@ set filetype=ascii
 .endc
 .end
 """
+
+
+def band(mode):
+    """The passband over which the input noise is averaged and the passband gain is read from."""
+    return (LOW_REFERENCE_HZ if mode in LOW_MODES else measure.REFERENCE_HZ), NOMINAL_CUTOFF[mode]
 
 
 def final_levels(plot, vdd):
@@ -272,23 +306,24 @@ def tune(environment, mode, supply=True):
 
 
 def respond(environment, mode, levels, noise=True):
-    """Run .ac (and .noise in the 2.1 MHz mode) with the locked code, and return the filter figures."""
+    """Run .ac, and .noise where asked, with the locked code, and return the filter figures."""
     run(environment.folder, f"response_{mode}", small_signal_deck(environment, mode, levels, False), [f"ac_{mode}.raw"])
     plot = rawfile.read_plot(environment.folder / f"ac_{mode}.raw")
     frequency = rawfile.vector(plot, "frequency").real
     gain = measure.gain_db(rawfile.vector(plot, "v(outp)") - rawfile.vector(plot, "v(outn)"))
-    cutoff = measure.cutoff_hz(frequency, gain)
+    reference, _ = band(mode)
+    cutoff = measure.cutoff_hz(frequency, gain, reference_hz=reference)
     figures = {
         "fc_hz": cutoff,
-        "ripple_db": measure.ripple_db(frequency, gain, cutoff),
-        "atten_db": measure.attenuation_db(frequency, gain, NOMINAL_CUTOFF[mode]),
-        "gain_db": measure.gain_at(frequency, gain, measure.REFERENCE_HZ),
+        "ripple_db": measure.ripple_db(frequency, gain, cutoff, start_hz=reference),
+        "atten_db": measure.attenuation_db(frequency, gain, NOMINAL_CUTOFF[mode], reference_hz=reference),
+        "gain_db": measure.gain_at(frequency, gain, reference),
     }
-    if mode == 0 and noise:
+    if noise:
         run(environment.folder, f"noise_{mode}", small_signal_deck(environment, mode, levels, True), [f"noise_{mode}.raw"])
         noise = rawfile.read_plot(environment.folder / f"noise_{mode}.raw")
         figures["noise_nv"] = 1e9 * measure.noise_average(noise["frequency"], rawfile.vector(noise, "inoise_spectrum"),
-                                                         measure.REFERENCE_HZ, NOMINAL_CUTOFF[0])
+                                                         *band(mode))
     return figures
 
 
@@ -336,7 +371,7 @@ def main():
         levels, tuned = tune(environment, mode, supply=mode == 0 and not sample)
         print(f"code_{suffix} = {tuned['code']}")
         print(f"lock_cycles = {tuned['lock_cycles']}")
-        figures = respond(environment, mode, levels, noise=not sample)
+        figures = respond(environment, mode, levels, noise=mode == 0 and not sample)
         if "idd" in tuned:
             print(f"idd_2m1_ma = {1e3 * tuned['idd']:.4f}")
         print(f"passband_gain_{suffix}_db = {figures['gain_db']:.3f}")

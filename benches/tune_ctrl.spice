@@ -1,14 +1,16 @@
 * Tuning logic through d_cosim
 
-.subckt tune_ctrl_cosim VDD VSS CLK RST_N DECL DECH DECM CODE4 CODE3 CODE2 CODE1 CODE0 PHR PHI STRB RBOFF LOCK
+.subckt tune_ctrl_cosim VDD VSS CLK RST_N MODE1 MODE0 DECL DECH DECM CODE4 CODE3 CODE2 CODE1 CODE0 PHR PHI STRB RBOFF LOCK
++ S1 S2 S3 LOW LCODE4 LCODE3 LCODE2 LCODE1 LCODE0
 
 * Inputs at mid-supply
-ain [CLK RST_N DECL DECH DECM] [clk_d rst_n_d decl_d dech_d decm_d] tune_ctrl_in
+ain [CLK RST_N MODE1 MODE0 DECL DECH DECM] [clk_d rst_n_d mode1_d mode0_d decl_d dech_d decm_d] tune_ctrl_in
 .model tune_ctrl_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 
 * Logic in Icarus, linked as tune_ctrl.vvp into the run folder
-alogic [clk_d rst_n_d decl_d dech_d decm_d]
-+ [code4_d code3_d code2_d code1_d code0_d phr_d phi_d strb_d rboff_d lock_d] tune_ctrl_logic
+alogic [clk_d rst_n_d mode1_d mode0_d decl_d dech_d decm_d]
++ [code4_d code3_d code2_d code1_d code0_d phr_d phi_d strb_d rboff_d lock_d
++ s1_d s2_d s3_d low_d lcode4_d lcode3_d lcode2_d lcode1_d lcode0_d] tune_ctrl_logic
 .model tune_ctrl_logic d_cosim (simulation="ivlng" sim_args=["tune_ctrl.vvp"] delay=1e-12)
 
 * Reset levels at the operating point
@@ -32,8 +34,11 @@ aholdb [rboff_d ~start_d] rboff_s tune_ctrl_low
 .model tune_ctrl_low d_and (rise_delay=1e-12 fall_delay=1e-12)
 
 * Outputs with 100 ps edges into the core's standard cells
-aout [code4_s code3_s code2_s code1_s code0_s phr_s phi_s strb_s rboff_s lock_d]
-+ [CODE4 CODE3 CODE2 CODE1 CODE0 PHR PHI STRB RBOFF LOCK] tune_ctrl_out
+* The mode outputs have no hold and read 0 at the operating point.
+aout [code4_s code3_s code2_s code1_s code0_s phr_s phi_s strb_s rboff_s lock_d
++ s1_d s2_d s3_d low_d lcode4_d lcode3_d lcode2_d lcode1_d lcode0_d]
++ [CODE4 CODE3 CODE2 CODE1 CODE0 PHR PHI STRB RBOFF LOCK S1 S2 S3 LOW LCODE4 LCODE3 LCODE2 LCODE1 LCODE0]
++ tune_ctrl_out
 .model tune_ctrl_out dac_bridge (out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 .ends tune_ctrl_cosim

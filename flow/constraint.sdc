@@ -26,3 +26,9 @@ set_input_delay -clock clk -clock_fall -min 1.0 [get_ports {dec_l dec_h dec_m}]
 # Budget the switch drivers in the analog core
 set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# Leave the mode decode untimed
+# MODE is a static pin, sampled by the latch that RST_N opens, and S1, S2, S3 and LOW change
+# only in reset. LCODE keeps its clocked budget, because it follows CODE.
+set_false_path -from [get_ports {mode[*]}]
+set_false_path -to [get_ports {s1 s2 s3 low}]

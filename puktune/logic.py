@@ -5,7 +5,7 @@ import os
 import pathlib
 import re
 
-OUTPUT_BITS = 10
+OUTPUT_BITS = 19
 SUMMARY_PATTERNS = {
     "samples": re.compile(r"^samples: (\d+)$"),
     "searches": re.compile(r"^searches: (\d+), locked: (\d+)$"),

@@ -308,6 +308,26 @@ def last_at_code(samples, code):
     return at_code[-1] if at_code else samples[-1]
 
 
+def mode_difference(first, second):
+    """Largest VCOMP difference between two tunings, strobe by strobe while both read the same code.
+
+    Returns the difference and the number of strobes compared. The searches must start at the
+    same code, since only strobes up to the first different code are compared.
+    """
+    if not first or not second:
+        raise MeasureError("no strobes to compare")
+    compared = 0
+    largest = 0.0
+    for (code_a, value_a), (code_b, value_b) in zip(first, second):
+        if code_a != code_b:
+            break
+        largest = max(largest, abs(value_a - value_b))
+        compared += 1
+    if compared == 0:
+        raise MeasureError(f"the first strobes read codes {first[0][0]} and {second[0][0]}")
+    return largest, compared
+
+
 def charge(time, current, start, stop):
     """Charge of a current over a window, by the trapezoid rule."""
     time, current = _window(time, current, start, stop)

@@ -11,17 +11,23 @@ from puktune import measure
 
 BOLTZMANN = 1.380649e-23
 CODES = 32
-NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3}
-MODE_NAMES = {0: "2m1", 1: "760k"}
+# Modes by MODE[1:0]
+NOMINAL_CUTOFF = {0: 2.1e6, 1: 760e3, 2: 100e3, 3: 13e3}
+MODE_NAMES = {0: "2m1", 1: "760k", 2: "100k", 3: "13k"}
+MODES = tuple(NOMINAL_CUTOFF)
+# In the low modes each filter bank has its section in parallel, and the passband is read from 1 kHz
+LOW_MODES = (2, 3)
+LOW_REFERENCE_HZ = 1e3
 # The filter's banks, and the replica's own copy of c2, half a unit smaller
 BANKS = ("c1", "c2", "c3", "rep")
 REPLICA_BANK = "rep"
+SECTIONS = ("c1", "c2", "c3")
 TYPICAL = pathlib.Path(__file__).resolve().parent / "parameters_tt.json"
 
 # Differential references
 VREF = 0.4
 # REFM is placed so that the search against the replica's half-unit-smaller bank rounds to
-# the nearest code over R and C at +-15% in both modes, and REFL and REFH move with it
+# the nearest code, and REFL and REFH move with it
 REFL = 0.2362
 REFH = 0.2664
 REFM = 0.2522
@@ -89,25 +95,31 @@ class Parameters:
     replica_ground: float     # replica's second string and its switch, ohm
     window_charge: float      # differential charge through the input switch beyond VREF T / R, C
     banks: dict               # per bank: capacitance and series resistance at each code
+    sections: dict            # per filter bank: its low-mode section's capacitance and series resistance at each code
     opamp_gain: float         # DC gain, V/V
     opamp_gbw: float          # gain-bandwidth, Hz
     opamp_pole: float         # second pole, Hz
     opamp_zero: float         # zero of the Miller nulling resistor, Hz, negative in the right half-plane
-    virtual_ground_capacitance: float  # op-amp input, strings and bank at each virtual ground, to AC ground, F
-    opamp_noise: dict         # input-referred density, V/rtHz, against frequency
+    virtual_ground_capacitance: float  # op-amp input, strings, bank and idle section at each virtual ground, F
+    opamp_noise: dict         # input-referred density, V/rtHz, against frequency from 1 kHz or below
     cmp_offsets: tuple        # threshold less reference of the REFL, REFH and REFM comparators, V
     source: str = ""
 
     def __post_init__(self):
-        for mode in (0, 1):
-            if not (self.string[mode] > 0 and self.input_string[mode] > 0):
+        for mode in MODES:
+            if not (self.string.get(mode, 0) > 0 and self.input_string.get(mode, 0) > 0):
                 raise ModelError(f"resistance of mode {mode} must be positive")
-        for bank in BANKS:
-            capacitance, series = self.banks[bank]
-            if len(capacitance) != CODES or len(series) != CODES:
-                raise ModelError(f"bank {bank} needs {CODES} codes")
-            if not (np.all(np.diff(capacitance) > 0) and np.all(np.asarray(capacitance) > 0)):
-                raise ModelError(f"bank {bank} capacitance must rise with the code")
+        for kind, tables, names in (("bank", self.banks, BANKS), ("section", self.sections, SECTIONS)):
+            for name in names:
+                if name not in tables:
+                    raise ModelError(f"{kind} {name} is missing")
+                capacitance, series = tables[name]
+                if len(capacitance) != CODES or len(series) != CODES:
+                    raise ModelError(f"{kind} {name} needs {CODES} codes")
+                if not (np.all(np.diff(capacitance) > 0) and np.all(np.asarray(capacitance) > 0)):
+                    raise ModelError(f"{kind} {name} capacitance must rise with the code")
+                if not np.all(np.asarray(series) >= 0):
+                    raise ModelError(f"{kind} {name} series resistance must not be negative")
         if not (self.opamp_gain > 1 and self.opamp_gbw > 0 and self.opamp_pole > 0 and self.replica_input > 0
                 and self.replica_ground > 0):
             raise ModelError("op-amp and replica figures must be positive")
@@ -117,6 +129,14 @@ class Parameters:
             raise ModelError("the virtual-ground capacitance must not be negative")
         if len(self.cmp_offsets) != 3:
             raise ModelError("three comparator offsets are needed")
+        frequency = np.asarray(self.opamp_noise["frequency"], dtype=float)
+        density = np.asarray(self.opamp_noise["density"], dtype=float)
+        if not (frequency.size >= 2 and frequency.size == density.size and np.all(np.diff(frequency) > 0)
+                and np.all(density >= 0)):
+            raise ModelError("the op-amp noise needs a density at each of two or more rising frequencies")
+        if frequency[0] > LOW_REFERENCE_HZ:
+            raise ModelError(f"the op-amp noise starts at {frequency[0]:g} Hz, above the low modes' "
+                             f"{LOW_REFERENCE_HZ:g} Hz")
 
     def scaled(self, r_scale, c_scale):
         """Every resistance times r_scale and every capacitance times c_scale.
@@ -125,15 +145,18 @@ class Parameters:
         make the op-amp's frequencies follow 1/(R C). The window charge and the virtual-ground capacitance sit on
         gates, junctions and the strings' own capacitance, so they stay.
         """
-        banks = {name: ([c * c_scale for c in capacitance], [r * r_scale for r in series])
-                 for name, (capacitance, series) in self.banks.items()}
+        def scale(tables):
+            return {name: ([c * c_scale for c in capacitance], [r * r_scale for r in series])
+                    for name, (capacitance, series) in tables.items()}
+
         return dataclasses.replace(
             self,
             string={mode: value * r_scale for mode, value in self.string.items()},
             input_string={mode: value * r_scale for mode, value in self.input_string.items()},
             replica_input=self.replica_input * r_scale,
             replica_ground=self.replica_ground * r_scale,
-            banks=banks,
+            banks=scale(self.banks),
+            sections=scale(self.sections),
             opamp_gbw=self.opamp_gbw / (r_scale * c_scale),
             opamp_pole=self.opamp_pole / (r_scale * c_scale),
             opamp_zero=self.opamp_zero / (r_scale * c_scale),
@@ -143,8 +166,9 @@ class Parameters:
         data = dataclasses.asdict(self)
         data["string"] = {str(mode): value for mode, value in self.string.items()}
         data["input_string"] = {str(mode): value for mode, value in self.input_string.items()}
-        data["banks"] = {name: {"capacitance": list(c), "series_resistance": list(r)}
-                         for name, (c, r) in self.banks.items()}
+        for field in ("banks", "sections"):
+            data[field] = {name: {"capacitance": list(c), "series_resistance": list(r)}
+                           for name, (c, r) in getattr(self, field).items()}
         data["cmp_offsets"] = list(self.cmp_offsets)
         return json.dumps(data, indent=1)
 
@@ -154,8 +178,10 @@ class Parameters:
             data = json.loads(text)
             data["string"] = {int(mode): float(value) for mode, value in data["string"].items()}
             data["input_string"] = {int(mode): float(value) for mode, value in data["input_string"].items()}
-            data["banks"] = {name: (list(map(float, bank["capacitance"])), list(map(float, bank["series_resistance"])))
-                             for name, bank in data["banks"].items()}
+            for field in ("banks", "sections"):
+                data[field] = {name: (list(map(float, table["capacitance"])),
+                                      list(map(float, table["series_resistance"])))
+                               for name, table in data[field].items()}
             data["opamp_noise"] = {"frequency": list(map(float, data["opamp_noise"]["frequency"])),
                                    "density": list(map(float, data["opamp_noise"]["density"]))}
             data["cmp_offsets"] = tuple(map(float, data["cmp_offsets"]))
@@ -183,12 +209,13 @@ def parameters_drift(fresh, committed):
         differences = [relative(fresh.replica_input, committed.replica_input),
                        relative(fresh.replica_ground, committed.replica_ground),
                        abs(fresh.window_charge - committed.window_charge) / CHARGE_SCALE]
-        for mode in (0, 1):
+        for mode in MODES:
             differences += [relative(fresh.string[mode], committed.string[mode]),
                             relative(fresh.input_string[mode], committed.input_string[mode])]
-        for bank in BANKS:
-            for new, old in zip(fresh.banks[bank], committed.banks[bank], strict=True):
-                differences += [relative(a, b) for a, b in zip(new, old, strict=True)]
+        for field, names in (("banks", BANKS), ("sections", SECTIONS)):
+            for name in names:
+                for new, old in zip(getattr(fresh, field)[name], getattr(committed, field)[name], strict=True):
+                    differences += [relative(a, b) for a, b in zip(new, old, strict=True)]
         for name in ("opamp_gain", "opamp_gbw", "opamp_pole", "opamp_zero", "virtual_ground_capacitance"):
             differences.append(relative(getattr(fresh, name), getattr(committed, name)))
         differences += [abs(a - b) / OFFSET_SCALE for a, b in zip(fresh.cmp_offsets, committed.cmp_offsets, strict=True)]
@@ -215,10 +242,34 @@ def opamp_gain(parameters, s):
     return p.opamp_gain * zero / (first * second)
 
 
-def feedback_admittance(parameters, bank, code, s):
-    """Bank capacitance in series with its phase-lead resistance."""
-    capacitance, series = parameters.banks[bank]
-    return s * capacitance[code] / (1 + s * series[code] * capacitance[code])
+def check_mode(mode):
+    if mode not in MODES:
+        raise ModelError(f"mode {mode} is not one of {MODES}")
+
+
+def band(mode):
+    """Passband reference and noise band: from 10 kHz, or 1 kHz in the low modes, to the nominal cutoff."""
+    check_mode(mode)
+    return (LOW_REFERENCE_HZ if mode in LOW_MODES else measure.REFERENCE_HZ), NOMINAL_CUTOFF[mode]
+
+
+def feedback_branches(parameters, mode, bank, code):
+    """Capacitance and series resistance of the bank, and in the low modes of its section beside it."""
+    tables = [parameters.banks[bank]]
+    if mode in LOW_MODES:
+        tables.append(parameters.sections[bank])
+    return [(capacitance[code], series[code]) for capacitance, series in tables]
+
+
+def branch_admittance(capacitance, series, s):
+    """A capacitance in series with its phase-lead resistance."""
+    return s * capacitance / (1 + s * series * capacitance)
+
+
+def feedback_admittance(parameters, mode, bank, code, s):
+    """Every feedback branch of an integrator in parallel."""
+    return sum(branch_admittance(capacitance, series, s)
+               for capacitance, series in feedback_branches(parameters, mode, bank, code))
 
 
 def conductance(parameters, mode, kind):
@@ -232,6 +283,7 @@ def network(parameters, mode, code, frequency):
     With the virtual ground at -vout/A, the currents into it give
     sum(g v_in) + vout (Y (1 + 1/A) + (G + s Cvg)/A) = 0.
     """
+    check_mode(mode)
     s = 2j * np.pi * np.asarray(frequency, dtype=float)[:, None, None]
     gain = opamp_gain(parameters, s[:, :, 0])
     count = len(LADDER)
@@ -249,7 +301,7 @@ def network(parameters, mode, code, frequency):
                 drive[:, k] = -sign * g
             else:
                 matrix[:, k, source] += sign * g
-        admittance[:, k] = feedback_admittance(parameters, bank, code, s[:, 0, 0])
+        admittance[:, k] = feedback_admittance(parameters, mode, bank, code, s[:, 0, 0])
         shunt = total[k] + s[:, 0, 0] * parameters.virtual_ground_capacitance
         matrix[:, k, k] += admittance[:, k] * (1 + 1 / gain[:, 0]) + shunt / gain[:, 0]
     return matrix, drive, total, admittance
@@ -262,28 +314,34 @@ def response(parameters, mode, code, frequency):
 
 
 def input_noise(parameters, mode, code, frequency):
-    """Input-referred noise density, V/rtHz: resistors, bank series resistors and op-amps."""
+    """Input-referred noise density, V/rtHz: resistors, series resistors of the feedback branches and op-amps."""
     frequency = np.asarray(frequency, dtype=float)
+    table = parameters.opamp_noise["frequency"]
+    if frequency.min() < table[0] or frequency.max() > table[-1]:
+        raise ModelError(f"noise asked from {frequency.min():g} to {frequency.max():g} Hz, "
+                         f"outside the op-amp's {table[0]:g} to {table[-1]:g} Hz")
     matrix, drive, total, admittance = network(parameters, mode, code, frequency)
     to_output = np.linalg.inv(matrix)[:, -1, :]
     gain = np.abs(np.sum(to_output * drive, axis=1))
     thermal = 4 * BOLTZMANN * (parameters.temperature + 273.15)
+    s = 2j * np.pi * frequency
 
     # Both sides of each differential resistor
     resistors = 2 * thermal * total[None, :] * np.abs(to_output) ** 2
-    series = np.array([parameters.banks[bank][1][code] for bank, _ in LADDER])
-    lead = 2 * thermal * series[None, :] * np.abs(to_output * admittance) ** 2
-    density = np.interp(np.log10(frequency), np.log10(parameters.opamp_noise["frequency"]),
-                        parameters.opamp_noise["density"])
+    lead = np.zeros(frequency.size)
+    for k, (bank, _) in enumerate(LADDER):
+        for capacitance, series in feedback_branches(parameters, mode, bank, code):
+            lead += 2 * thermal * series * np.abs(to_output[:, k] * branch_admittance(capacitance, series, s)) ** 2
+    density = np.interp(np.log10(frequency), np.log10(table), parameters.opamp_noise["density"])
     amplifiers = density[:, None] ** 2 * np.abs(to_output * (total[None, :] + admittance)) ** 2
-    output = np.sum(resistors + lead + amplifiers, axis=1)
+    output = np.sum(resistors + amplifiers, axis=1) + lead
     return np.sqrt(output) / gain
 
 
 def cutoff(parameters, mode, code):
-    """First -3 dB frequency relative to the gain at 10 kHz."""
-    nominal = NOMINAL_CUTOFF[mode]
-    reference = 20 * np.log10(abs(response(parameters, mode, code, [measure.REFERENCE_HZ])[0]))
+    """First -3 dB frequency relative to the passband gain, at 10 kHz or in the low modes at 1 kHz."""
+    start, nominal = band(mode)
+    reference = 20 * np.log10(abs(response(parameters, mode, code, [start])[0]))
 
     def drop(frequency):
         return 20 * np.log10(abs(response(parameters, mode, code, [frequency])[0])) - reference + 3.0
@@ -299,28 +357,31 @@ def cutoff(parameters, mode, code):
 
 
 def figures(parameters, mode, code):
-    """Cutoff, ripple and attenuation at one code, measured as the tune bench measures them."""
+    """Cutoff, ripple, attenuation and input noise at one code, measured as the tune bench measures them."""
+    start, nominal = band(mode)
     frequency = np.logspace(3, 8, 2001)
     gain = measure.gain_db(response(parameters, mode, code, frequency))
     fc = cutoff(parameters, mode, code)
-    result = {
+    noise_band = np.logspace(np.log10(start), np.log10(nominal), 400)
+    return {
         "fc_hz": fc,
-        "ripple_db": measure.ripple_db(frequency, gain, fc),
-        "atten_db": measure.attenuation_db(frequency, gain, NOMINAL_CUTOFF[mode]),
+        "ripple_db": measure.ripple_db(frequency, gain, fc, start_hz=start),
+        "atten_db": measure.attenuation_db(frequency, gain, nominal, reference_hz=start),
+        "noise_v": measure.noise_average(noise_band, input_noise(parameters, mode, code, noise_band), start, nominal),
     }
-    if mode == 0:
-        band = np.logspace(np.log10(measure.REFERENCE_HZ), np.log10(NOMINAL_CUTOFF[0]), 400)
-        result["noise_v"] = measure.noise_average(band, input_noise(parameters, mode, code, band),
-                                                  measure.REFERENCE_HZ, NOMINAL_CUTOFF[0])
-    return result
 
 
 # Replica
 
 class Replica:
-    """Replica integrator over one measurement, with its op-amp, offsets and second string."""
+    """Replica integrator over one measurement, with its op-amp, offsets and second string.
+
+    The replica has no section and its strings stay in the 2.1 MHz state. Its second string
+    follows S1, so the 760 kHz and both low modes search alike.
+    """
 
     def __init__(self, parameters, mode, cmp_offsets=(0.0, 0.0, 0.0), opamp_offset=0.0):
+        check_mode(mode)
         self.parameters = parameters
         self.mode = mode
         self.cmp_offsets = tuple(a + b for a, b in zip(parameters.cmp_offsets, cmp_offsets))

@@ -6,12 +6,18 @@ module tune_ctrl (
     input  logic       dec_l,
     input  logic       dec_h,
     input  logic       dec_m,
+    input  logic [1:0] mode,
     output logic [4:0] code,
     output logic       phr,
     output logic       phi,
     output logic       strb,
     output logic       rboff,
-    output logic       lock
+    output logic       lock,
+    output logic       s1,
+    output logic       s2,
+    output logic       s3,
+    output logic       low,
+    output logic [4:0] lcode
 );
 
     localparam int unsigned SETTLE_CYCLES = 16;
@@ -48,6 +54,19 @@ module tune_ctrl (
     logic [2:0] fine_bit;
 
     assign code = {coarse, fine};
+
+    // Decode MODE while RST_N is low, and hold it until the next reset
+    always_latch begin
+        if (!rst_n) begin
+            s1  <= mode == 2'b00;
+            s2  <= mode == 2'b10;
+            s3  <= mode == 2'b01;
+            low <= mode == 2'b10 || mode == 2'b11;
+        end
+    end
+
+    // Gate the code of the low-mode sections
+    assign lcode = low ? code : 5'b0;
 
     // Keep the bit under test while the capacitance is still too small
     logic [2:0] fine_kept;

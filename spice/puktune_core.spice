@@ -4,15 +4,34 @@
 .include spice/replica.spice
 
 .subckt puktune_core VDD VSS INP INN OUTP OUTN VCM VREFP VREFN REFLP REFLN REFHP REFHN
-+ REFMP REFMN MODE CODE4 CODE3 CODE2 CODE1 CODE0 PHR PHI STRB RBOFF DECL DECH DECM
++ REFMP REFMN S1 S2 S3 LOW CODE4 CODE3 CODE2 CODE1 CODE0 LCODE4 LCODE3 LCODE2 LCODE1 LCODE0
++ PHR PHI STRB RBOFF DECL DECH DECM
 
-* Mode gates
-* ENG is the inverse of MODE while the replica tunes and stays high once RBOFF has turned it
-* off. In the 760 kHz mode the idle replica's virtual grounds and outputs otherwise have no DC
-* path but the leakage of its unbiased op-amp, and at ff and -40 C the operating point after
-* LOCK needed source stepping.
-XMODE EN MODE VDD VSS sg13g2_inv_8
-XMODEG ENG RBOFFB MODE VDD VSS sg13g2_nand2b_1
+* String switch drivers, for the gates of the 22 filter strings
+XS1 S1B S1 VDD VSS sg13g2_buf_8
+XS2 S2B S2 VDD VSS sg13g2_buf_4
+XS3 S3B S3 VDD VSS sg13g2_buf_4
+
+* Replica's second string
+* ENG follows S1 while the replica tunes and stays high once RBOFF has turned the replica
+* off. Outside the 2.1 MHz mode the idle replica's virtual grounds and outputs otherwise have
+* no DC path but the leakage of its unbiased op-amp, and at ff and -40 C the operating point
+* after LOCK needed source stepping.
+XMODEG ENG RBOFFB S1B VDD VSS sg13g2_or2_1
+
+* Low-mode section drivers, for the ten sections of the filter
+XLOW LOWB LOW VDD VSS sg13g2_buf_4
+XLOWN LOWN LOW VDD VSS sg13g2_inv_4
+XL0 L0 LCODE0 VDD VSS sg13g2_buf_2
+XL1 L1 LCODE1 VDD VSS sg13g2_buf_2
+XL2 L2 LCODE2 VDD VSS sg13g2_buf_4
+XL3 L3 LCODE3 VDD VSS sg13g2_buf_8
+XL4 L4 LCODE4 VDD VSS sg13g2_buf_16
+XL0N L0N LCODE0 VDD VSS sg13g2_inv_1
+XL1N L1N LCODE1 VDD VSS sg13g2_inv_1
+XL2N L2N LCODE2 VDD VSS sg13g2_inv_2
+XL3N L3N LCODE3 VDD VSS sg13g2_inv_2
+XL4N L4N LCODE4 VDD VSS sg13g2_inv_4
 
 * Code drivers, sized for the switch gates of all twelve banks
 XB0 B0 CODE0 VDD VSS sg13g2_buf_2
@@ -30,7 +49,8 @@ XB4N B4N CODE4 VDD VSS sg13g2_inv_4
 * The bias, replica and comparators stand at the left end of the filter's row
 * of integrators (pitch about 250 um), and the bus runs the length of the row
 * with a drop to each of the twelve banks, about 2.1 mm of Metal3 at 0.1 fF/um.
-* The mode line reaches the thirty string switches along the same row.
+* The section bus runs beside it to the ten sections, and each string
+* switch line reaches the 22 filter strings along the same row.
 XWB0 B0 VSS cparasitic C=210f
 XWB1 B1 VSS cparasitic C=210f
 XWB2 B2 VSS cparasitic C=210f
@@ -41,7 +61,21 @@ XWB1N B1N VSS cparasitic C=210f
 XWB2N B2N VSS cparasitic C=210f
 XWB3N B3N VSS cparasitic C=210f
 XWB4N B4N VSS cparasitic C=210f
-XWEN EN VSS cparasitic C=190f
+XWL0 L0 VSS cparasitic C=210f
+XWL1 L1 VSS cparasitic C=210f
+XWL2 L2 VSS cparasitic C=210f
+XWL3 L3 VSS cparasitic C=210f
+XWL4 L4 VSS cparasitic C=210f
+XWL0N L0N VSS cparasitic C=210f
+XWL1N L1N VSS cparasitic C=210f
+XWL2N L2N VSS cparasitic C=210f
+XWL3N L3N VSS cparasitic C=210f
+XWL4N L4N VSS cparasitic C=210f
+XWLOW LOWB VSS cparasitic C=210f
+XWLOWN LOWN VSS cparasitic C=210f
+XWS1 S1B VSS cparasitic C=190f
+XWS2 S2B VSS cparasitic C=190f
+XWS3 S3B VSS cparasitic C=190f
 XWENG ENG VSS cparasitic C=10f
 
 * Replica phases
@@ -76,8 +110,8 @@ XWIBC IBC VSS cparasitic C=15f
 XWVCM VCM VSS cparasitic C=150f
 
 * Filter
-XFILT VDD VSS INP INN OUTP OUTN VCM EN B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
-+ IB1 IB2 IB3 IB4 IB5 filter
+XFILT VDD VSS INP INN OUTP OUTN VCM S1B S2B S3B B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N
++ LOWB L0 L1 L2 L3 L4 LOWN L0N L1N L2N L3N L4N IB1 IB2 IB3 IB4 IB5 filter
 
 * Replica
 XREP VDD VSS VREFP VREFN VOUTP VOUTN VCM B0 B1 B2 B3 B4 B0N B1N B2N B3N B4N

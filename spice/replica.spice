@@ -4,13 +4,14 @@
 + PHR PHRN PHI PHIN ENG IBR
 
 * Keep the replica strings in the 2.1 MHz state, so they carry the filter's closed switch
-XTIE ENR VDD VSS sg13g2_tiehi
+XTIEH ENR VDD VSS sg13g2_tiehi
+XTIEL OFFR VDD VSS sg13g2_tielo
 
 * Reference and virtual-ground strings
-XRSP VREFP SIP ENR VSS rstring
-XRSN VREFN SIN ENR VSS rstring
-XRGP VCM GSP ENR VSS rstring
-XRGN VCM GSN ENR VSS rstring
+XRSP VREFP SIP ENR OFFR OFFR VSS rstring
+XRSN VREFN SIN ENR OFFR OFFR VSS rstring
+XRGP VCM GSP ENR OFFR OFFR VSS rstring
+XRGN VCM GSN ENR OFFR OFFR VSS rstring
 
 * Integrator, on capbank_c2 less half a unit, so the fine search rounds
 XA VDD VSS VGP VGN OUTP OUTN VCM IBR opamp

@@ -13,20 +13,37 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
+SUMMARY_BEFORE_MODE = "unknown bits: 1100000101 (code[4:0], phr, phi, strb, rboff, lock)"
+SUMMARY_WITH_MODE = ("unknown bits: 1100000101000100000 "
+                     "(code[4:0], phr, phi, strb, rboff, lock, s1, s2, s3, low, lcode[4:0])")
+
+
 def case(name):
     return (CASES / name).read_text()
 
 
+def reset_case(name):
+    """A stored reset log, its summary widened by the mode outputs with LOW unknown."""
+    return case(name).replace(SUMMARY_BEFORE_MODE, SUMMARY_WITH_MODE)
+
+
 def test_reset_known_answer():
-    print("reset test output with four unknown bits")
-    reading = read_reset(case("logic_reset_known.log"))
-    assert reading.unknown_outputs == 4
-    assert reading.unknown_bits == "1100000101"
+    print("reset test output with five unknown bits")
+    reading = read_reset(reset_case("logic_reset_known.log"))
+    assert reading.unknown_outputs == 5
+    assert reading.unknown_bits == "1100000101000100000"
     assert (reading.samples, reading.searches, reading.locked) == (9515, 4, 3)
 
 
+def test_reset_without_mode_outputs_fails():
+    print("reset test output from before the mode outputs")
+    with pytest.raises(LogicReadError, match="19 binary digits"):
+        read_reset(case("logic_reset_known.log"))
+
+
 def test_reset_clean_run_reads_zero():
-    text = case("logic_reset_known.log").replace("unknown bits: 1100000101", "unknown bits: 0000000000")
+    text = reset_case("logic_reset_known.log").replace("unknown bits: 1100000101000100000",
+                                                       "unknown bits: 0000000000000000000")
     assert read_reset(text).unknown_outputs == 0
 
 
@@ -37,23 +54,24 @@ def test_reset_garbled_bits_fail():
 
 def test_reset_missing_summary_fails():
     with pytest.raises(LogicReadError, match="samples, searches, unknown"):
-        read_reset(case("logic_reset_missing.log"))
+        read_reset(reset_case("logic_reset_missing.log"))
 
 
 def test_reset_short_bit_field_fails():
-    text = case("logic_reset_known.log").replace("unknown bits: 1100000101", "unknown bits: 110000010")
+    text = reset_case("logic_reset_known.log").replace("unknown bits: 1100000101000100000",
+                                                       "unknown bits: 110000010100010000")
     with pytest.raises(LogicReadError):
         read_reset(text)
 
 
 def test_reset_repeated_summary_fails():
-    text = case("logic_reset_known.log") + "samples: 10\n"
+    text = reset_case("logic_reset_known.log") + "samples: 10\n"
     with pytest.raises(LogicReadError, match="twice"):
         read_reset(text)
 
 
 def test_reset_without_samples_fails():
-    text = case("logic_reset_known.log").replace("samples: 9515", "samples: 0")
+    text = reset_case("logic_reset_known.log").replace("samples: 9515", "samples: 0")
     with pytest.raises(LogicReadError, match="no samples"):
         read_reset(text)
 

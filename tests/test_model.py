@@ -14,11 +14,14 @@ FINE_STEP = 0.0213
 FIXED_SHARE = 0.718
 # Passband edge of the 2.1 MHz mode, whose -3 dB point lies 1.059 times higher
 EDGE = 2 * np.pi * 2.1e6 / 1.059
+# String of each mode against R, with the sections' 11 bank copies in the low modes
+SECTION_COPIES = 11
+STRING_SCALE = {0: 1.0, 1: 2.763, 2: 2.1e6 / (12 * 100e3), 3: 2.1e6 / (12 * 13e3)}
 
 
 def ideal(gain=1e9, gbw=1e15, pole=1e15, zero=1e15, virtual_ground=0.0, series=0.0, noise=0.0,
-          offsets=(0.0, 0.0, 0.0)):
-    """Ideal blocks: code 12 gives each integrator its prototype value.
+          offsets=(0.0, 0.0, 0.0), section_series=0.0):
+    """Ideal blocks: code 12 gives each integrator its prototype value, in every mode at its own cutoff.
 
     The second pole and the zero cancel unless they are given apart.
     """
@@ -31,9 +34,12 @@ def ideal(gain=1e9, gbw=1e15, pole=1e15, zero=1e15, virtual_ground=0.0, series=0
     # The replica's bank is c2 less half a unit
     unit = banks["c2"][0][1] - banks["c2"][0][0]
     banks[model.REPLICA_BANK] = ([value - unit / 2 for value in banks["c2"][0]], [series] * model.CODES)
+    sections = {bank: ([SECTION_COPIES * value for value in banks[bank][0]], [section_series] * model.CODES)
+                for bank in model.SECTIONS}
     return model.Parameters(
-        corner="tt", temperature=26.85, string={0: R, 1: 2.763 * R}, input_string={0: R / 2, 1: 2.763 * R / 2},
-        replica_input=R, replica_ground=R, window_charge=0.0, banks=banks, opamp_gain=gain, opamp_gbw=gbw,
+        corner="tt", temperature=26.85, string={mode: scale * R for mode, scale in STRING_SCALE.items()},
+        input_string={mode: scale * R / 2 for mode, scale in STRING_SCALE.items()}, replica_input=R,
+        replica_ground=R, window_charge=0.0, banks=banks, sections=sections, opamp_gain=gain, opamp_gbw=gbw,
         opamp_pole=pole, opamp_zero=zero, virtual_ground_capacitance=virtual_ground,
         opamp_noise={"frequency": [1.0, 1e9], "density": [noise, noise]}, cmp_offsets=offsets)
 
@@ -58,6 +64,47 @@ def test_slow_mode_scales_the_cutoff():
     assert model.cutoff(parameters, 1, 12) == pytest.approx(2.1e6 / 2.763, rel=3e-3)
 
 
+def test_low_modes_put_the_section_beside_each_bank():
+    parameters = ideal()
+    assert model.cutoff(parameters, 2, 12) == pytest.approx(100e3, rel=3e-3)
+    assert model.cutoff(parameters, 3, 12) == pytest.approx(13e3, rel=3e-3)
+
+    # Twelve times the bank's capacitance in the low modes, the bank alone otherwise
+    frequency = np.array([1e3, 50e3])
+    s = 2j * np.pi * frequency
+    for mode, copies in ((0, 1), (1, 1), (2, 12), (3, 12)):
+        admittance = model.network(parameters, mode, 7, frequency)[3]
+        for k, (bank, _) in enumerate(model.LADDER):
+            assert admittance[:, k] == pytest.approx(copies * s * parameters.banks[bank][0][7], rel=1e-12)
+
+
+def test_low_mode_cutoff_is_read_against_1_khz():
+    # At 10 kHz the 13 kHz mode sits in a ripple valley, so a 10 kHz reference would move the cutoff
+    parameters = ideal()
+    response = np.abs(model.response(parameters, 3, 12, [1e3, 10e3]))
+    assert 20 * np.log10(response[1] / response[0]) < -0.3
+    assert model.cutoff(parameters, 3, 12) == pytest.approx(13e3, rel=3e-3)
+
+
+def test_section_series_resistance_acts_in_the_low_modes_alone():
+    plain = ideal(series=30.0)
+    leading = ideal(series=30.0, section_series=2e3)
+    frequency = np.array([5e3, 90e3])
+    for mode in (0, 1):
+        assert model.response(leading, mode, 12, frequency) == pytest.approx(
+            model.response(plain, mode, 12, frequency), rel=1e-12)
+        assert model.input_noise(leading, mode, 12, frequency) == pytest.approx(
+            model.input_noise(plain, mode, 12, frequency), rel=1e-12)
+
+    # The section's lead resistance adds its own branch and its own noise
+    s = 2j * np.pi * frequency
+    admittance = model.network(leading, 2, 12, frequency)[3][:, 0]
+    bank, section = leading.banks["c1"][0][12], leading.sections["c1"][0][12]
+    assert admittance == pytest.approx(s * bank / (1 + 30.0 * s * bank) + s * section / (1 + 2e3 * s * section),
+                                       rel=1e-12)
+    assert np.all(model.input_noise(leading, 2, 12, frequency) > model.input_noise(plain, 2, 12, frequency))
+
+
 def test_cutoff_follows_the_code():
     parameters = ideal()
     ratio = model.cutoff(parameters, 0, 0) / model.cutoff(parameters, 0, 31)
@@ -67,7 +114,7 @@ def test_cutoff_follows_the_code():
 def test_ideal_replica_integrates_reference_over_one_period():
     parameters = ideal()
     capacitance = parameters.banks[model.REPLICA_BANK][0][12]
-    for mode in (0, 1):
+    for mode in model.MODES:
         replica = model.Replica(parameters, mode)
         assert replica.vcomp(12) == pytest.approx(model.VREF * model.CLOCK_PERIOD / (R * capacitance), rel=1e-6)
 
@@ -77,7 +124,7 @@ def test_replica_offset_gain_in_both_modes():
     share = model.CLOCK_PERIOD / (R * parameters.banks[model.REPLICA_BANK][0][12])
     offset = 1e-3
     # The second string carries the offset for the period and the half period of HOLD
-    for mode, gain in ((0, 2.5 * share), (1, share)):
+    for mode, gain in ((0, 2.5 * share), (1, share), (2, share), (3, share)):
         clean = model.Replica(parameters, mode).vcomp(12)
         shifted = model.Replica(parameters, mode, opamp_offset=offset).vcomp(12)
         assert (clean - shifted) / offset == pytest.approx(gain, rel=1e-4)
@@ -195,6 +242,26 @@ def test_code_outside_the_bank_fails():
         model.Replica(ideal(), 0).vcomp(32)
 
 
+def test_low_modes_search_as_the_760k_mode():
+    parameters = ideal(gain=300.0, gbw=110e6, pole=35e6, zero=55e6).scaled(1.07, 0.96)
+    reference = model.search(model.Replica(parameters, 1))
+    for mode in model.LOW_MODES:
+        result = model.search(model.Replica(parameters, mode))
+        assert (result.code, result.measurements) == (reference.code, reference.measurements)
+        assert model.Replica(parameters, mode).vcomp(9) == model.Replica(parameters, 1).vcomp(9)
+    # The second string of the 2.1 MHz mode sets it apart
+    assert model.Replica(parameters, 0).vcomp(9) < 0.999 * model.Replica(parameters, 1).vcomp(9)
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(model.ModelError):
+        model.Replica(ideal(), 4)
+    with pytest.raises(model.ModelError):
+        model.cutoff(ideal(), 4, 12)
+    with pytest.raises(model.ModelError):
+        model.response(ideal(), -1, 12, [1e3])
+
+
 def test_noise_at_low_frequency():
     # At low frequency every virtual-ground current reaches the output with weight R/2
     kelvin = 300.0
@@ -204,6 +271,45 @@ def test_noise_at_low_frequency():
     amplifier = 5e-9
     noisy = model.input_noise(ideal(noise=amplifier), 0, 12, [100.0])[0]
     assert noisy == pytest.approx(np.sqrt(6 * thermal * R + 8 * amplifier ** 2), rel=1e-3)
+    # Each mode's own strings
+    for mode in model.MODES:
+        low = model.input_noise(ideal(noise=amplifier), mode, 12, [100.0])[0]
+        assert low == pytest.approx(np.sqrt(6 * thermal * R * STRING_SCALE[mode] + 8 * amplifier ** 2), rel=1e-3)
+
+
+def test_noise_figure_of_every_mode():
+    # In the passband the input noise stays near its low-frequency value, and the average sees it
+    kelvin = 300.0
+    thermal = 4 * model.BOLTZMANN * kelvin
+    for mode in model.MODES:
+        found = model.figures(ideal(), mode, 12)["noise_v"]
+        assert found == pytest.approx(np.sqrt(6 * thermal * R * STRING_SCALE[mode]), rel=0.25)
+
+
+def test_flicker_noise_reaches_the_low_modes_band():
+    # An op-amp density falling as 1/sqrt(f) from 1 kHz, far above the resistors'
+    frequency = np.logspace(2, 8, 61)
+    density = 1e-6 * np.sqrt(1e3 / frequency)
+    parameters = dataclasses.replace(ideal(), opamp_noise={"frequency": list(frequency), "density": list(density)})
+    found = model.figures(parameters, 3, 12)["noise_v"]
+    # Each of the eight op-amp inputs reaches the input with weight 1 at low frequency, and the
+    # power average of 1/f from 1 kHz to 13 kHz is ln(13)/12 of its value at 1 kHz
+    expected = np.sqrt(8 * 1e-12 * np.log(13) / 12)
+    assert found == pytest.approx(expected, rel=0.25)
+    assert found > 2 * model.figures(ideal(), 3, 12)["noise_v"]
+
+
+def test_noise_table_must_reach_1_khz():
+    parameters = ideal()
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(parameters, opamp_noise={"frequency": [10e3, 1e8], "density": [1e-8, 1e-8]})
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(parameters, opamp_noise={"frequency": [1e8, 1e3], "density": [1e-8, 1e-8]})
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(parameters, opamp_noise={"frequency": [1e3, 1e8], "density": [1e-8]})
+    narrow = dataclasses.replace(parameters, opamp_noise={"frequency": [1e3, 1e6], "density": [1e-8, 1e-8]})
+    with pytest.raises(model.ModelError):
+        model.input_noise(narrow, 0, 12, [2e6])
 
 
 def test_scaling_moves_every_figure():
@@ -211,6 +317,9 @@ def test_scaling_moves_every_figure():
     scaled = parameters.scaled(1.1, 0.8)
     assert scaled.string[0] == pytest.approx(1.1 * R)
     assert scaled.banks["c3"][0][5] == pytest.approx(0.8 * parameters.banks["c3"][0][5])
+    assert scaled.string[3] == pytest.approx(1.1 * parameters.string[3])
+    assert scaled.sections["c2"][0][5] == pytest.approx(0.8 * parameters.sections["c2"][0][5])
+    assert model.cutoff(scaled, 3, 12) == pytest.approx(model.cutoff(parameters, 3, 12) / 0.88, rel=1e-3)
     assert scaled.opamp_gbw == pytest.approx(100e6 / 0.88)
     assert scaled.opamp_pole == pytest.approx(35e6 / 0.88)
     assert scaled.opamp_zero == pytest.approx(-200e6 / 0.88)
@@ -233,6 +342,28 @@ def test_parameters_round_trip_and_garbled_input():
         model.Parameters.from_json(parameters.to_json().replace('"opamp_zero": 1000000000000000.0', '"opamp_zero": 0'))
     with pytest.raises(ValueError):
         model.Parameters.from_json("not json")
+
+
+def test_sections_and_low_strings_round_trip_and_must_be_given():
+    parameters = ideal(section_series=12.0)
+    read = model.Parameters.from_json(parameters.to_json())
+    assert read.sections == parameters.sections
+    assert read.string == parameters.string and read.input_string == parameters.input_string
+    assert model.cutoff(read, 3, 12) == model.cutoff(parameters, 3, 12)
+    text = parameters.to_json()
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(text.replace('"sections"', '"low_sections"'))
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(text.replace('"3":', '"4":'))
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(parameters, sections={bank: parameters.sections[bank] for bank in ("c1", "c2")})
+    sections = dict(parameters.sections)
+    sections["c3"] = (sections["c3"][0][:-1], sections["c3"][1][:-1])
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(parameters, sections=sections)
+    sections["c3"] = (parameters.sections["c3"][0][::-1], parameters.sections["c3"][1])
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(parameters, sections=sections)
 
 
 def test_falling_bank_is_refused():
@@ -300,6 +431,18 @@ def test_drift_finds_one_changed_figure():
     banks["c2"] = (capacitance, banks["c2"][1])
     assert model.parameters_drift(dataclasses.replace(parameters, banks=banks), parameters) \
         == pytest.approx(2.0, rel=1e-9)
+    with_series = ideal(section_series=10.0)
+    series = [10.0] * model.CODES
+    series[4] *= 1.02
+    sections = {**with_series.sections, "c3": (with_series.sections["c3"][0], series)}
+    assert model.parameters_drift(dataclasses.replace(with_series, sections=sections), with_series) \
+        == pytest.approx(2.0, rel=1e-9)
+    assert model.parameters_drift(dataclasses.replace(parameters, string={**parameters.string, 3: 1.02 *
+                                                                         parameters.string[3]}), parameters) \
+        == pytest.approx(2.0, rel=1e-9)
+    assert model.parameters_drift(dataclasses.replace(parameters, input_string={**parameters.input_string, 2: 0.98 *
+                                                                               parameters.input_string[2]}),
+                                  parameters) == pytest.approx(2.0, rel=1e-9)
     # Offsets against 1 mV and the window charge against 10 fC
     assert model.parameters_drift(dataclasses.replace(parameters, cmp_offsets=(1e-4, -2e-4, 3.2e-4)), parameters) \
         == pytest.approx(2.0, rel=1e-6)
@@ -320,7 +463,8 @@ def test_drift_against_a_missing_figure_fails():
     figures = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
 
     # Parameters would refuse these, so plain objects carry them
-    for name, value in (("string", {0: R}), ("cmp_offsets", (0.0, 0.0)), ("opamp_pole", None)):
+    for name, value in (("string", {0: R, 1: R, 2: R}), ("cmp_offsets", (0.0, 0.0)), ("opamp_pole", None),
+                        ("sections", {"c1": parameters.sections["c1"]}), ("sections", None)):
         garbled = dict(figures, **{name: value})
         if value is None:
             del garbled[name]

@@ -1,9 +1,17 @@
 """Bank, op-amp and comparator measurements of the model bench"""
 
+import importlib.util
+import pathlib
+import types
+
 import numpy as np
 import pytest
 
-from puktune import measure
+from puktune import measure, model, rawfile
+from puktune.simulate import SimulationError
+from test_rawfile import plot_text
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def test_series_rc_known_branch():
@@ -211,3 +219,130 @@ def test_bracket_threshold_refuses_a_crossed_or_open_search():
         measure.bracket_threshold([-1e-3, np.nan], [0, 1])
     with pytest.raises(measure.MeasureError):
         measure.bracket_threshold([-1e-3], [0, 1])
+
+
+# Decks and readers of the model bench
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+BENCH = load_bench()
+DECK_FILES = types.SimpleNamespace(header="header.spice", netlist="cells.spice")
+
+
+def ac_raw(path, frequency, currents):
+    rows = [[complex(frequency)] + list(currents.values())]
+    names = [("frequency", "frequency grid=3")] + [(name, "current") for name in currents]
+    path.write_text(plot_text("model bench", "AC Analysis", names, rows, True))
+
+
+def test_string_switches_in_every_mode():
+    assert [BENCH.switches(mode) for mode in model.MODES] == ["hi lo lo", "lo lo hi", "lo hi lo", "lo lo lo"]
+    deck = BENCH.resistor_deck(DECK_FILES)
+    assert "Xrstring_in_2 top b_rstring_in_2 lo hi lo 0 rstring_in" in deck
+    assert "Xrstring_3 top b_rstring_3 lo lo lo 0 rstring" in deck
+    assert "XSreplica_input top sip_replica_input hi lo lo 0 rstring" in deck
+
+
+def test_sections_in_the_decks():
+    deck = BENCH.bank_deck(DECK_FILES)
+    # Code 4: LOW high, L2 high, LOWN low
+    assert "Xsection_c1_4 drive o_section_c1_4 hi lo lo hi lo lo lo hi hi lo hi hi 0 capsection_c1" in deck
+    assert deck.count("capsection_c3") == len(BENCH.MEASURED_CODES)
+    assert f"ac lin 1 {BENCH.SECTION_FREQUENCY} {BENCH.SECTION_FREQUENCY}\nwrite sections.raw" in deck
+    idle = "lo lo lo lo lo lo hi hi hi hi hi hi 0 capsection_c2"
+    assert f"XQp cm outp {idle}" in BENCH.opamp_deck(DECK_FILES, 12)
+    assert f"XLn inn kn {idle}" in BENCH.virtual_ground_deck(DECK_FILES, 12)
+    assert f"VDRIVE dec 10 {BENCH.NOISE_FREQUENCY} " in BENCH.opamp_deck(DECK_FILES, 12)
+    assert BENCH.NOISE_FREQUENCY <= model.LOW_REFERENCE_HZ
+
+
+def test_resistors_of_every_mode(tmp_path):
+    known = {f"rstring_{mode}": 10e3 * (1 + mode) for mode in model.MODES}
+    known.update({f"rstring_in_{mode}": 5e3 * (1 + mode) for mode in model.MODES})
+    known.update({"replica_input": 10.01e3, "replica_ground": 10.14e3})
+    currents = {f"i(v{name})": BENCH.STEP / value for name, value in known.items()}
+    raw = tmp_path / "resistors.raw"
+    rows = [[currents[name] for name in currents]]
+    raw.write_text(plot_text("model bench", "Operating Point", [(name, "current") for name in currents], rows, False))
+    assert BENCH.read_resistors(tmp_path) == pytest.approx(known, rel=1e-9)
+
+    # A missing mode or a current the wrong way round fails
+    del currents["i(vrstring_3)"]
+    raw.write_text(plot_text("model bench", "Operating Point", [(name, "current") for name in currents],
+                             [list(currents.values())], False))
+    with pytest.raises(rawfile.RawFileError):
+        BENCH.read_resistors(tmp_path)
+    currents["i(vrstring_3)"] = -BENCH.STEP / 40e3
+    raw.write_text(plot_text("model bench", "Operating Point", [(name, "current") for name in currents],
+                             [list(currents.values())], False))
+    with pytest.raises(SimulationError):
+        BENCH.read_resistors(tmp_path)
+
+
+def test_banks_and_sections_at_their_own_frequencies(tmp_path):
+    def branch(capacitance, resistance, frequency):
+        return 1 / (resistance + 1 / (2j * np.pi * frequency * capacitance))
+
+    # A fixed branch and five binary units, each unit leaving a small capacitance when off
+    def admittance(code, scale, frequency):
+        total = branch(scale * 7e-12, 150.0 / scale, frequency)
+        for bit in range(5):
+            unit = scale * 0.2e-12 * 2 ** bit
+            total += branch(unit, 900.0 / scale, frequency) if code >> bit & 1 else 2j * np.pi * frequency * 1e-3 * unit
+        return total
+
+    def currents(prefix, names, scale, frequency):
+        return {f"i(v{prefix}{bank}_{code})": admittance(code, scale * (1 + model.BANKS.index(bank)), frequency)
+                for bank in names for code in BENCH.MEASURED_CODES}
+
+    banks = currents("", model.BANKS, 1, BENCH.BANK_FREQUENCY)
+    sections = currents("section_", model.SECTIONS, 11, BENCH.SECTION_FREQUENCY)
+    ac_raw(tmp_path / "banks.raw", BENCH.BANK_FREQUENCY, banks)
+    ac_raw(tmp_path / "sections.raw", BENCH.SECTION_FREQUENCY, sections)
+    found_banks, found_sections = BENCH.read_banks(tmp_path)
+    assert sorted(found_banks) == sorted(model.BANKS) and sorted(found_sections) == sorted(model.SECTIONS)
+
+    # Every code from the codes measured, the sections at 100 kHz
+    for code in (0, 9, 31):
+        expected = measure.series_rc([admittance(code, 3, BENCH.BANK_FREQUENCY)], BENCH.BANK_FREQUENCY)
+        assert (found_banks["c3"][0][code], found_banks["c3"][1][code]) == pytest.approx(
+            (expected[0][0], expected[1][0]), rel=1e-9)
+        expected = measure.series_rc([admittance(code, 22, BENCH.SECTION_FREQUENCY)], BENCH.SECTION_FREQUENCY)
+        assert (found_sections["c2"][0][code], found_sections["c2"][1][code]) == pytest.approx(
+            (expected[0][0], expected[1][0]), rel=1e-9)
+    assert found_sections["c1"][0][0] == pytest.approx(11 * 7e-12, rel=1e-3)
+    assert found_sections["c1"][1][0] == pytest.approx(150.0 / 11, rel=5e-3)
+
+    # A section left out fails
+    del sections["i(vsection_c3_16)"]
+    ac_raw(tmp_path / "sections.raw", BENCH.SECTION_FREQUENCY, sections)
+    with pytest.raises(rawfile.RawFileError):
+        BENCH.read_banks(tmp_path)
+
+
+def test_mode_difference_takes_the_largest_in_both_orders():
+    first = [(12, 0.250), (13, 0.240), (14, 0.230)]
+    second = [(12, 0.251), (13, 0.237), (14, 0.230)]
+    for a, b in ((first, second), (second, first)):
+        difference, compared = measure.mode_difference(a, b)
+        assert difference == pytest.approx(0.003)
+        assert compared == 3
+
+
+def test_mode_difference_stops_at_the_first_other_code():
+    difference, compared = measure.mode_difference([(12, 0.25), (13, 0.24), (15, 0.10)],
+                                                   [(12, 0.25), (13, 0.24), (14, 0.30)])
+    assert compared == 2
+    assert difference == pytest.approx(0.0)
+
+
+def test_mode_difference_needs_a_common_start():
+    with pytest.raises(measure.MeasureError):
+        measure.mode_difference([(12, 0.25)], [(13, 0.25)])
+    with pytest.raises(measure.MeasureError):
+        measure.mode_difference([], [(13, 0.25)])

@@ -1,13 +1,17 @@
 """Offset sigma read by the model sweep"""
 
+import dataclasses
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import sweep  # noqa: E402
+from puktune import model  # noqa: E402
+from test_model import ideal  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -34,3 +38,23 @@ def test_too_few_samples_or_garbled_or_missing_fails():
 def test_error_sign():
     assert sweep.error_pct(2.205e6, 0) == pytest.approx(5.0)
     assert sweep.error_pct(722e3, 1) == pytest.approx(-5.0)
+    assert sweep.error_pct(105e3, 2) == pytest.approx(5.0)
+    assert sweep.error_pct(12.35e3, 3) == pytest.approx(-5.0)
+
+
+def test_grid_of_the_low_modes(monkeypatch):
+    monkeypatch.setattr(sweep, "POINTS", 3)
+    parameters = ideal()
+    reference = sweep.grid(parameters, 1)[1]
+    for mode in model.LOW_MODES:
+        print(f"grid of mode {mode}")
+        scales, codes, errors, cycles = sweep.grid(parameters, mode)
+        assert scales == pytest.approx([0.85, 1.0, 1.15])
+        assert codes.tolist() == reference.tolist() and codes[1, 1] == 12
+        assert np.max(np.abs(errors)) < 1.0
+        assert cycles <= 64
+
+    # Twice the 13 kHz mode's strings halve its cutoff
+    slow = dataclasses.replace(parameters, string={**parameters.string, 3: 2 * parameters.string[3]},
+                               input_string={**parameters.input_string, 3: 2 * parameters.input_string[3]})
+    assert sweep.grid(slow, 3)[2][1, 1] == pytest.approx(-50.0, abs=0.5)

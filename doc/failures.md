@@ -175,3 +175,29 @@ Fix: the clock is a PWL source with 0.1 ns edges straight into the bridge, and t
 - A pulse source straight into the bridge, with 2 ns and then 0.1 ns edges: 55 s, but ngspice now and then dropped the breakpoint at the top of an edge, so the logic saw that edge up to 1.6 ns late. A re-tune at tt then read VCOMP 3.7 mV apart at the same code, and the model bench at ff_hot saw a 62.83 ns integration window. A PWL source keeps every corner.
 
 In the `.ci/run` of commit fda587d the filter's sign-off took 1104 s on eight cores and 7263 s of CPU time, 57% of the CPU time of commit 5a43e79 measured in the same sitting, so the aim of half is not met yet. The tuning transient of the 2.1 MHz mode at tt now has about 2 240 timepoints and takes about 50 s. The four `stability` runs took 491 s against 1 206 s, because every `.ac` solved the operating point again from the deck's nodesets (653 Newton iterations at ff_hot, about 10 s, against 0.3 s for the sweep itself). The bench now solves it once and starts every analysis from it. `offset` took 1 913 s and `tune` 2 910 s. Every `.ac` and `.noise` deck of `tune` still solves its operating point from nodesets in about 5 s, and the 48 mismatch samples of `offset` remain, which is where the next cut lies.
+
+## Low modes tuned high
+
+With the plan's strings of 1.75 R and 13.46 R and the sections at exactly 11 times each bank, the first transistor tuning at tt put the 100 kHz mode at 101.8 kHz (+1.8%) and the 13 kHz mode at 13.29 kHz (+2.2%), and ss_cold at +2.1% and +2.9%. Both low modes lock the 760 kHz mode's code, because the replica is in the same state, but at 100 kHz and 13 kHz the op-amps' phase lag, which lowers the high modes' cutoffs against the replica, is 21 and 161 times smaller. Fix: Rb1 and Rc are lengthened so that the strings give 1.766 R and 13.67 R, which centres both modes over the four corners (100.9, 101.2, 98.9 and 99.7 kHz in the `tune_low` runs before the sections lost their series resistors).
+
+## Idle sections on the integrator outputs
+
+With the low-mode sections in place, INT5's differential loop margin at ff_hot fell from 68.6° to 62.9° in the 2.1 MHz mode, and to 61.9° at ss_hot in the 100 kHz mode, against the limit of 60°. With the sections left empty and the new strings kept, it was 68.5° again, and without the strings' S2 and S3 switches it stayed at 62.9°, so the sections alone cost it. An idle section's plates sit at OUT through their hold switches, so their bottom-plate capacitance, about 1.1 pF in `capsection_c1`, loads the output, and in the low modes the active section puts the same capacitance on OUT and the feedback factor near one.
+
+Three attempts on the section, each on INT5 at ss_hot or ff_hot:
+
+- The plates turned over, bottom plate on the switch side: 62.9° and 62.5°, no change.
+- A LOW switch between OUT and the section's own node, as wide as the switches at the virtual ground, with the idle section parked at VCM: the 2.1 MHz mode rose to at least 65.4°, but the 100 kHz mode fell to 60.2° at ss_hot, and with the switch a quarter or a tenth as wide to 59.6° and 58.7°, because its resistance and the virtual ground's capacitance add a pole to the feedback.
+- No series resistor in the section and its virtual-ground switches twice the bank's width per plate: 62.2° at ss_hot in the 100 kHz mode and 62.6° at ff_hot in the 2.1 MHz mode.
+
+The last is kept, with about 2° of margin in the binding loop. The low modes need no lead resistor, because at 100 kHz the op-amps' lag is 0.05° and the switches' resistance gives 0.03° of lead.
+
+## Input noise of the 13 kHz mode
+
+The 13 kHz mode's input noise, averaged from 1 kHz to the cutoff, is 226 nV/√Hz at ss_hot against the project's row of 205, and 193 nV/√Hz at tt. The per-device noise at ss_hot gives 55% of the power to the strings' thermal noise, mostly the 10.7 R segments, and 45% to the op-amps, four fifths of that in the 340/0.5 µm input pair's flicker noise, whose corner lies near 360 kHz. Three attempts on the pair, each with the schematic op-amp in the filter:
+
+- Length 1 µm, twice the area: 203 nV/√Hz at ss_hot, but the 2.1 MHz ripple rose to 1.06 dB at tt.
+- Width 680 µm with the VBL sense devices doubled: 196 nV/√Hz at ss_hot and the 2.1 MHz mode unchanged at tt (ripple 0.54 dB, noise 42.4 nV/√Hz), but INT5's margin fell to 51.3° at ff_hot. Drawn and extracted, the op-amp's own row `opamp_drawn_dm_pm` read 57.0° at ff_hot and 58.6° at ss_hot, because the pair's transconductance rose 13% and its gate and drain capacitance doubled.
+- The same pair with twice the Miller capacitance: the 2.1 MHz ripple rose to 2.04 dB at tt. With the Miller capacitance kept and nulling resistors of 6.5 µm instead of 4.5 µm, INT5 reached only 59.1° at ff_hot, and with 9 µm INT2 fell to 53.6°.
+
+The row stays open in `signoff/pending`. A separate low-mode input pair of about 2000 µm², switched to the virtual grounds by LOW with its own loads, as the plan sketches, is the next step, with the op-amp's new layout.
