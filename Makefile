@@ -94,7 +94,7 @@ CROSSING_tt_high_r := --corner tt --at rsh_rppd=286.0
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS_OUT)/$(crossing)/$(bench)))
 
 swing: all
-	signoff sim signoff/puktune.toml swing --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(SWING_OUT); \
+	signoff sim signoff/puktune.toml swing swing_low --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(SWING_OUT); \
 	git describe --always --dirty > $(SWING_OUT)/source.txt || echo unknown > $(SWING_OUT)/source.txt; \
 	$(PYTHON) benches/crossings.py --swing $(SWING_OUT) --crossings $(CROSSINGS_OUT) --opgrid $(OPGRID_OUT) --check swing
 
@@ -199,7 +199,7 @@ datasheet: all
 	@start=$$(date +%s); \
 	source=$$(git describe --always --dirty 2>/dev/null || echo unknown); \
 	status=0; \
-	signoff sim signoff/puktune.toml tune --samples 0 -j $(JOBS) --out $(DATASHEET_OUT) || status=$$?; \
+	signoff sim signoff/puktune.toml tune tune_low --samples 0 -j $(JOBS) --out $(DATASHEET_OUT) || status=$$?; \
 	mkdir -p $(DATASHEET_OUT) && echo "$$source" > $(DATASHEET_OUT)/source.txt; \
 	for plot in $(DATASHEET_PLOTS); do \
 		echo "plot $$plot"; \

@@ -110,7 +110,7 @@ def swing_section(folder):
     if not found:
         lines += ["`make swing` has not been run, or it printed no figure.", ""]
         return lines
-    lines.append(f"The figures come from `signoff sim signoff/puktune.toml swing --corner {SWING_CORNERS}` on "
+    lines.append(f"The figures come from `signoff sim signoff/puktune.toml swing swing_low --corner {SWING_CORNERS}` on "
                  f"{source(folder)}, with {op_amp_view([folder])}. Swings are in mV peak differential.")
     lines += ["", "| Corner | Mode | Code | Tone (kHz) | INT1 | INT2 | INT3 | INT4 | OUT | THD (dB) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -126,7 +126,7 @@ def swing_section(folder):
                 lines.append(f"| {condition} | {mode} | {values.get(f'code_{suffix}', '')} | "
                              f"{float(tone) / 1e3:.1f} | " + " | ".join(swings)
                              + f" | {values.get(f'thd_{suffix}_{index}_db', '')} |")
-    failed = [log for log in folder.glob("spec/swing/*/command.log") if "swing_seconds" not in log.read_text()]
+    failed = [log for log in folder.glob("spec/swing*/*/command.log") if "swing_seconds" not in log.read_text()]
     for log in failed:
         lines += ["", f"The run at {log.parent.name} stopped early: {failure(log)}"]
     lines.append("")
@@ -234,10 +234,10 @@ def kept(writer, folder, old):
 
 
 def incomplete_swing(folder):
-    logs = sorted(folder.glob("spec/swing/*/command.log"))
+    logs = sorted(folder.glob("spec/swing*/*/command.log"))
     if not logs:
         return [f"swing: no run in {folder}"]
-    return [f"swing at {log.parent.name} stopped: {failure(log)}" for log in logs
+    return [f"{log.parent.parent.name} at {log.parent.name} stopped: {failure(log)}" for log in logs
             if "swing_seconds" not in log.read_text()]
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Peak swing and distortion at the largest input"""
 
+import argparse
 import pathlib
 import sys
 import time
@@ -121,13 +122,16 @@ def swing_at(environment, mode, levels, index, tone):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--low", action="store_true", help="the 100 kHz and 13 kHz modes instead of the high modes")
+    modes = tune.LOW_MODES if parser.parse_args().low else (0, 1)
     started = time.time()
     environment = tune.prepare()
     print(f"swing bench at {environment.corner}, {INPUT_PEAK} V peak differential input", flush=True)
 
     # Tune each mode, then drive the locked filter at three tones. In the 13 kHz mode every string
     # switch is off, so its THD carries their leakage from the swinging taps.
-    for mode in tune.MODE_NAMES:
+    for mode in modes:
         suffix = tune.MODE_NAMES[mode]
         levels, tuned = tune.tune(environment, mode)
         print(f"code_{suffix} = {tuned['code']}", flush=True)
