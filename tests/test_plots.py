@@ -19,11 +19,13 @@ from test_rawfile import plot_text
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc/plots"
 CUTOFFS = {"tt": (2.10e6, 760e3), "ss_cold": (2.05e6, 740e3), "ff_hot": (2.16e6, 790e3), "ss_hot": (2.00e6, 730e3)}
+LOW_CUTOFFS = {"tt": (101e3, 12.9e3), "ss_cold": (97e3, 13.4e3), "ff_hot": (103e3, 12.7e3), "ss_hot": (99e3, 13.1e3)}
+NOMINAL = (2.1e6, 760e3, 100e3, 13e3)
 NOISE_NV = {"tt": 40.0, "ss_cold": 45.0, "ff_hot": 38.0, "ss_hot": 52.0}
 
 
-def ac_text(cutoff_hz):
-    frequency = np.logspace(3, 8, 1001)
+def ac_text(cutoff_hz, start=1e3, stop=1e8):
+    frequency = np.logspace(np.log10(start), np.log10(stop), 1001)
     gain = chebyshev.gain_db(frequency, cutoff_hz / chebyshev.cutoff_ratio())
     half = 0.5 * 10 ** (gain / 20)
     rows = [(complex(f), complex(h), complex(-h)) for f, h in zip(frequency, half)]
@@ -46,6 +48,10 @@ def run(tmp_path):
         (corner_folder / "ac_0.raw").write_text(ac_text(fast))
         (corner_folder / "ac_1.raw").write_text(ac_text(slow))
         (corner_folder / "noise_0.raw").write_text(noise_text(NOISE_NV[corner]))
+        low_folder = folder / "spec/tune_low" / corner
+        low_folder.mkdir(parents=True)
+        for mode, cutoff in ((2, LOW_CUTOFFS[corner][0]), (3, LOW_CUTOFFS[corner][1])):
+            (low_folder / f"ac_{mode}.raw").write_text(ac_text(cutoff, 100, 100 * NOMINAL[mode]))
     (folder / "source.txt").write_text("abc1234\n")
     return folder
 
@@ -59,12 +65,13 @@ def test_response_reads_each_corner(run, tmp_path):
     output = tmp_path / "response.png"
     result = plot("response.py", run, output)
     assert result.returncode == 0, result.stderr
-    printed = {corner: (float(fast) * 1e6, float(slow) * 1e3)
-               for corner, fast, slow in re.findall(r"(\w+): fc ([\d.]+) MHz and ([\d.]+) kHz", result.stdout)}
+    printed = {corner: [float(error) for error in re.findall(r"[-+][\d.]+", errors)]
+               for corner, errors in re.findall(r"(\w+): tuned cutoffs against nominal (.+)", result.stdout)}
     assert printed.keys() == CUTOFFS.keys()
-    for corner, (fast, slow) in CUTOFFS.items():
-        assert printed[corner][0] == pytest.approx(fast, rel=1e-3)
-        assert printed[corner][1] == pytest.approx(slow, rel=1e-3)
+    for corner in CUTOFFS:
+        cutoffs = CUTOFFS[corner] + LOW_CUTOFFS[corner]
+        expected = [100 * (cutoff / nominal - 1) for cutoff, nominal in zip(cutoffs, NOMINAL)]
+        assert printed[corner] == pytest.approx(expected, abs=0.2)
     height, width = matplotlib.image.imread(output).shape[:2]
     assert width <= 800 and height <= 500
 
@@ -93,7 +100,7 @@ def test_short_sweep_fails(run, tmp_path):
         [(complex(f), 1 + 0j, -1 + 0j) for f in np.logspace(3, np.log10(2e7), 50)], True))
     result = plot("response.py", run, tmp_path / "response.png")
     assert result.returncode != 0
-    assert "not 1 kHz to 100 MHz" in result.stderr
+    assert "not 1000 to 1e+08 Hz" in result.stderr
 
 
 @pytest.mark.parametrize("missing", ["spec/tune/ss_hot/noise_0.raw", "source.txt"])

@@ -18,6 +18,7 @@ from puktune import measure, rawfile  # noqa: E402
 
 PLOTS = ROOT / "doc/plots"
 LIMITS = ROOT / "signoff/puktune.limits.toml"
+PROJECT = ROOT / "signoff/puktune.toml"
 DEFAULT_RUN = "build/datasheet/tune"
 SOURCE_FILE = "source.txt"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
@@ -55,13 +56,13 @@ def run_source(run):
     return text
 
 
-def raw_path(run, corner, name):
-    return run / "spec/tune" / corner / name
+def raw_path(run, corner, name, bench="tune"):
+    return run / "spec" / bench / corner / name
 
 
-def read(run, corner, name, plotname=None):
-    """One plot of a raw file that signoff sim left in the run folder."""
-    path = raw_path(run, corner, name)
+def read(run, corner, name, plotname=None, bench="tune"):
+    """One plot of a raw file that signoff sim left in the run folder of a bench."""
+    path = raw_path(run, corner, name, bench)
     print(f"reading {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}", flush=True)
     if not path.is_file():
         raise PlotError(f"{path} is missing: run make datasheet")
@@ -76,14 +77,24 @@ def tune_bench():
     return module
 
 
-def limit_row(name):
-    """One row of the locked specification."""
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    for row in limits.get("spec", []):
+def spec_row(path, name):
+    """One [[spec]] row of a TOML file."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
         if row["name"] == name:
             return row
-    raise PlotError(f"{LIMITS} has no row '{name}'")
+    raise PlotError(f"{path} has no row '{name}'")
+
+
+def limit_row(name):
+    """One row of the locked specification."""
+    return spec_row(LIMITS, name)
+
+
+def project_row(name):
+    """One row of the project's own, from the filter's sign-off configuration."""
+    return spec_row(PROJECT, name)
 
 
 def corner_vdd(corner):

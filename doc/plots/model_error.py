@@ -6,7 +6,7 @@ import numpy as np
 
 import common
 
-MODES = (("2m1", "2.1 MHz mode"), ("760k", "760 kHz mode"))
+MODES = (("2m1", "2.1 MHz"), ("760k", "760 kHz"), ("100k", "100 kHz"), ("13k", "13 kHz"))
 
 
 def draw(args):
@@ -19,9 +19,9 @@ def draw(args):
         raise common.PlotError(f"{path} cannot be read, run make sweep: {error}") from None
 
     fig = common.figure()
-    fig.set_size_inches(common.WIDTH_INCHES, 4.0)
-    fig.subplots_adjust(left=0.08, right=0.86, bottom=0.16, top=0.92, wspace=0.08)
-    panels = fig.subplots(1, 2, sharey=True)
+    fig.subplots_adjust(left=0.08, right=0.84, bottom=0.11, top=0.94, wspace=0.05, hspace=0.3)
+    grid = fig.subplots(2, 2, sharex=True, sharey=True)
+    panels = grid.ravel()
     limit = 5.0
 
     # Error of the tuned cutoff at each grid point
@@ -30,12 +30,14 @@ def draw(args):
         errors = np.array(mode["errors_pct"])
         image = axes.pcolormesh(percent, percent, errors.T, cmap="RdBu_r", vmin=-limit, vmax=limit, shading="nearest")
         worst = mode["grid"]["worst_pct"]
-        axes.set_title(f"{title}: worst {worst:+.2f}%", fontsize=10)
-        axes.set_xlabel("R against typical (%)")
+        axes.set_title(f"{title} mode: worst {worst:+.2f}%", fontsize=9)
         axes.set_aspect("equal")
         print(f"{name}: worst {worst:+.2f}%, codes {np.min(mode['codes'])} to {np.max(mode['codes'])}", flush=True)
-    panels[0].set_ylabel("C against typical (%)")
-    bar = fig.colorbar(image, ax=panels, shrink=0.75, pad=0.03)
+    for axes in grid[:, 0]:
+        axes.set_ylabel("C against typical (%)")
+    for axes in grid[1]:
+        axes.set_xlabel("R against typical (%)")
+    bar = fig.colorbar(image, ax=list(panels), shrink=0.8, pad=0.03)
     bar.set_label("Tuned cutoff against nominal (%)")
 
     common.footer(fig, __file__, f"{args.run.relative_to(common.ROOT) if args.run.is_relative_to(common.ROOT) else args.run}"

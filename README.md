@@ -1,16 +1,16 @@
 # puktune
 
-puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low-pass channel filter for the receive path of a wireless microcontroller, on IHP SG13G2 with sg13_lv devices and one supply of 1.08 to 1.32 V. A static MODE pin selects a 2.1 MHz or a 760 kHz cutoff. After reset, a replica integrator and three comparators measure the RC product of the die, and the tuning logic writes a 5-bit capacitor code into every integrator. The code then holds until the next reset.
+puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low-pass channel filter for the receive path of a wireless microcontroller, on IHP SG13G2 with sg13_lv devices and one supply of 1.08 to 1.32 V. A static 2-bit MODE selects a 2.1 MHz, 760 kHz, 100 kHz or 13 kHz cutoff. After reset, a replica integrator and three comparators measure the RC product of the die, and the tuning logic writes a 5-bit capacitor code into every integrator. The code then holds until the next reset.
 
 ```
-              MODE                        CODE[4:0] (all banks)
+        S1 S2 S3 (strings)     CODE[4:0] (all banks), LOW and LCODE[4:0] (low-mode sections)
                |                                |
  INP/INN -> [R matrix] -> INT1 -> INT2 -> INT3 -> INT4 -> INT5 -> OUTP/OUTN
                leapfrog feedback between neighbours, terminations on INT1 and INT5
 
- VREFP/N -> [rstring] -> replica (opamp, capbank_c2) -> VCOMP -> 3 x cmp -> tune_ctrl
+ VREFP/N -> [rstring] -> replica (opamp, capbank_rep) -> VCOMP -> 3 x cmp -> tune_ctrl
                                     REFL, REFH, REFM --------^        (SystemVerilog)
- bias (constant gm) -> six op-amps           CLK 16 MHz, RST_N -> tune_ctrl -> CODE, LOCK
+ bias (constant gm) -> six op-amps      CLK 16 MHz, RST_N, MODE[1:0] -> tune_ctrl -> CODE, LOCK
 ```
 
 ## Results
@@ -63,11 +63,20 @@ Outside CI, `make crossings` runs `tune`, `stability`, `startup`, `offset` and `
 | REFLP/N, REFHP/N, REFMP/N | in | VCM ± 118.1, 133.2 and 126.1 mV |
 | CLK | in | 16 MHz reference clock |
 | RST_N | in | low starts a new tuning |
-| MODE | in | 0 for 2.1 MHz, 1 for 760 kHz, static |
+| MODE[1:0] | in | 00 for 2.1 MHz, 01 for 760 kHz, 10 for 100 kHz, 11 for 13 kHz, static |
 | LOCK | out | high once the code is final |
 | CODE[4:0] | out | the tuned code, for readback |
 
-RST_N must be held low for at least 10 µs after VDD is valid, and for at least 10 µs at every re-tune. The logic keeps the replica biased while RST_N is low, so the bias and every op-amp have settled before the first measurement. A change of MODE needs a re-tune, because each mode is tuned on its own.
+RST_N must be held low for at least 10 µs after VDD is valid, and for at least 10 µs at every re-tune. The logic keeps the replica biased while RST_N is low, so the bias and every op-amp have settled before the first measurement. `tune_ctrl` decodes MODE[1:0] in a latch that is open while RST_N is low, so a change of MODE takes effect at the next reset, which also re-tunes.
+
+| MODE[1:0] | Cutoff | String switch on | Filter capacitance | Replica's second string |
+|---|---|---|---|---|
+| 00 | 2.1 MHz | S1, R | C | on |
+| 01 | 760 kHz | S3, 2.77 R | C | off |
+| 10 | 100 kHz | S2, 1.77 R | 12 C | off |
+| 11 | 13 kHz | none, 13.67 R | 12 C | off |
+
+In the two low modes LOW switches a capacitor section of 11 times each filter bank's plates beside the bank, on the same code, so C grows twelve times. The replica has no section and its strings stay in the 2.1 MHz state, so the 760 kHz, 100 kHz and 13 kHz modes lock the same code, and the low modes rest on the tracking of the string segments and of the sections' plates with their banks'.
 
 While the replica's input switches are open, two small switches hold their reference side at VCM, so no charge from it enters the integration window and VREFP - VREFN is the planned 400 mV. The replica integrates onto its own copy of the C2 bank with half a unit less fixed capacitance, so the fine search against REFM keeps the code whose capacitance lies nearest the target. REFM, REFL and REFH are placed for that bank, about 2.5 mV above the first plan's.
 
@@ -100,11 +109,11 @@ These targets run outside CI and record their results:
 
 | Path | Content |
 |---|---|
-| `xschem/` | leaf cells: opamp, cmp, capbank_c1, capbank_c2, capbank_c3, capbank_rep, rstring, rstring_in, tuneswitch, bias |
+| `xschem/` | leaf cells: opamp, cmp, capbank_c1, capbank_c2, capbank_c3, capsection_c1, capsection_c2, capsection_c3, capbank_rep, rstring, rstring_in, tuneswitch, bias |
 | `spice/` | the assembly: filter, replica, puktune_core |
 | `rtl/` | tune_ctrl and its d_cosim wrapper |
 | `layout/` | the op-amp's Magic script, the EXTBlock step for rppd, the n-well outlines and the finger merge of its extraction |
-| `benches/` | the tune, model, stability, startup, common-mode, offset, op-amp loop, logic, reset and flow benches, and the swing, crossing, headroom, operating-point grid, re-tune and sweep runs |
+| `benches/` | the tune, low-mode tune, model, stability, startup, common-mode, offset, op-amp loop, logic, reset and flow benches, and the swing, crossing, headroom, operating-point grid, re-tune and sweep runs |
 | `flow/` | the OpenROAD flow configuration and constraints of tune_ctrl on ihp-sg13g2 |
 | `puktune/` | the filter and tuning model with its parameters at tt, raw-file reader, measurements, report readers and the ngspice runner |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
@@ -113,4 +122,4 @@ These targets run outside CI and record their results:
 
 ## Follow-on work
 
-The 100 kHz and 13 kHz modes of the specification are follow-on work and are not built. They stand in `signoff/pending` under `low_modes` until they are.
+The 100 kHz and 13 kHz modes are built and tuned at every corner, and every row of theirs is met but the 13 kHz mode's input noise at ss_hot and ff_hot, which stands in `signoff/pending` after three attempts on the op-amp's input pair (design failure log, "Input noise of the 13 kHz mode"). The next steps are a low-mode input pair of its own, switched to the virtual grounds by LOW, with the op-amp's new layout; the filter op-amps' bias scaled down by LOW, which the low modes' bandwidth allows; and every other leaf cell drawn and extracted.

@@ -1,19 +1,19 @@
 # puktune datasheet
 
-puktune is a fifth-order 0.5 dB Chebyshev low-pass channel filter for the receive path of a wireless microcontroller, on IHP SG13G2 with sg13_lv devices and one supply of 1.08 to 1.32 V. It is a fully differential active-RC leapfrog ladder of five integrators with a 2.1 MHz and a 760 kHz cutoff, selected by the static MODE pin. After reset, a replica integrator and three comparators measure the RC product of the die, and a small state machine writes one 5-bit capacitor code into every integrator. The cutoff then lands within 5% of nominal with R and C each off by up to 15%.
+puktune is a fifth-order 0.5 dB Chebyshev low-pass channel filter for the receive path of a wireless microcontroller, on IHP SG13G2 with sg13_lv devices and one supply of 1.08 to 1.32 V. It is a fully differential active-RC leapfrog ladder of five integrators with a 2.1 MHz, 760 kHz, 100 kHz and 13 kHz cutoff, selected by the static MODE[1:0] pins. After reset, a replica integrator and three comparators measure the RC product of the die, and a small state machine writes one 5-bit capacitor code into every integrator. The cutoff then lands within 5% of nominal with R and C each off by up to 15%.
 
 ```
-              MODE                        CODE[4:0] (all banks)
+        S1 S2 S3 (strings)     CODE[4:0] (all banks), LOW and LCODE[4:0] (low-mode sections)
                |                                |
  INP/INN -> [R matrix] -> INT1 -> INT2 -> INT3 -> INT4 -> INT5 -> OUTP/OUTN
                leapfrog feedback between neighbours, terminations on INT1 and INT5
 
- VREFP/N -> [rstring] -> replica (opamp, capbank_c2) -> VCOMP -> 3 x cmp -> tune_ctrl
+ VREFP/N -> [rstring] -> replica (opamp, capbank_rep) -> VCOMP -> 3 x cmp -> tune_ctrl
                                     REFL, REFH, REFM --------^        (SystemVerilog)
- bias (constant gm) -> six op-amps           CLK 16 MHz, RST_N -> tune_ctrl -> CODE, LOCK
+ bias (constant gm) -> six op-amps      CLK 16 MHz, RST_N, MODE[1:0] -> tune_ctrl -> CODE, LOCK
 ```
 
-Each resistor is a string of two rppd segments, R and 1.773 R, whose second segment an nMOS switch shorts in the 2.1 MHz mode (R = 10 kΩ). Each capacitor is a MIM bank of a fixed 0.718 C and five binary units of 0.0213 C, with a series resistance that gives every unit the time constant 1/(2π × 100 MHz) and cancels the op-amps' phase lag. The replica integrates onto a bank of its own, the filter's C2 bank with half a unit less fixed capacitance, so that the search rounds to the nearest code. The op-amp is a two-stage Miller amplifier with a PMOS input pair, continuous-time CMFB and a slow loop that trims the CMFB reference so that every output sits at VCM, drawn in Magic and extracted. The comparators are StrongARM latches with a static preamplifier of two PMOS input pairs, whose tail current tracks the pairs' own source-gate voltage so that every input device keeps its headroom at every corner.
+Each resistor is a string of four rppd segments of one width, Ra, Rb1, Rb2 and Rc (R, 0.766 R, 1.003 R and 10.90 R, with R = 10 kΩ), and three nMOS switches S1, S2 and S3 from the taps after Ra, Rb1 and Rb2 to the virtual-ground end. One switch is on in each mode but the 13 kHz mode, so the string is R, 1.766 R, 2.769 R or 13.67 R. Each capacitor is a MIM bank of a fixed 0.718 C and five binary units of 0.0213 C, with a series resistance that gives every unit the time constant 1/(2π × 100 MHz) and cancels the op-amps' phase lag. Beside every filter bank a low-mode section holds 11 copies of the bank's plates, switched in by LOW on the same code, so C is 12 times larger in the 100 kHz and 13 kHz modes. The replica integrates onto a bank of its own, the filter's C2 bank with half a unit less fixed capacitance, so that the search rounds to the nearest code. The op-amp is a two-stage Miller amplifier with a PMOS input pair, continuous-time CMFB and a slow loop that trims the CMFB reference so that every output sits at VCM, drawn in Magic and extracted. The comparators are StrongARM latches with a static preamplifier of two PMOS input pairs, whose tail current tracks the pairs' own source-gate voltage so that every input device keeps its headroom at every corner.
 
 ## Pins
 
@@ -27,7 +27,7 @@ Each resistor is a string of two rppd segments, R and 1.773 R, whose second segm
 | REFLP/N, REFHP/N, REFMP/N | in | VCM ± 118.1, 133.2 and 126.1 mV |
 | CLK | in | 16 MHz reference clock |
 | RST_N | in | low starts a new tuning |
-| MODE | in | 0 for 2.1 MHz, 1 for 760 kHz, static |
+| MODE[1:0] | in | 00 for 2.1 MHz, 01 for 760 kHz, 10 for 100 kHz, 11 for 13 kHz, static |
 | LOCK | out | high once the code is final |
 | CODE[4:0] | out | the tuned code, for readback |
 
@@ -49,7 +49,18 @@ The search starts at code 12. The coarse phase steps the two upper bits up while
 
 ### MODE
 
-MODE switches the filter's strings and the replica's second string together, and each mode is tuned on its own. A change of MODE therefore needs a re-tune by RST_N. `make retune` runs two transistor re-tunes at tt, each with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In `make retune` of commit 8f84681 (schematic cells with the extracted op-amp), a second search in the 2.1 MHz mode measured the same codes as the first, locked the same code 12 in the same 28 cycles, and every VCOMP was within 0.001 mV of the first search. With MODE stepped to the 760 kHz mode halfway through the reset, the second search measured the codes of a 760 kHz tuning from power-up, locked its code 12 in 28 cycles, and every VCOMP was within 0.004 mV of that tuning.
+`tune_ctrl` decodes MODE[1:0] in a latch that is open while RST_N is low and holds while it is high, so the string switches, LOW and the gated code LCODE change only in reset, and a change of MODE takes effect at the next reset, which re-tunes.
+
+| MODE[1:0] | Cutoff | S1 S2 S3 | LOW | String | Filter capacitance | Replica's second string |
+|---|---|---|---|---|---|---|
+| 00 | 2.1 MHz | 1 0 0 | 0 | R | C | on |
+| 01 | 760 kHz | 0 0 1 | 0 | 2.769 R | C | off |
+| 10 | 100 kHz | 0 1 0 | 1 | 1.766 R | 12 C | off |
+| 11 | 13 kHz | 0 0 0 | 1 | 13.67 R | 12 C | off |
+
+The replica has no section, and its strings stay in the 2.1 MHz state in every mode. Its second string follows S1, so the 760 kHz, 100 kHz and 13 kHz modes see the same replica and lock the same code, and no bias changes with MODE. RETUNE_TEXT
+
+The low modes therefore rest on ratio tracking. The string segments are rppd of one width, and each section's plates are the bank's own plates eleven times over, so the 12 to 1 capacitor ratio holds at every corner. The strings of 1.766 R and 13.67 R lie 0.9% and 1.5% above the plan's 1.75 R and 13.46 R, because the low modes lack the op-amps' phase lag that lowers the high modes' cutoffs against the replica (design failure log, "Low modes tuned high"). The sections have no series resistor of their own: their switches' resistance gives about 0.03° of lead at 100 kHz against the op-amps' 0.05° of lag.
 
 ## Performance
 
@@ -136,32 +147,32 @@ At ss_cold the model keeps code 0 and the transistors code 1. At code 1 the tran
 
 Two block figures set the tracking of the replica. While its input switches are open, two small switches hold their reference side at VCM, so the charge that enters the window is within 3 fC of zero at tt, ss_cold and ss_hot. The -40 fC at ff_hot is no charge: the reference string, with 190 mV across it, passes a current as if it were 8630 Ω against the 8495 Ω that the bench measures with 10 mV across, and the model bench counts the difference as a window charge (design failure log, "Window charge that did not track"). In HOLD the replica's outputs sit within 0.6 mV of VCM at every corner, held by the op-amp's common-mode trim loop, and the comparators' thresholds move by at most 0.22 mV with them.
 
-`make sweep` runs the model's tuning at tt parameters over a 31 by 31 grid of R and C from -15% to +15% in both modes, and over 1000 fixed-seed draws of the three comparators' offsets and the replica op-amp's offset at each of 49 points of that grid, with the σ that the sweep's own run of the `offset` bench measured over 16 samples (0.497 mV and 0.392 mV).
+`make sweep` runs the model's tuning at tt parameters over a 31 by 31 grid of R and C from -15% to +15% in every mode, and over 1000 fixed-seed draws of the three comparators' offsets and the replica op-amp's offset at each of 49 points of that grid, with the σ that the sweep's own run of the `offset` bench measured over 16 samples (0.522 mV and 0.373 mV).
 
-| Figure, `make sweep` of commit 8f84681 | 2.1 MHz mode | 760 kHz mode |
-|---|---|---|
-| Worst tuned error over the 31 by 31 grid, no offsets | +1.82% | -1.32% |
-| Mean and σ of the tuned error over the grid, no offsets | +0.34% and 0.63% | -0.21% and 0.64% |
-| Grid points within 3% and within 5% | 100% and 100% | 100% and 100% |
-| Most cycles to LOCK | 37 | 37 |
-| 3σ of the shift that the offsets cause, 49 000 draws | 2.31% | 2.11% |
-| Worst error of all draws | +3.22% | -1.99% |
-| Draws within 3% and within 5% | 99.996% and 100% | 100% and 100% |
+| Figure, `make sweep` of commit 922647b | 2.1 MHz mode | 760 kHz mode | 100 kHz mode | 13 kHz mode |
+|---|---|---|---|---|
+| Worst tuned error over the 31 by 31 grid, no offsets | +2.00% | +1.33% | +1.51% | -1.71% |
+| Mean and σ of the tuned error over the grid, no offsets | +0.48% and 0.64% | -0.13% and 0.64% | -0.06% and 0.66% | -0.56% and 0.66% |
+| Grid points within 3% and within 5% | 100% and 100% | 100% and 100% | 100% and 100% | 100% and 100% |
+| Most cycles to LOCK | 37 | 37 | 37 | 37 |
+| 3σ of the shift that the offsets cause, 49 000 draws | 2.31% | 2.14% | 2.14% | 2.12% |
+| Worst error of all draws | +3.43% | -1.91% | +2.13% | -2.41% |
+| Draws within 3% and within 5% | 99.994% and 100% | 100% and 100% | 100% and 100% | 100% and 100% |
 
-The model with the two-pole op-amp places the cutoff at a given code about 0.5% higher than the single-pole model of commit d297728 did, as the transistors do, so the grid's error moved up by about as much in the 2.1 MHz mode: -1.39% to +1.82% at the worst point, and two of the 49 000 draws lie beyond 3%.
+The low modes lock the 760 kHz mode's code at every grid point, so their errors differ from it only by the strings' and sections' ratios and by the op-amps' lag, which the low modes lack. The sweep's tree held the crossing record that `make crossings` had just regenerated, so its commit reads 922647b-dirty.
 
 ![Model error over R and C](plots/model_error.png)
 
-*Tuned cutoff against nominal over the R and C grid, on the model with the block figures at tt and no offsets. Generated by `doc/plots/model_error.py` from `make sweep` of commit 8f84681.*
+*Tuned cutoff against nominal over the R and C grid in every mode, on the model with the block figures at tt and no offsets. Generated by `doc/plots/model_error.py` from `make sweep` of commit 922647b.*
 
 The comparators' offset is not trimmed, and it is part of the cutoff error. The plan's budget and the model compare as follows.
 
-| Source | Plan, 2.1 MHz | Model, 2.1 MHz | Plan, 760 kHz | Model, 760 kHz |
+| Source | 2.1 MHz, plan / model | 760 kHz, plan / model | 100 kHz, plan / model | 13 kHz, plan / model |
 |---|---|---|---|---|
-| Code quantization and search, over the whole R and C range | ±1.44% | +1.82% worst | ±1.44% | -1.32% worst |
-| Replica against filter, integration window, mode switch | ±1.1% | included above | ±1.7% | included above |
-| Offsets of the comparators and the replica op-amp, 3σ | ±1.4% | ±2.31% | ±1.4% | ±2.11% |
-| Total against the limit of ±5% | ±3.9% | +3.22% worst of all draws | ±4.6% | -1.99% worst of all draws |
+| Code quantization and search, over the whole R and C range | ±1.44% / +2.00% worst | ±1.44% / +1.33% worst | ±1.5% / +1.51% worst | ±1.5% / -1.71% worst |
+| Replica against filter, window, mode switch, string and plate ratios | ±1.1% / included above | ±1.7% / included above | ±0.8% / included above | ±0.8% / included above |
+| Offsets of the comparators and the replica op-amp, 3σ | ±1.4% / ±2.31% | ±1.4% / ±2.14% | ±2.2% / ±2.14% | ±1.5% / ±2.12% |
+| Total against the limit of ±5% | ±3.9% / +3.43% worst of all draws | ±4.6% / -1.91% worst of all draws | ±4.1% / +2.13% worst of all draws | ±3.4% / -2.41% worst of all draws |
 
 With 16 mismatch samples at tt on the transistors, the 2.1 MHz mode locked codes 11 and 12 and spans 2.089 to 2.137 MHz (-0.51% to +1.78%), and the 760 kHz mode locked codes 12 and 13 and spans 751.7 to 769.2 kHz (-1.10% to +1.22%). That spread sits inside the model's offset shift. The model's 3σ is larger than the plan's 1.4% because one code step is about 2% of the cutoff near code 12, and a draw that moves the code moves the cutoff by a whole step.
 

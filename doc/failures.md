@@ -190,7 +190,7 @@ Three attempts on the section, each on INT5 at ss_hot or ff_hot:
 - A LOW switch between OUT and the section's own node, as wide as the switches at the virtual ground, with the idle section parked at VCM: the 2.1 MHz mode rose to at least 65.4°, but the 100 kHz mode fell to 60.2° at ss_hot, and with the switch a quarter or a tenth as wide to 59.6° and 58.7°, because its resistance and the virtual ground's capacitance add a pole to the feedback.
 - No series resistor in the section and its virtual-ground switches twice the bank's width per plate: 62.2° at ss_hot in the 100 kHz mode and 62.6° at ff_hot in the 2.1 MHz mode.
 
-The last is kept, with about 2° of margin in the binding loop. The low modes need no lead resistor, because at 100 kHz the op-amps' lag is 0.05° and the switches' resistance gives 0.03° of lead.
+The last is kept, with about 2° of margin in the binding loop at the four corners. The low modes need no lead resistor, because at 100 kHz the op-amps' lag is 0.05° and the switches' resistance gives 0.03° of lead. At the crossing with slow devices at -40 °C and R and C at -15%, `make crossings` of commit 922647b found 57.5° in the 100 kHz mode and 58.5° in the 2.1 MHz mode, where the circuit without sections had 65.7°, so the margin is listed open in `signoff/pending` (`int5_margin_crossing`). Scaling the filter op-amps' bias down by LOW, which lowers the gain-bandwidth faster than the second stage's pole, and an OUT-side switch wide enough to add no pole are the next attempts.
 
 ## Input noise of the 13 kHz mode
 
