@@ -5,6 +5,7 @@ import pathlib
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -80,6 +81,23 @@ def named(line, mode):
     return LOOP_FIGURE.sub(lambda match: f"{match.group(1)}_{mode}{match.group(2)} = ", line)
 
 
+def loops(environment, title, circuit, control, mode):
+    """Solve one mode's operating point, run its loops from it and return what the deck printed."""
+    # Every ac analysis solves the operating point again, which took about 10 s at ff_hot from
+    # the deck's own nodesets. Started at the solution of one .op, it takes a few iterations.
+    lines = in_mode(circuit, mode)
+    voltages = operating_point(environment, title, lines, f"op_{mode}")
+    names = sorted(voltages)
+    nodesets = [".nodeset " + " ".join(f"{name}={voltages[name]:.9g}" for name in names[index:index + 8])
+                for index in range(0, len(names), 8)]
+    deck = [title] + includes(environment) + without_nodesets(lines) + nodesets + control
+    log_path = run(environment.folder, f"loops_{mode}", "\n".join(deck) + "\n")
+    printed = [line.strip() for line in log_path.read_text().splitlines() if PRINTED.match(line.strip())]
+    if not any(line.startswith("dm_pm_deg = ") for line in printed):
+        raise SimulationError(f"the deck printed no loop margin in the {mode} mode, see {log_path}")
+    return printed
+
+
 def main():
     started = time.time()
     environment = Environment()
@@ -87,23 +105,15 @@ def main():
     print(f"stability bench at {environment.corner}", flush=True)
     title, circuit, control = split(DECK.read_text())
 
-    for mode in MODES:
-        # Every ac analysis solves the operating point again, which took about 10 s at ff_hot from
-        # the deck's own nodesets. Started at the solution of one .op, it takes a few iterations.
-        lines = in_mode(circuit, mode)
-        voltages = operating_point(environment, title, lines, f"op_{mode}")
-        names = sorted(voltages)
-        nodesets = [".nodeset " + " ".join(f"{name}={voltages[name]:.9g}" for name in names[index:index + 8])
-                    for index in range(0, len(names), 8)]
-        deck = [title] + includes(environment) + without_nodesets(lines) + nodesets + control
-        log_path = run(environment.folder, f"loops_{mode}", "\n".join(deck) + "\n")
+    # Run the modes side by side, one single-threaded ngspice each, because the bench's three
+    # modes made it the last run to finish in the sign-off
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        runs = {mode: pool.submit(loops, environment, title, circuit, control, mode) for mode in MODES}
 
-        # Pass on what the deck prints
-        printed = [line.strip() for line in log_path.read_text().splitlines() if PRINTED.match(line.strip())]
-        if not any(line.startswith("dm_pm_deg = ") for line in printed):
-            raise SimulationError(f"the deck printed no loop margin in the {mode} mode, see {log_path}")
+    # Pass on what the deck printed, mode by mode
+    for mode, result in runs.items():
         print(f"info: loops in the {mode} mode")
-        print("\n".join(named(line, mode) for line in printed), flush=True)
+        print("\n".join(named(line, mode) for line in result.result()), flush=True)
     print(f"stability_seconds = {time.time() - started:.0f}")
 
 

@@ -4,6 +4,7 @@
 import pathlib
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,21 +24,28 @@ def strobes(environment, mode):
                                   vcomp, bits, environment.vdd)
 
 
+def tuned(environment, mode):
+    """Tune one low mode, supply current after LOCK included, and measure it."""
+    levels, tuning = tune.tune(environment, mode)
+    return tuning, strobes(environment, mode), tune.respond(environment, mode, levels)
+
+
 def main():
     started = time.time()
     environment = tune.prepare()
     print(f"tune_low bench at {environment.corner}", flush=True)
 
-    # Tune and measure each low mode, supply current after LOCK included
+    # Tune and measure both low modes side by side, one single-threaded ngspice each
+    with ThreadPoolExecutor(max_workers=len(tune.LOW_MODES)) as pool:
+        runs = {mode: pool.submit(tuned, environment, mode) for mode in tune.LOW_MODES}
+
     samples = {}
-    for mode in tune.LOW_MODES:
+    for mode, result in runs.items():
+        tuning, samples[mode], figures = result.result()
         suffix = tune.MODE_NAMES[mode]
-        levels, tuned = tune.tune(environment, mode)
-        samples[mode] = strobes(environment, mode)
-        figures = tune.respond(environment, mode, levels)
-        print(f"code_{suffix} = {tuned['code']}")
-        print(f"lock_cycles_{suffix} = {tuned['lock_cycles']}")
-        print(f"idd_{suffix}_ma = {1e3 * tuned['idd']:.4f}")
+        print(f"code_{suffix} = {tuning['code']}")
+        print(f"lock_cycles_{suffix} = {tuning['lock_cycles']}")
+        print(f"idd_{suffix}_ma = {1e3 * tuning['idd']:.4f}")
         print(f"passband_gain_{suffix}_db = {figures['gain_db']:.3f}")
         print(f"fc_{suffix}_hz = {figures['fc_hz']:.6g}")
         print(f"ripple_{suffix}_db = {figures['ripple_db']:.4f}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, and the first whole circuit once more. Each finding below was shown with a concrete failing case. The table gives the fix and the test or run that covers it, and whether that test has run on the design as it now stands. Unless a row says otherwise, the runs are those of the results table in the README: ``signoff run signoff/puktune.toml`` with the extracted op-amp in all six places and every other cell as a schematic.
+The plan was reviewed twice before design work, the first whole circuit once more, and the plan of the low modes once before they were built. Each finding below was shown with a concrete failing case. The table gives the fix and the test or run that covers it, and whether that test has run on the design as it now stands. Unless a row says otherwise, the runs are those of the results table in the README: ``signoff run signoff/puktune.toml`` with the extracted op-amp in all six places and every other cell as a schematic.
 
 First review
 ------------
@@ -239,3 +239,53 @@ These findings were read from the logs and run folders of a ``.ci/run`` of the c
      - ``make cm_mismatch`` runs the common-mode deck with 16 mismatch samples at tt.
      - ``make cm_mismatch`` outside CI; the datasheet gives the spread.
      - run: ``make cm_mismatch`` of commit 8f84681, at most 4.77 mV, σ 0.71 to 1.29 mV for each op-amp
+
+Review of the low-mode plan
+---------------------------
+
+The plan's section on the 100 kHz and 13 kHz modes was reviewed once before they were built, from the plan and the built cells with single-device kit runs. The first five rows are that review's failing cases. The rest were found while the low modes were built, from the ``tune_low`` and ``stability`` runs and from per-device noise at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 30 24 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - The low modes tune in a replica state whose common-mode error already puts the 760 kHz mode at +4.5% at ff_hot, and with the plan's terms and the model's offset shift the 13 kHz mode reaches about +6.8% there.
+     - serious
+     - The replica's common-mode error and the comparators' threshold shift were removed first (third review). The low modes lock the 760 kHz mode's code, and their strings are centred over the corners on the transistors (design failure log, "Low modes tuned high"). ``make sweep`` covers both low modes on the model.
+     - The project's rows ``fc_100k`` and ``fc_13k`` (within 5%, every corner); ``make sweep``.
+     - run, met: 100 kHz mode -0.99% to +1.52%, 13 kHz mode -1.28% to +1.39% at the four corners; ``make sweep`` of commit 922647b within +1.51% and -1.71% over the grid and 2.41% over the offset draws
+   * - With S2 and S3 on in the 2.1 MHz mode and the idle sections' switches on every virtual ground, the ripple at ss_cold rises towards 1 dB and INT5's phase margin at ff_hot falls towards 55°.
+     - serious
+     - Exactly one string switch conducts in each mode but the 13 kHz mode, where none does (``tune_ctrl`` decodes MODE[1:0]). The sections' switches are as small as the low modes allow, and every row of both existing modes runs with the sections in place.
+     - The logic testbench's decode checks in all four modes; every row of ``tune`` and ``stability``.
+     - run, met: every row of both high modes at the four corners; the 2.1 MHz ripple rose to 0.74 dB at ss_cold, and the stretch row of 0.7 dB is missed there (``signoff/pending``)
+   * - An idle 2000 µm² low-mode input pair on the virtual grounds would add 18 pF to INT2's node in the high modes, and its loads, left at today's size, hold its flicker corner at 50 to 80 kHz.
+     - serious
+     - No low-mode pair is built, and the higher noise is stated: the 13 kHz noise row is open (design failure log, "Input noise of the 13 kHz mode").
+     - The project's row ``noise_13k``.
+     - run, not met: 13 kHz noise 225.9 nV/√Hz at ss_hot and 206.1 at ff_hot against 205 (``signoff/pending``)
+   * - Scaling the one constant-gm cell by LOW also scales the replica's op-amp, so its charge loss rises from 2.0 to 9.2% at ss_cold and the low modes land about 7% high.
+     - serious
+     - No bias is scaled by LOW. IBR and IBC, and every filter op-amp's bias, keep their value in every mode.
+     - ``tune_low`` prints the largest VCOMP difference between its two tunings at the same code (``vcomp_mode_difference_mv``).
+     - run, met: 0.0000 mV at every corner; the supply current after LOCK is the same 4.64 mA at tt in every mode
+   * - An extra section inside ``capbank_c2`` would also switch into the replica, whose VCOMP then stays below REFL at every code, so the search ends at code 0 and the cutoff lands +29% high.
+     - serious
+     - Each section is a cell of its own (``capsection_c1``, ``capsection_c2`` and ``capsection_c3``) beside its filter bank, and the replica has none.
+     - ``tune_low``, whose codes equal those of the 760 kHz mode in ``tune``.
+     - run, met: codes 12, 1, 30 and 13 at the four corners in both low modes, as in the 760 kHz mode
+   * - The idle sections' bottom-plate capacitance on every output cost INT5 about 6° of differential margin in the high modes, and the active sections hold it near 62° in the low modes.
+     - serious
+     - Three attempts on the section (design failure log, "Idle sections on the integrator outputs"); the kept one drops the section's series resistors and doubles its switches at the virtual ground.
+     - The specification's row ``opamp_dm_pm``, which ``stability`` now judges in the 2.1 MHz mode and both low modes at codes 0 and 31.
+     - run, met at the four corners: 62.2° at ss_hot in the 100 kHz mode; missed at the crossing of slow devices at -40 °C with R and C at -15% (57.5°), listed as ``int5_margin_crossing``
+   * - The 13 kHz mode's input noise is 226 nV/√Hz at ss_hot against 205, 55% of it the strings' thermal noise and most of the rest the op-amps' input-pair flicker noise.
+     - serious
+     - Three attempts on the input pair failed on the 2.1 MHz ripple or INT5's margin (design failure log, "Input noise of the 13 kHz mode"). A switched low-mode pair with the op-amp's new layout is the next step.
+     - The project's row ``noise_13k``, open in ``signoff/pending``.
+     - run, not met: 225.9 nV/√Hz at ss_hot and 206.1 at ff_hot; 221 nV/√Hz at the crossing with R and C at +15% at ff_hot

@@ -15,41 +15,49 @@ puktune is a self-tuning, fully differential fifth-order active-RC Chebyshev low
 
 ## Results
 
-The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic with estimated wire loads, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit e6d08b2 on a clean clone, which gave SIGNOFF PASS for both configurations. Each transistor figure is therefore one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
+The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, and its extraction stands in all six places: the five integrators and the replica. Every other cell is a transistor-level schematic with estimated wire loads, and the tuning logic acts through d_cosim in the same ngspice run. The figures below are those of `signoff run signoff/puktune.toml` (fixed seeds) in the `.ci/run` of commit ebf325e on a clean clone, which gave SIGNOFF PASS for the op-amp and SIGNOFF OPEN for the filter, whose one failing row, the 13 kHz mode's input noise, stands in `signoff/pending`. Each transistor figure is therefore one of the extracted op-amp in the schematic filter. The datasheet (`doc/datasheet.md`) gives every row with its source, the model's figures and the plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.092 MHz | 2.092 MHz | 2.094 MHz | 2.117 MHz |
-| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 769.2 kHz | 773.0 kHz | 754.9 kHz | 761.9 kHz |
-| Tuned cutoff against nominal, 2.1 / 760 kHz mode | | -0.36% / +1.21% | -0.38% / +1.71% | -0.30% / -0.67% | +0.80% / +0.25% |
-| Passband ripple, 2.1 MHz mode | at most 1 dB | 0.53 dB | 0.64 dB | 0.59 dB | 0.58 dB |
-| Passband ripple, 760 kHz mode | at most 1 dB | 0.52 dB | 0.59 dB | 0.54 dB | 0.56 dB |
-| Attenuation at 3 fc, 2.1 MHz mode | at least 50 dB | 63.8 dB | 63.9 dB | 63.7 dB | 63.3 dB |
-| Attenuation at 3 fc, 760 kHz mode | at least 50 dB | 63.4 dB | 63.2 dB | 64.1 dB | 63.8 dB |
-| Input noise in the passband, 2.1 MHz mode | at most 60 nV/√Hz | 44.2 nV/√Hz | 41.7 nV/√Hz | 45.1 nV/√Hz | 51.6 nV/√Hz |
+| Tuned cutoff, 2.1 MHz mode | 1.995 to 2.205 MHz | 2.096 MHz | 2.097 MHz | 2.096 MHz | 2.121 MHz |
+| Tuned cutoff, 760 kHz mode | 722 to 798 kHz | 770.8 kHz | 774.2 kHz | 756.2 kHz | 763.5 kHz |
+| Tuned cutoff, 100 kHz mode, row `fc_100k` | 95 to 105 kHz | 101.07 kHz | 101.52 kHz | 99.01 kHz | 99.96 kHz |
+| Tuned cutoff, 13 kHz mode, row `fc_13k` | 12.35 to 13.65 kHz | 13.10 kHz | 13.18 kHz | 12.83 kHz | 12.96 kHz |
+| Tuned cutoff against nominal, 2.1 MHz / 760 / 100 / 13 kHz mode | | -0.21% / +1.43% / +1.07% / +0.73% | -0.15% / +1.86% / +1.52% / +1.39% | -0.21% / -0.50% / -0.99% / -1.28% | +0.99% / +0.46% / -0.04% / -0.34% |
+| Passband ripple, 2.1 MHz mode | at most 1 dB | 0.55 dB | 0.74 dB | 0.55 dB | 0.66 dB |
+| Passband ripple, 760 kHz mode | at most 1 dB | 0.62 dB | 0.73 dB | 0.54 dB | 0.69 dB |
+| Passband ripple, 100 / 13 kHz mode, rows `ripple_100k`, `ripple_13k` | at most 1 dB | 0.57 / 0.60 dB | 0.58 / 0.59 dB | 0.61 / 0.63 dB | 0.59 / 0.61 dB |
+| Attenuation at 3 fc, 2.1 MHz / 760 kHz mode | at least 50 dB | 63.7 / 63.4 dB | 63.8 / 63.3 dB | 63.7 / 64.1 dB | 63.2 / 63.8 dB |
+| Attenuation at 3 fc, 100 / 13 kHz mode, rows `atten_100k`, `atten_13k` | at least 50 dB | 63.4 / 63.5 dB | 63.2 / 63.2 dB | 64.2 / 64.4 dB | 63.8 / 64.0 dB |
+| Input noise in the passband, 2.1 MHz mode | at most 60 nV/√Hz | 44.3 nV/√Hz | 41.7 nV/√Hz | 45.1 nV/√Hz | 51.6 nV/√Hz |
+| Input noise from 1 kHz to cutoff, 100 kHz mode, row `noise_100k` | at most 130 nV/√Hz | 78.4 nV/√Hz | 71.2 nV/√Hz | 83.5 nV/√Hz | 91.5 nV/√Hz |
+| Input noise from 1 kHz to cutoff, 13 kHz mode, row `noise_13k` | at most 205 nV/√Hz | 192.9 nV/√Hz | 175.2 nV/√Hz | **206.1 nV/√Hz, open** | **225.9 nV/√Hz, open** |
 | Lock, reference cycles | at most 64 | 28 | 31 | 34 | 28 |
 | Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.64 mA | | | |
-| Differential loop phase margin, worst op-amp | at least 60° | 73.7° | 75.1° | 68.6° | 69.4° |
-| CMFB loop phase margin, worst op-amp | at least 45° | 58.7° | 65.3° | 53.3° | 54.3° |
-| Start-up settling after the supply ramp | at most 10 µs | 0.75 µs | 0.82 µs | 0.69 µs | 1.63 µs |
-| Output common mode against VCM, worst op-amp, row `output_cm` | at most 5 mV | 0.20 mV | 1.09 mV | 0.44 mV | 0.28 mV |
+| Supply current after lock, 100 / 13 kHz mode (printed) | | 4.64 / 4.64 mA | 2.80 / 2.80 mA | 6.95 / 6.95 mA | 4.19 / 4.19 mA |
+| Differential loop phase margin, worst op-amp, 2.1 MHz and both low modes | at least 60° | 67.1° | 69.3° | 62.5° | 62.2° |
+| CMFB loop phase margin, worst op-amp, 2.1 MHz and both low modes | at least 45° | 57.5° | 64.0° | 51.9° | 52.1° |
+| Start-up settling after the supply ramp | at most 10 µs | 0.75 µs | 0.81 µs | 0.68 µs | 1.64 µs |
+| Output common mode against VCM, worst op-amp, row `output_cm` | at most 5 mV | 0.07 mV | 1.07 mV | 0.25 mV | 0.09 mV |
 | Comparator threshold shift for VCM ± 20 mV, row `cmp_cm_shift` | at most 1 mV | 0.06 mV | 0.63 mV | 0.06 mV | 0.19 mV |
-| Comparator offset, 16 samples, row `cmp_offset` | at most 1 mV σ | 0.50 mV | 0.43 mV | 0.73 mV | |
-| Tuned code, 2.1 / 760 kHz mode | | 12 / 12 | 1 / 1 | 29 / 30 | 12 / 13 |
-| Model's tuned cutoff, 2.1 MHz mode, row `model_fc_tt` at tt | 1.995 to 2.205 MHz at tt | 2.093 MHz | 2.151 MHz | 2.104 MHz | 2.116 MHz |
-| Model against transistors, row `model_fc` | at most 3% | 0.03% | 2.84% | 0.50% | 0.04% |
-| Model against transistors on ripple at their code, row `model_ripple` | at most 0.1 dB | 0.036 dB | 0.040 dB | 0.028 dB | 0.038 dB |
-| Model against transistors on VCOMP at the final code's strobe, row `model_vcomp` | at most 1 mV | 0.39 mV | 0.14 mV | 0.45 mV | 0.39 mV |
+| Comparator offset, 16 samples, row `cmp_offset` | at most 1 mV σ | 0.52 mV | 0.44 mV | 0.73 mV | |
+| Tuned code, 2.1 MHz / 760 / 100 / 13 kHz mode | | 12 / 12 / 12 / 12 | 1 / 1 / 1 / 1 | 29 / 30 / 30 / 30 | 12 / 13 / 13 / 13 |
+| Model's tuned cutoff, 2.1 MHz mode, row `model_fc_tt` at tt | 1.995 to 2.205 MHz at tt | 2.096 MHz | | | |
+| Model against transistors, row `model_fc` | at most 3% | 0.01% | 2.82% | 0.48% | 0.07% |
+| Model against transistors on ripple at their code, row `model_ripple` | at most 0.1 dB | 0.030 dB | 0.073 dB | 0.034 dB | 0.063 dB |
+| Model against transistors on VCOMP at the final code's strobe, row `model_vcomp` | at most 1 mV | 0.32 mV | 0.03 mV | 0.39 mV | 0.31 mV |
 
-With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 11 and 12, from 2.089 to 2.138 MHz (-0.51% to +1.83%), and the 760 kHz mode codes 12 and 13, from 751.6 to 769.2 kHz (-1.10% to +1.22%). The replica op-amp's offset is 0.392 mV σ over the same samples (row `replica_offset`, at most 0.5 mV). The supply current is specified at tt only. The rows `output_cm`, `cmp_cm_shift`, `cmp_offset`, `replica_offset`, `model_fc_tt`, `model_ripple` and `model_vcomp` are the project's own, beside the specification's. Two goals hold the model at tt: its tuned cutoff within the specification's band, and its fresh parameters within 0.5% of the committed `puktune/parameters_tt.json` on which the logic testbench runs (0.000% in that run).
+With 16 mismatch samples at tt, the 2.1 MHz mode locked codes 11 and 12, from 2.091 to 2.140 MHz (-0.43% to +1.89%), and the 760 kHz mode codes 12 and 13, from 753.2 to 770.6 kHz (-0.89% to +1.39%). The replica op-amp's offset is 0.373 mV σ over the same samples (row `replica_offset`, at most 0.5 mV). The low modes run without mismatch samples, to hold CI's time. The supply current is specified at tt only, and the low modes print theirs: no bias changes with MODE, so every mode draws the same. The rows `fc_100k`, `fc_13k`, `ripple_100k`, `ripple_13k`, `atten_100k`, `atten_13k`, `noise_100k`, `noise_13k`, `output_cm`, `cmp_cm_shift`, `cmp_offset`, `replica_offset`, `model_fc_tt`, `model_ripple` and `model_vcomp` are the project's own, beside the specification's. In both low modes the two tunings of `tune_low` read the same VCOMP at every strobe (0.0000 mV apart at every corner), and they lock the 760 kHz mode's code. Two goals hold the model at tt: its tuned cutoff within the specification's band, and its fresh parameters within 0.5% of the committed `puktune/parameters_tt.json` on which the logic testbench runs (0.000% in that run).
 
-The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 12 360 checks over the whole R and C range in both modes (`logic_bench`), the reset test in Icarus found no unknown output (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.93 ns of setup slack and 0.125 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The five planted faults are caught.
+The low-mode sections cost the high modes some margin. Their plates' bottom-plate capacitance on the integrator outputs took INT5's differential margin from 68.6° to 62.5° at ff_hot, and the 2.1 MHz ripple at ss_cold from 0.64 to 0.74 dB, so the stretch row of 0.7 dB is missed there. The 13 kHz mode's input noise misses the project's row at ff_hot and ss_hot after three attempts on the op-amp's input pair, which are in the design failure log.
 
-The model's op-amp is fitted with its second pole and zero in INT2's own bank at the transistors' code, and the model carries the capacitance at each virtual ground, so its ripple lies within 0.04 dB and its cutoff within 0.5% of the transistors' at the same code at every corner. Its tuned cutoff still lies 2.84% from the transistors' at ss_cold: there the transistors keep code 1, whose VCOMP lies 0.04 mV above the REFM comparator's threshold, while the model's lies 0.10 mV below it and the model keeps code 0. On the model over R and C from -15% to +15% (`make sweep` of commit 8f84681), the tuned cutoff stays within +1.82% and -1.32% of nominal in the two modes without offsets, and within 3.22% of it over 49 000 offset draws in each mode.
+The tuning logic meets its three rows without corners: its cocotb testbench against the model's replica found no miss in 33 644 checks over the whole R and C range in all four modes, with MODE changes and their re-tunes (`logic_bench`), the reset test in Icarus found no unknown output in 16 searches over the four modes (`logic_reset`), and the OpenROAD flow at the slow and fast corners with a 5% derate gave no violation, 17.95 ns of setup slack and 0.132 ns of hold slack (`flow_violations`, `flow_setup`, `flow_hold`). The five planted faults are caught.
+
+The model carries all four modes, with the strings and sections from their own block runs. Its op-amp is fitted with its second pole and zero in INT2's own bank at the transistors' code, and the model carries the capacitance at each virtual ground, so its ripple lies within 0.08 dB and its cutoff within 0.5% of the transistors' at the same code at every corner. Its tuned cutoff lies 2.82% from the transistors' at ss_cold, where the transistors keep code 1 and the model code 0. On the model over R and C from -15% to +15% (`make sweep` of commit 922647b), the tuned cutoff stays within +2.00% and -1.71% of nominal in the four modes without offsets, and within 3.43% of it over 49 000 offset draws in each mode.
 
 The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.0° to 76.9° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38 815 µm².
 
-Outside CI, `make crossings` runs `tune`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +10%, where the coarse search reverses), `make swing` drives the tuned filter at tt and ss_cold with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in both modes. All three write the record "Crossings and peak swing", which names their commits (0f76d91 for the crossings, d297728 for the swing and the grid). Those runs used the earlier tuning transient, whose clock came through a kit buffer with a 1 ns step limit, on the circuits of this tree. Every row is met at every crossing except the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only, and the tuned cutoff lies within -0.83% to +1.53% of nominal there. INT2 swings to at most 390 mV peak differential near the band edge, the output's THD stays below -90 dB, and every operating point of the grid is reached directly or by gmin stepping.
+Outside CI, `make crossings` runs `tune`, `tune_low`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +10%, where the coarse search reverses), `make swing` drives the tuned filter in every mode at tt, ss_cold and ff_hot with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in the two high modes. All three write the record "Crossings and peak swing", which names their commits (922647b for the crossings, b8d1de7 for the swing and d297728 for the grid). Three rows are missed at a crossing: the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only; the 13 kHz noise with R and C at +15% at ff_hot (221 nV/√Hz, the open row); and INT5's differential margin with slow devices at -40 °C and R and C at -15% (57.5° in the 100 kHz mode and 58.5° in the 2.1 MHz mode, 65.7° before the sections), which stands in `signoff/pending` as `int5_margin_crossing`. INT2 swings to at most 396 mV peak differential near the band edge, and the output's THD stays below -82 dB in every mode, with the off string switches' leakage in the 13 kHz mode at ff_hot.
 
 ## Use
 
@@ -93,17 +101,17 @@ These targets run outside CI and record their results:
 
 | Target | What it runs | Recorded in |
 |---|---|---|
-| `make sweep` | the model's tuning over a 31 by 31 grid of R and C and over 1000 offset draws at 49 points of it | the datasheet |
-| `make crossings` | `tune`, `stability`, `startup`, `offset` and `common_mode` at four crossings inside the specification's ranges | "Crossings and peak swing" |
-| `make swing` | the tuned filter at the largest input, at tt and ss_cold | "Crossings and peak swing" |
-| `make opgrid` | the core's operating point over ss and ff, -40 and 85 °C, 1.08 and 1.32 V, and R and C at -15%, 0 and +15%, in both modes | "Crossings and peak swing" |
-| `make retune` | transistor re-tunes from LOCK at tt, in the same mode and across a MODE change | the datasheet |
+| `make sweep` | the model's tuning in every mode over a 31 by 31 grid of R and C and over 1000 offset draws at 49 points of it | the datasheet |
+| `make crossings` | `tune`, `tune_low`, `stability`, `startup`, `offset` and `common_mode` at four crossings inside the specification's ranges | "Crossings and peak swing" |
+| `make swing` | the tuned filter at the largest input in every mode, at tt, ss_cold and ff_hot | "Crossings and peak swing" |
+| `make opgrid` | the core's operating point over ss and ff, -40 and 85 °C, 1.08 and 1.32 V, and R and C at -15%, 0 and +15%, in the two high modes | "Crossings and peak swing" |
+| `make retune` | transistor re-tunes from LOCK at tt, in the same mode and across MODE changes to the 760 kHz and 13 kHz modes | the datasheet |
 | `make cm_mismatch` | the common-mode deck over 16 mismatch samples at tt | the datasheet |
-| `make datasheet` | `tune` at the four corners and every plot of the datasheet | `doc/plots/` |
+| `make datasheet` | `tune` and `tune_low` at the four corners and every plot of the datasheet | `doc/plots/` |
 | `make parameters` | the model bench at tt, whose parameters the logic testbench uses (the model bench prints how far they have moved, and a goal bounds it) | `puktune/parameters_tt.json` |
 | `make flow` | the OpenROAD flow of `tune_ctrl` alone | `build/flow` |
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit fda587d on a clean clone took 1213 s and 7411 s of user time, and `signoff run signoff/puktune.toml` in it took 1104 s and 7263 s of user time (857 s for its 28 rows and 246 s for its four faults). In the same sitting, before the changes of the design failure log's "Sign-off over the time aim", the `.ci/run` of commit 5a43e79 took 2335 s and 12 809 s of user time, and its filter sign-off 2249 s and 12 688 s (1627 s for 25 rows and 621 s for three faults). The filter's sign-off thus takes 49% of the time and 57% of the CPU time, short of the half that was aimed at, and `signoff_time` stands in `signoff/pending`. A later `.ci/run`, of commit e6d08b2 with decks identical to those of fda587d, gave the same table of figures in 1303 s and 8012 s of user time, its filter sign-off 1207 s and 7877 s (62% of the CPU time of 5a43e79), so the CPU time varies by some 8% from run to run. One `tune` run took 150 to 189 s at the four corners and 132 to 150 s for each mismatch sample, while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit ebf325e on a clean clone took 2363 s, over the aim of 30 minutes, and its filter sign-off 2277 s and 12 855 s of user time (1375 s for its 36 rows and about 900 s for its five faults). The low modes added `tune_low` and two modes of `stability`, which the Miller-capacitor fault runs again at every corner, and `stability` ran its three modes one after another for about 600 s a corner, the last run of the faults. Since then `stability` runs its three modes and `tune_low` its two side by side, with the same decks and figures. Before the low modes, the `.ci/run` of commit fda587d took 1213 s and its filter sign-off 1104 s and 7263 s of user time, and that of commit 5a43e79, before the changes of the design failure log's "Sign-off over the time aim", 2249 s and 12 688 s, so `signoff_time` stands in `signoff/pending`. One `tune` run took 185 to 235 s at the four corners and each mismatch sample 165 to 203 s while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 

@@ -176,6 +176,8 @@ Fix: the clock is a PWL source with 0.1 ns edges straight into the bridge, and t
 
 In the `.ci/run` of commit fda587d the filter's sign-off took 1104 s on eight cores and 7263 s of CPU time, 57% of the CPU time of commit 5a43e79 measured in the same sitting, so the aim of half is not met yet. The tuning transient of the 2.1 MHz mode at tt now has about 2 240 timepoints and takes about 50 s. The four `stability` runs took 491 s against 1 206 s, because every `.ac` solved the operating point again from the deck's nodesets (653 Newton iterations at ff_hot, about 10 s, against 0.3 s for the sweep itself). The bench now solves it once and starts every analysis from it. `offset` took 1 913 s and `tune` 2 910 s. Every `.ac` and `.noise` deck of `tune` still solves its operating point from nodesets in about 5 s, and the 48 mismatch samples of `offset` remain, which is where the next cut lies.
 
+With the low modes, the `.ci/run` of commit ebf325e took 2363 s, over the 30 minutes, and the filter's sign-off 2277 s and 12 855 s of CPU time: `tune_low` added about 1000 s of CPU time at the four corners, and `stability`, with the 100 kHz and 13 kHz modes beside the 2.1 MHz mode, took about 600 s a corner, three times as long, both in the rows and again in the Miller-capacitor fault, whose `stability` runs were the last to finish. Fix: `stability` runs its three modes and `tune_low` its two modes side by side, each in its own single-threaded ngspice, with the same decks and the same figures (compared line by line at tt: `stability` 161 s and `tune_low` 104 s on an idle machine).
+
 ## Low modes tuned high
 
 With the plan's strings of 1.75 R and 13.46 R and the sections at exactly 11 times each bank, the first transistor tuning at tt put the 100 kHz mode at 101.8 kHz (+1.8%) and the 13 kHz mode at 13.29 kHz (+2.2%), and ss_cold at +2.1% and +2.9%. Both low modes lock the 760 kHz mode's code, because the replica is in the same state, but at 100 kHz and 13 kHz the op-amps' phase lag, which lowers the high modes' cutoffs against the replica, is 21 and 161 times smaller. Fix: Rb1 and Rc are lengthened so that the strings give 1.766 R and 13.67 R, which centres both modes over the four corners (100.9, 101.2, 98.9 and 99.7 kHz in the `tune_low` runs before the sections lost their series resistors).
@@ -190,7 +192,7 @@ Three attempts on the section, each on INT5 at ss_hot or ff_hot:
 - A LOW switch between OUT and the section's own node, as wide as the switches at the virtual ground, with the idle section parked at VCM: the 2.1 MHz mode rose to at least 65.4°, but the 100 kHz mode fell to 60.2° at ss_hot, and with the switch a quarter or a tenth as wide to 59.6° and 58.7°, because its resistance and the virtual ground's capacitance add a pole to the feedback.
 - No series resistor in the section and its virtual-ground switches twice the bank's width per plate: 62.2° at ss_hot in the 100 kHz mode and 62.6° at ff_hot in the 2.1 MHz mode.
 
-The last is kept, with about 2° of margin in the binding loop at the four corners. The low modes need no lead resistor, because at 100 kHz the op-amps' lag is 0.05° and the switches' resistance gives 0.03° of lead. At the crossing with slow devices at -40 °C and R and C at -15%, `make crossings` of commit 922647b found 57.5° in the 100 kHz mode and 58.5° in the 2.1 MHz mode, where the circuit without sections had 65.7°, so the margin is listed open in `signoff/pending` (`int5_margin_crossing`). Scaling the filter op-amps' bias down by LOW, which lowers the gain-bandwidth faster than the second stage's pole, and an OUT-side switch wide enough to add no pole are the next attempts.
+The last is kept, with about 2° of margin in the binding loop at the four corners. The low modes need no lead resistor, because at 100 kHz the op-amps' lag is 0.05° and the switches' resistance gives 0.03° of lead. At the crossing with slow devices at -40 °C and R and C at -15%, `make crossings` of commit 922647b found 57.5° in the 100 kHz mode and 58.5° in the 2.1 MHz mode, where the circuit without sections had 65.7°, so the margin is listed open in `signoff/pending` (`int5_margin_crossing`). The same plates raised the 2.1 MHz ripple at ss_cold from 0.64 to 0.74 dB, within the 1 dB row but over the stretch row of 0.7 dB, because the banks' lead resistors were not re-centred for them. Scaling the filter op-amps' bias down by LOW, which lowers the gain-bandwidth faster than the second stage's pole, and an OUT-side switch wide enough to add no pole are the next attempts.
 
 ## Input noise of the 13 kHz mode
 
