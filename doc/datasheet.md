@@ -60,7 +60,7 @@ The search starts at code 12. The coarse phase steps the two upper bits up while
 
 The replica has no section, and its strings stay in the 2.1 MHz state in every mode. Its second string follows S1, so the 760 kHz, 100 kHz and 13 kHz modes see the same replica and lock the same code, and no bias changes with MODE. `make retune` runs three transistor re-tunes at tt, each with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In `make retune` of commit b8d1de7 (schematic cells with the extracted op-amp; its tree also held the regenerated crossing record, so it reads b8d1de7-dirty), a second search in the 2.1 MHz mode measured the same codes as the first and locked the same code 12 in the same 28 cycles, with every VCOMP within 0.001 mV of the first search. With MODE stepped halfway through the reset to the 760 kHz mode, and in another run to the 13 kHz mode, the second search measured the codes of a tuning from power-up in the new mode, locked its code 12 in 28 cycles, and every VCOMP was within 0.004 mV of that tuning.
 
-The low modes therefore rest on ratio tracking. The string segments are rppd of one width, and each section's plates are the bank's own plates eleven times over, so the 12 to 1 capacitor ratio holds at every corner. The strings of 1.766 R and 13.67 R lie 0.9% and 1.5% above the plan's 1.75 R and 13.46 R, because the low modes lack the op-amps' phase lag that lowers the high modes' cutoffs against the replica (design failure log, "Low modes tuned high"). The sections have no series resistor of their own: their switches' resistance gives about 0.03° of lead at 100 kHz against the op-amps' 0.05° of lag.
+The low modes therefore rest on ratio tracking. The string segments are rppd of one width, and each section's plates are the bank's own plates eleven times over, so the 12 to 1 capacitor ratio holds at every corner. The strings of 1.766 R and 13.67 R lie 0.9% and 1.5% above the plan's 1.75 R and 13.46 R, because the low modes lack the op-amps' phase lag that lowers the high modes' cutoffs against the replica (design failure log, "Low modes tuned high"). The sections have no series resistor of their own: their switches' resistance gives about 0.03° of lead at 100 kHz against the op-amps' 0.05° of lag. The string switches are sized for their on-resistance at ss_cold, under 0.4% of their mode's R. In the 13 kHz mode all three are off while their taps swing; a block run of `rstring` at ff_hot, kept outside the benches, found 3.4 nA of leakage from the three switches with every tap 0.2 V below the virtual ground, about 0.2% of the string's current there, and `make swing` at ff_hot finds the 13 kHz mode's THD at -83.1 dB or better.
 
 ## Performance
 
