@@ -111,7 +111,7 @@ These targets run outside CI and record their results:
 | `make parameters` | the model bench at tt, whose parameters the logic testbench uses (the model bench prints how far they have moved, and a goal bounds it) | `puktune/parameters_tt.json` |
 | `make flow` | the OpenROAD flow of `tune_ctrl` alone | `build/flow` |
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit ebf325e on a clean clone took 2363 s, over the aim of 30 minutes, and its filter sign-off 2277 s and 12 855 s of user time (1375 s for its 36 rows and about 900 s for its five faults). The low modes added `tune_low` and two modes of `stability`, which the Miller-capacitor fault runs again at every corner, and `stability` ran its three modes one after another for about 600 s a corner, the last run of the faults. Since then `stability` runs its three modes and `tune_low` its two side by side, with the same decks and figures. Before the low modes, the `.ci/run` of commit fda587d took 1213 s and its filter sign-off 1104 s and 7263 s of user time, and that of commit 5a43e79, before the changes of the design failure log's "Sign-off over the time aim", 2249 s and 12 688 s, so `signoff_time` stands in `signoff/pending`. One `tune` run took 185 to 235 s at the four corners and each mismatch sample 165 to 203 s while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit ebf325e on a clean clone took 2363 s, over the aim of 30 minutes, and its filter sign-off 2277 s and 12 855 s of user time (1375 s for its 36 rows and about 900 s for its five faults). The low modes added `tune_low` and two modes of `stability`, which the Miller-capacitor fault runs again at every corner, and `stability` ran its three modes one after another for about 600 s a corner, the last run of the faults. Since then `stability` runs its three modes and `tune_low` its two side by side, with the same decks and figures. In the `.ci/run` of commit 3d5604b, the logic testbench, whose four modes triple its checks, ran past its 5-minute limit beside those runs, so that run ended in SIGNOFF ERROR and was stopped; the limit is 15 minutes since commit bb14766, whose `.ci/run` had not finished when these documents were written, so no CI time is given for it here. Before the low modes, the `.ci/run` of commit fda587d took 1213 s and its filter sign-off 1104 s and 7263 s of user time, and that of commit 5a43e79, before the changes of the design failure log's "Sign-off over the time aim", 2249 s and 12 688 s, so `signoff_time` stands in `signoff/pending`. One `tune` run took 185 to 235 s at the four corners and each mismatch sample 165 to 203 s while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 

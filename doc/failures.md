@@ -176,7 +176,7 @@ Fix: the clock is a PWL source with 0.1 ns edges straight into the bridge, and t
 
 In the `.ci/run` of commit fda587d the filter's sign-off took 1104 s on eight cores and 7263 s of CPU time, 57% of the CPU time of commit 5a43e79 measured in the same sitting, so the aim of half is not met yet. The tuning transient of the 2.1 MHz mode at tt now has about 2 240 timepoints and takes about 50 s. The four `stability` runs took 491 s against 1 206 s, because every `.ac` solved the operating point again from the deck's nodesets (653 Newton iterations at ff_hot, about 10 s, against 0.3 s for the sweep itself). The bench now solves it once and starts every analysis from it. `offset` took 1 913 s and `tune` 2 910 s. Every `.ac` and `.noise` deck of `tune` still solves its operating point from nodesets in about 5 s, and the 48 mismatch samples of `offset` remain, which is where the next cut lies.
 
-With the low modes, the `.ci/run` of commit ebf325e took 2363 s, over the 30 minutes, and the filter's sign-off 2277 s and 12 855 s of CPU time: `tune_low` added about 1000 s of CPU time at the four corners, and `stability`, with the 100 kHz and 13 kHz modes beside the 2.1 MHz mode, took about 600 s a corner, three times as long, both in the rows and again in the Miller-capacitor fault, whose `stability` runs were the last to finish. Fix: `stability` runs its three modes and `tune_low` its two modes side by side, each in its own single-threaded ngspice, with the same decks and the same figures (compared line by line at tt: `stability` 161 s and `tune_low` 104 s on an idle machine).
+With the low modes, the `.ci/run` of commit ebf325e took 2363 s, over the 30 minutes, and the filter's sign-off 2277 s and 12 855 s of CPU time: `tune_low` added about 1000 s of CPU time at the four corners, and `stability`, with the 100 kHz and 13 kHz modes beside the 2.1 MHz mode, took about 600 s a corner, three times as long, both in the rows and again in the Miller-capacitor fault, whose `stability` runs were the last to finish. Fix: `stability` runs its three modes and `tune_low` its two modes side by side, each in its own single-threaded ngspice, with the same decks and the same figures (compared line by line at tt: `stability` 161 s and `tune_low` 104 s on an idle machine). With those runs side by side, the sign-off ran more processes than cores, and in the `.ci/run` of commit 3d5604b the logic testbench, three times longer with four modes, ran past its 5-minute limit, so its limit is now 15 minutes. The spec rows of that run took 1368 s, as before, so the side-by-side modes shorten only the faults' tail.
 
 ## Low modes tuned high
 
