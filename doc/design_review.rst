@@ -289,3 +289,21 @@ The plan's section on the 100 kHz and 13 kHz modes was reviewed once before they
      - Three attempts on the input pair failed on the 2.1 MHz ripple or INT5's margin (design failure log, "Input noise of the 13 kHz mode"). A switched low-mode pair with the op-amp's new layout is the next step.
      - The project's row ``noise_13k``, open in ``signoff/pending``.
      - run, not met: 225.9 nV/√Hz at ss_hot and 206.1 at ff_hot; 221 nV/√Hz at the crossing with R and C at +15% at ff_hot
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 30 24 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - Start-up settling named no supply ramp, THD no tones, and the CMFB margin no break point.
+     - minor
+     - Each statement names its conditions.
+     - README and datasheet.
+     - documents only

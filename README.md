@@ -36,8 +36,8 @@ The op-amp is drawn in Magic (`layout/opamp.tcl`), extracted with capacitance, a
 | Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.64 mA | | | |
 | Supply current after lock, 100 / 13 kHz mode (printed) | | 4.64 / 4.64 mA | 2.80 / 2.80 mA | 6.95 / 6.95 mA | 4.19 / 4.19 mA |
 | Differential loop phase margin, worst op-amp, 2.1 MHz and both low modes | at least 60° | 67.1° | 69.3° | 62.5° | 62.2° |
-| CMFB loop phase margin, worst op-amp, 2.1 MHz and both low modes | at least 45° | 57.5° | 64.0° | 51.9° | 52.1° |
-| Start-up settling after the supply ramp | at most 10 µs | 0.75 µs | 0.81 µs | 0.68 µs | 1.64 µs |
+| CMFB loop phase margin, worst op-amp, 2.1 MHz and both low modes, loop broken at the second-stage drains | at least 45° | 57.5° | 64.0° | 51.9° | 52.1° |
+| Start-up settling after a 10 µs linear supply ramp, from 90% of VDD to every bias within 1% and output common mode within 5 mV | at most 10 µs | 0.75 µs | 0.81 µs | 0.68 µs | 1.64 µs |
 | Output common mode against VCM, worst op-amp, row `output_cm` | at most 5 mV | 0.07 mV | 1.07 mV | 0.25 mV | 0.09 mV |
 | Comparator threshold shift for VCM ± 20 mV, row `cmp_cm_shift` | at most 1 mV | 0.06 mV | 0.63 mV | 0.06 mV | 0.19 mV |
 | Comparator offset, 16 samples, row `cmp_offset` | at most 1 mV σ | 0.52 mV | 0.44 mV | 0.73 mV | |
@@ -57,7 +57,7 @@ The model carries all four modes, with the strings and sections from their own b
 
 The drawn op-amp is signed off on its own by `signoff run signoff/opamp.toml`: zero DRC errors on the kit's KLayout deck, an LVS match, a capacitance-only extraction and a loop phase margin of 68.0° to 76.9° at the four corners in INT5's heaviest loop (row `opamp_drawn_dm_pm`), on 38 815 µm².
 
-Outside CI, `make crossings` runs `tune`, `tune_low`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +10%, where the coarse search reverses), `make swing` drives the tuned filter in every mode at tt, ss_cold and ff_hot with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in the two high modes. All three write the record "Crossings and peak swing", which names their commits (922647b for the crossings, b8d1de7 for the swing and d297728 for the grid). Three rows are missed at a crossing: the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only; the 13 kHz noise with R and C at +15% at ff_hot (221 nV/√Hz, the open row); and INT5's differential margin with slow devices at -40 °C and R and C at -15% (57.5° in the 100 kHz mode and 58.5° in the 2.1 MHz mode, 65.7° before the sections), which stands in `signoff/pending` as `int5_margin_crossing`. INT2 swings to at most 396 mV peak differential near the band edge, and the output's THD stays below -82 dB in every mode, with the off string switches' leakage in the 13 kHz mode at ff_hot.
+Outside CI, `make crossings` runs `tune`, `tune_low`, `stability`, `startup`, `offset` and `common_mode` once at four crossings (ff at 85 °C and 1.08 V, ss_cold with R and C at -15%, ff_hot with R and C at +15%, tt with R at +10%, where the coarse search reverses), `make swing` drives the tuned filter in every mode at tt, ss_cold and ff_hot with the largest input, and `make opgrid` solves the core's operating point over 72 points of process, temperature, supply, R and C in the two high modes. All three write the record "Crossings and peak swing", which names their commits (922647b for the crossings, b8d1de7 for the swing and d297728 for the grid). Three rows are missed at a crossing: the supply current at ff, 85 °C and 1.08 V (6.34 mA), which the specification limits at tt only; the 13 kHz noise with R and C at +15% at ff_hot (221 nV/√Hz, the open row); and INT5's differential margin with slow devices at -40 °C and R and C at -15% (57.5° in the 100 kHz mode and 58.5° in the 2.1 MHz mode, 65.7° before the sections), which stands in `signoff/pending` as `int5_margin_crossing`. `make swing` drives three tones in each mode, 0.1 and 0.5 of the nominal cutoff (210 kHz and 1.05 MHz in the 2.1 MHz mode) and INT2's peak near the band edge. INT2 swings to at most 396 mV peak differential, and at those tones the output's THD stays below -82 dB in every mode, with the off string switches' leakage in the 13 kHz mode at ff_hot. Tones between 210 kHz and 1.05 MHz in the 2.1 MHz mode, which `make swing` does not drive, distort more, above -82 dB at ff_hot.
 
 ## Use
 
@@ -75,7 +75,7 @@ Outside CI, `make crossings` runs `tune`, `tune_low`, `stability`, `startup`, `o
 | LOCK | out | high once the code is final |
 | CODE[4:0] | out | the tuned code, for readback |
 
-RST_N must be held low for at least 10 µs after VDD is valid, and for at least 10 µs at every re-tune. The logic keeps the replica biased while RST_N is low, so the bias and every op-amp have settled before the first measurement. `tune_ctrl` decodes MODE[1:0] in a latch that is open while RST_N is low, so a change of MODE takes effect at the next reset, which also re-tunes.
+RST_N must be held low for at least 10 µs after VDD is valid, and for at least 10 µs at every re-tune. The start-up figures of the results table are those of a 10 µs linear supply ramp, and a faster ramp settles later after VDD is valid. The logic keeps the replica biased while RST_N is low, so the bias and every op-amp have settled before the first measurement. `tune_ctrl` decodes MODE[1:0] in a latch that is open while RST_N is low, so a change of MODE takes effect at the next reset, which also re-tunes.
 
 | MODE[1:0] | Cutoff | String switch on | Filter capacitance | Replica's second string |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ These targets run outside CI and record their results:
 | `make parameters` | the model bench at tt, whose parameters the logic testbench uses (the model bench prints how far they have moved, and a goal bounds it) | `puktune/parameters_tt.json` |
 | `make flow` | the OpenROAD flow of `tune_ctrl` alone | `build/flow` |
 
-`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit ebf325e on a clean clone took 2363 s, over the aim of 30 minutes, and its filter sign-off 2277 s and 12 855 s of user time (1375 s for its 36 rows and about 900 s for its five faults). The low modes added `tune_low` and two modes of `stability`, which the Miller-capacitor fault runs again at every corner, and `stability` ran its three modes one after another for about 600 s a corner, the last run of the faults. Since then `stability` runs its three modes and `tune_low` its two side by side, with the same decks and figures. In the `.ci/run` of commit 3d5604b, the logic testbench, whose four modes triple its checks, ran past its 5-minute limit beside those runs, so that run ended in SIGNOFF ERROR and was stopped; the limit is 15 minutes since commit bb14766, whose `.ci/run` had not finished when these documents were written, so no CI time is given for it here. Before the low modes, the `.ci/run` of commit fda587d took 1213 s and its filter sign-off 1104 s and 7263 s of user time, and that of commit 5a43e79, before the changes of the design failure log's "Sign-off over the time aim", 2249 s and 12 688 s, so `signoff_time` stands in `signoff/pending`. One `tune` run took 185 to 235 s at the four corners and each mismatch sample 165 to 203 s while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
+`make tune` runs the whole circuit once at tt and prints its figures. `.ci/run` installs what the build uses and runs `make check`, which prints the time of each sign-off. On an eight-core machine, the `.ci/run` of commit ebf325e on a clean clone took 2363 s, over the aim of 30 minutes, and its filter sign-off 2277 s and 12 855 s of user time (1375 s for its 36 rows and about 900 s for its five faults). The low modes added `tune_low` and two modes of `stability`, which the Miller-capacitor fault runs again at every corner, and `stability` ran its three modes one after another for about 600 s a corner, the last run of the faults. Since then `stability` runs its three modes and `tune_low` its two side by side, with the same decks and figures. In the `.ci/run` of commit 3d5604b, the logic testbench, whose four modes triple its checks, ran past its 5-minute limit beside those runs, so that run ended in SIGNOFF ERROR and was stopped; the limit is 15 minutes since commit bb14766, whose `.ci/run` on a clean clone took 2259 s, and its filter sign-off 2152 s and 15 952 s of user time. Before the low modes, the `.ci/run` of commit fda587d took 1213 s and its filter sign-off 1104 s and 7263 s of user time, and that of commit 5a43e79, before the changes of the design failure log's "Sign-off over the time aim", 2249 s and 12 688 s, so `signoff_time` stands in `signoff/pending`. One `tune` run took 185 to 235 s at the four corners and each mismatch sample 165 to 203 s while the runs went side by side, against the 1.5 minutes of the plan, so `tune_time` stands open too. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and that list is printed at the end of `make check`.
 
 ## Files
 

@@ -35,7 +35,7 @@ Each resistor is a string of four rppd segments of one width, Ra, Rb1, Rb2 and R
 
 ### Reset
 
-RST_N must be held low for at least 10 µs after VDD is valid and at every re-tune. While RST_N is low the logic holds the replica in its reset phase with its bias on, so every op-amp and the bias have settled before the first measurement. `startup` shows every op-amp and its CMFB settled within 1.63 µs of the supply ramp at every corner, the longest at ss_hot, where the slow common-mode trim loop settles last.
+RST_N must be held low for at least 10 µs after VDD is valid and at every re-tune. While RST_N is low the logic holds the replica in its reset phase with its bias on, so every op-amp and the bias have settled before the first measurement. `startup` ramps VDD linearly from zero over 10 µs, with every node at 0 V, and times the settling from 90% of VDD until every op-amp's bias current lies within 1% and its output common mode within 5 mV of their final values. That takes at most 1.64 µs, at ss_hot, where the slow common-mode trim loop settles last. A faster supply ramp leaves more of the settling after the ramp, so the circuit settles later after VDD is valid.
 
 ### Tuning
 
@@ -60,7 +60,7 @@ The search starts at code 12. The coarse phase steps the two upper bits up while
 
 The replica has no section, and its strings stay in the 2.1 MHz state in every mode. Its second string follows S1, so the 760 kHz, 100 kHz and 13 kHz modes see the same replica and lock the same code, and no bias changes with MODE. `make retune` runs three transistor re-tunes at tt, each with RST_N low for only 1 µs, a tenth of the pin rule, from about 1.2 µs after LOCK. In `make retune` of commit b8d1de7 (schematic cells with the extracted op-amp; its tree also held the regenerated crossing record, so it reads b8d1de7-dirty), a second search in the 2.1 MHz mode measured the same codes as the first and locked the same code 12 in the same 28 cycles, with every VCOMP within 0.001 mV of the first search. With MODE stepped halfway through the reset to the 760 kHz mode, and in another run to the 13 kHz mode, the second search measured the codes of a tuning from power-up in the new mode, locked its code 12 in 28 cycles, and every VCOMP was within 0.004 mV of that tuning.
 
-The low modes therefore rest on ratio tracking. The string segments are rppd of one width, and each section's plates are the bank's own plates eleven times over, so the 12 to 1 capacitor ratio holds at every corner. The strings of 1.766 R and 13.67 R lie 0.9% and 1.5% above the plan's 1.75 R and 13.46 R, because the low modes lack the op-amps' phase lag that lowers the high modes' cutoffs against the replica (design failure log, "Low modes tuned high"). The sections have no series resistor of their own: their switches' resistance gives about 0.03° of lead at 100 kHz against the op-amps' 0.05° of lag. The string switches are sized for their on-resistance at ss_cold, under 0.4% of their mode's R. In the 13 kHz mode all three are off while their taps swing; a block run of `rstring` at ff_hot, kept outside the benches, found 3.4 nA of leakage from the three switches with every tap 0.2 V below the virtual ground, about 0.2% of the string's current there, and `make swing` at ff_hot finds the 13 kHz mode's THD at -83.1 dB or better.
+The low modes therefore rest on ratio tracking. The string segments are rppd of one width, and each section's plates are the bank's own plates eleven times over, so the 12 to 1 capacitor ratio holds at every corner. The strings of 1.766 R and 13.67 R lie 0.9% and 1.5% above the plan's 1.75 R and 13.46 R, because the low modes lack the op-amps' phase lag that lowers the high modes' cutoffs against the replica (design failure log, "Low modes tuned high"). The sections have no series resistor of their own: their switches' resistance gives about 0.03° of lead at 100 kHz against the op-amps' 0.05° of lag. The string switches are sized for their on-resistance at ss_cold, under 0.4% of their mode's R. In the 13 kHz mode all three are off while their taps swing; a block run of `rstring` at ff_hot, kept outside the benches, found 3.4 nA of leakage from the three switches with every tap 0.2 V below the virtual ground, about 0.2% of the string's current there, and `make swing` at ff_hot finds the 13 kHz mode's THD at -83.1 dB or better at its three tones.
 
 ## Performance
 
@@ -81,12 +81,12 @@ Every row of the specification at every corner of its own, from `signoff run sig
 | Supply current after lock, 2.1 MHz mode | at most 6 mA at tt | 4.64 mA | | | | transistors |
 | Model against transistors on tuned cutoff, 2.1 MHz mode | at most 3% | 0.01% | 2.82% | 0.48% | 0.07% | model and transistors |
 | Differential loop phase margin, worst op-amp at codes 0 and 31, 2.1 MHz, 100 kHz and 13 kHz mode | at least 60° | 67.1° | 69.3° | 62.5° | 62.2° | transistors |
-| CMFB loop phase margin, worst op-amp at codes 0 and 31, same modes | at least 45° | 57.5° | 64.0° | 51.9° | 52.1° | transistors |
-| Start-up settling after the supply ramp | at most 10 µs | 0.75 µs | 0.81 µs | 0.68 µs | 1.64 µs | transistors |
+| CMFB loop phase margin, worst op-amp at codes 0 and 31, same modes, loop broken at the second-stage drains | at least 45° | 57.5° | 64.0° | 51.9° | 52.1° | transistors |
+| Start-up settling after a 10 µs linear supply ramp, from 90% of VDD to every bias within 1% and output common mode within 5 mV | at most 10 µs | 0.75 µs | 0.81 µs | 0.68 µs | 1.64 µs | transistors |
 | Tuned cutoff within 3%, 2.1 MHz mode (stretch) | 2.037 to 2.163 MHz | 2.096 MHz | 2.097 MHz | 2.096 MHz | 2.121 MHz | transistors |
 | Ripple at most 0.7 dB, 2.1 MHz mode (stretch) | at most 0.7 dB | 0.55 dB | **0.74 dB, missed** | 0.55 dB | 0.66 dB | transistors |
 
-The loop margins are those of the worst loop over the three modes that `stability` runs. The 760 kHz mode differs from the 2.1 MHz mode only in its string switches. INT5 sets the differential margin: 67.1° at tt and 69.3° at ss_cold in the 2.1 MHz mode, and 62.5° at ff_hot and 62.2° at ss_hot in the 100 kHz mode, with the 2.1 MHz mode 0.3 to 0.6° above. The replica's CMFB loop sets the common-mode margin in the state of the 760 kHz and low modes, with its second string off. Before the low-mode sections, INT5 had 68.6° at ff_hot and the 2.1 MHz ripple was 0.64 dB at ss_cold (design failure log, "Idle sections on the integrator outputs").
+The loop margins are those of the worst loop over the three modes that `stability` runs. Both loops are broken by double injection between each op-amp's second-stage drains (DP, DN) and its series output resistors, where the CMFB senses, so the common-mode break opens the CMFB loop and the common-mode path through the filter's network together. The margins hold for that break point, and no other, such as the CMFB amplifier's output, is run. The 760 kHz mode differs from the 2.1 MHz mode only in its string switches. INT5 sets the differential margin: 67.1° at tt and 69.3° at ss_cold in the 2.1 MHz mode, and 62.5° at ff_hot and 62.2° at ss_hot in the 100 kHz mode, with the 2.1 MHz mode 0.3 to 0.6° above. The replica's CMFB loop sets the common-mode margin in the state of the 760 kHz and low modes, with its second string off. Before the low-mode sections, INT5 had 68.6° at ff_hot and the 2.1 MHz ripple was 0.64 dB at ss_cold (design failure log, "Idle sections on the integrator outputs").
 
 The mismatch rows run 16 fixed-seed samples at tt. The 2.1 MHz mode locked codes 11 and 12, from 2.091 to 2.140 MHz (-0.43% to +1.89%), and the 760 kHz mode codes 12 and 13, from 753.2 to 770.6 kHz (-0.89% to +1.39%), within the limits above. The logic and flow rows have no corner of their own.
 
@@ -137,7 +137,7 @@ The comparator's offset is measured at tt, ss_cold and ff_hot, because its pream
 
 *Input-referred noise density of the 2.1 MHz mode at the four corners. The limit applies to the average over the passband. Generated by `doc/plots/noise.py` from the `tune` runs of the `.ci/run` of commit ebf325e; schematic cells with the extracted op-amp.*
 
-The peak swing of every integrator at the largest input, and every row at four crossings inside the specification's ranges, are in the record "Crossings and peak swing". In `make swing` of commit b8d1de7 in every mode at tt, ss_cold and ff_hot, INT2 reaches at most 396 mV peak differential near the band edge, and THD stays below -82 dB, the least at ff_hot; in the 13 kHz mode at ff_hot, where every string switch is off and leaks from the swinging taps, it is -83.1 dB or better. `make crossings` of commit 922647b runs `tune_low` too, and the low modes meet every row at every crossing but the 13 kHz noise with R and C at +15% at ff_hot (221 nV/√Hz). Every operating point of `make opgrid` of commit d297728 over ss and ff, -40 and 85 °C, 1.08 and 1.32 V, and R and C at -15%, 0 and +15%, in the two high modes, is reached directly or by gmin stepping.
+The peak swing of every integrator at the largest input, and every row at four crossings inside the specification's ranges, are in the record "Crossings and peak swing". `make swing` of commit b8d1de7 drives three tones in every mode at tt, ss_cold and ff_hot: 0.1 and 0.5 of the nominal cutoff (210 kHz and 1.05 MHz in the 2.1 MHz mode) and the frequency at which INT2 peaks near the band edge. INT2 reaches at most 396 mV peak differential at the last. At those three tones THD stays below -82 dB, the least at ff_hot (-82.13 dB at 210 kHz in the 2.1 MHz mode), and in the 13 kHz mode at ff_hot, where every string switch is off and leaks from the swinging taps, it is -83.1 dB or better. Tones between 210 kHz and 1.05 MHz in the 2.1 MHz mode, which `make swing` does not drive, distort more, above -82 dB at ff_hot. `make crossings` of commit 922647b runs `tune_low` too, and the low modes meet every row at every crossing but the 13 kHz noise with R and C at +15% at ff_hot (221 nV/√Hz). Every operating point of `make opgrid` of commit d297728 over ss and ff, -40 and 85 °C, 1.08 and 1.32 V, and R and C at -15%, 0 and +15%, in the two high modes, is reached directly or by gmin stepping.
 
 ## Model and cutoff error
 
