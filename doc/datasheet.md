@@ -35,7 +35,7 @@ Each resistor is a string of four rppd segments of one width, Ra, Rb1, Rb2 and R
 
 ### Reset
 
-RST_N must be held low for at least 10 µs after VDD is valid and at every re-tune. While RST_N is low the logic holds the replica in its reset phase with its bias on, so every op-amp and the bias have settled before the first measurement. `startup` ramps VDD linearly from zero over 10 µs, with every node at 0 V, and times the settling from 90% of VDD until every op-amp's bias current lies within 1% and its output common mode within 5 mV of their final values. That takes at most 1.64 µs, at ss_hot, where the slow common-mode trim loop settles last. A faster supply ramp leaves more of the settling after the ramp, so the circuit settles later after VDD is valid.
+RST_N must be held low for at least 10 µs after VDD is valid and at every re-tune. While RST_N is low the logic holds the replica in its reset phase with its bias on, so every op-amp and the bias have settled before the first measurement. `startup` ramps VDD linearly from zero over 10 µs, with every node at 0 V, and times the settling from 90% of VDD until every op-amp's bias current lies within 1% and its output common mode within 5 mV of their final values. In the `.ci/run` of commit ebf325e (schematic cells with the extracted op-amp) that took at most 1.64 µs, at ss_hot, where the slow common-mode trim loop settles last. A faster supply ramp leaves more of the settling after the ramp, so the circuit settles later after VDD is valid.
 
 ### Tuning
 
